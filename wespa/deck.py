@@ -64,7 +64,7 @@ def main():
     parser.add_argument("--folder")
     args = parser.parse_args()
     deck = pathlib.Path(args.deck).resolve()
-    folder = pathlib.Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}")
+    folder = pathlib.Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}").resolve()
     header = corners.prepare_run_folder(folder, args.corner, args.wirescale)
     wrapped = folder / deck.name
     wrapped.write_text(wrap_deck(deck, header, circuit_files()))

@@ -1,0 +1,285 @@
+"""Lane bench: PAM4 through pads and channel into the whole slice."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+from wespa import corners, d2gmap, deck, measure, pam4
+
+ROOT = corners.ROOT
+UNIT_INTERVAL = 62.5e-12
+EDGE = 15e-12
+TX_SWING_PPD = 0.8
+TX_COMMON_MODE = 0.35
+CLOCK_PERIOD = 2 * UNIT_INTERVAL
+START = 1.0e-9
+LEVELS = ("demux12_cml", "slicer", "clockpath", "wespa_rx")
+LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "cl_pair", "cl_pair_dummy", "ckbuf_cml",
+          "div2_cml", "cml_buf", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
+KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+SLICER_NAMES = ("upper", "middle", "lower")
+
+
+def say(message):
+    """Report progress."""
+    print(f"[lane] {message}", flush=True)
+
+
+# Netlist assembly
+
+def kit_cells(folder):
+    """Copy the capture cells and the subcircuits they use from the kit, with devices named N for OSDI."""
+    source = corners.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    bodies = {}
+    current = None
+    lines = []
+    for line in source.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        if current:
+            # Name devices N for OSDI, and drop W, which BSIM-CMG takes from nfin
+            line = re.sub(r"\s[Ww]=\S+", "", line)
+            bodies[current].append(re.sub(r"^M", "N", line))
+        if words and words[0].lower() == ".ends":
+            current = None
+    wanted, order = list(KIT_CELLS), []
+    while wanted:
+        name = wanted.pop()
+        if name in order:
+            continue
+        if name not in bodies:
+            raise deck.SimulationError(f"{name} is missing from {source}")
+        order.append(name)
+        for line in bodies[name]:
+            if line[:1].lower() == "x":
+                words = line.split("$")[0].split()
+                wanted.append([word for word in words if "=" not in word][-1])
+    path = pathlib.Path(folder) / "kit_cells.sp"
+    text = "\n".join(line for name in order for line in bodies[name])
+    path.write_text("* capture cells copied from the kit at run time\n" + text + "\n")
+    return path
+
+
+def netlist_includes(behavioural=()):
+    """Return the files that define the slice: leaves, then levels."""
+    files = []
+    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
+    if signoff_netlist and not behavioural:
+        files.append(pathlib.Path(signoff_netlist))
+    else:
+        for leaf in LEAVES:
+            view = "behavioural/" if leaf in behavioural else ""
+            path = ROOT / "circuits" / f"{view}{leaf}.sp"
+            if not path.exists():
+                raise deck.SimulationError(f"{path} does not exist")
+            files.append(path)
+    files += [ROOT / "circuits" / f"{level}.sp" for level in LEVELS]
+    return files
+
+
+def code_bits(value, width):
+    """Return the bits of a code, LSB first."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_sources(ctle_code, thresholds):
+    """Return static CMOS code drivers through a register's output resistance."""
+    lines = ["* Static codes from the logic's registers"]
+    nets = [(f"ctle{bit}", value) for bit, value in enumerate(code_bits(ctle_code, 3))]
+    for slicer, code in enumerate(thresholds):
+        nets += [(f"thr{slicer}_{bit}", value) for bit, value in enumerate(code_bits(code, 8))]
+    for net, value in nets:
+        level = "{vdd}" if value else "0"
+        lines.append(f"V{net} {net}_src 0 {level}")
+        lines.append(f"R{net} {net}_src {net} 1k")
+    return lines
+
+
+def transmitter(levels, start):
+    """Return a PWL differential transmitter: 1.6 Vppd open circuit behind 50 ohm a side."""
+    volts = pam4.level_volts(levels, 2 * TX_SWING_PPD)
+    points = [(0.0, 0.0)]
+    previous = 0.0
+    for i, value in enumerate(volts):
+        edge_start = start + i * UNIT_INTERVAL
+        points.append((edge_start, previous))
+        points.append((edge_start + EDGE, value))
+        previous = value
+    end = start + len(volts) * UNIT_INTERVAL
+    points.append((end, previous))
+    points.append((end + EDGE, 0.0))
+    half_p = " ".join(f"{t:.4e} {TX_COMMON_MODE + v / 2:.5f}" for t, v in points)
+    half_n = " ".join(f"{t:.4e} {TX_COMMON_MODE - v / 2:.5f}" for t, v in points)
+    return [
+        "* PAM4 transmitter, zero differential through the operating point",
+        f"Vtxp txsp 0 PWL({half_p})",
+        f"Vtxn txsn 0 PWL({half_n})",
+        "Rtxp txsp txp 50",
+        "Rtxn txsn txn 50",
+        "Ctxp txp 0 150f",
+        "Ctxn txn 0 150f",
+    ]
+
+
+def clock_source(phase, stop):
+    """Return the 8 GHz clock: 0.6 Vpp a side open circuit behind 50 ohm, delayed by phase."""
+    delay = phase % CLOCK_PERIOD
+    width = CLOCK_PERIOD / 2 - EDGE
+    high = "{vdd}"
+    low = "{vdd-0.6}"
+    return [
+        "* 8 GHz half-rate clock through 50 ohm a side",
+        f"Vckp cksp 0 PULSE({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.4e})",
+        f"Vckn cksn 0 PULSE({high} {low} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.4e})",
+        "Rckp cksp ckp 50",
+        "Rckn cksn ckn 50",
+    ]
+
+
+def capture_registers():
+    """Return the logic's first registers on a supply of their own: DFFHQNx1 and INVx1."""
+    lines = ["* Capture registers, kit cells, not counted in the slice's current",
+             "Vddcapture vddcap 0 {vdd}"]
+    for bit in range(24):
+        lines.append(f"xflop{bit} 0 vddcap clk2g d{bit} qn{bit} DFFHQNx1_ASAP7_75t_R")
+        lines.append(f"xinv{bit} 0 vddcap qn{bit} cap{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def slice_instance():
+    """Return the wespa_rx instance line."""
+    thresholds = " ".join(f"thr{s}_{b}" for s in range(3) for b in range(8))
+    outputs = " ".join(f"d{bit}" for bit in range(24))
+    return [f"xrx padp padn ckp ckn iref ctle0 ctle1 ctle2 {thresholds} {outputs} clk2g vdd 0 wespa_rx"]
+
+
+def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels):
+    """Return the whole lane deck and the names of the vectors that it writes."""
+    probes = ["v(padp)-v(padn)", "v(xrx.ctlep)-v(xrx.ctlen)", "v(xrx.ck8p)-v(xrx.ck8n)",
+              "v(clk2g)", "i(vdd)"] + [f"v(cap{bit})" for bit in range(24)]
+    names = ["pad", "ctle", "ck8", "clk2g", "idd"] + [f"cap{bit}" for bit in range(24)]
+    lines = ["wespa lane", f".include {header}"] + [f".include {path}" for path in includes]
+    lines += [f".include {kit}", f".include {ROOT / 'benches' / 'channel.sp'}"]
+    lines += ["* Supplies", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]
+    lines += transmitter(levels, START)
+    lines += ["* Channel with far-end coupling", "xchannel txp txn padp padn channel"]
+    lines += clock_source(phase, stop)
+    lines += code_sources(ctle_code, thresholds)
+    lines += slice_instance()
+    lines += capture_registers()
+    lines += [".control", f"tran 1p {stop:.4e} 0 1p",
+              f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+# Decoding
+
+def captured_words(time, waves, supply):
+    """Return the 24 captured bits at each rising clk_2g edge, read just before the next one."""
+    edges = measure.crossings(time, waves["clk2g"] - supply / 2, rising=True)
+    if edges.size < 4:
+        raise measure.MeasurementError(f"clk_2g has {edges.size} rising edges")
+    period = float(np.median(np.diff(edges)))
+    if abs(period - 8 * UNIT_INTERVAL) > 0.05 * period:
+        raise measure.MeasurementError(f"clk_2g period is {period * 1e12:.1f} ps, not 500 ps")
+    read_at = edges[:-1] + 0.8 * period
+    words = np.array([[measure.sample(time, waves[f"cap{bit}"], [t])[0] > supply / 2 for bit in range(24)]
+                      for t in read_at], dtype=np.int8)
+    return edges[:-1], words
+
+
+def words_to_levels(words, table):
+    """Turn captured words into a time-ordered level sequence through the d2g map."""
+    streams = np.zeros((len(words), 3, 8), dtype=np.int8)
+    for bit, slicer, stream in table:
+        streams[:, slicer, stream] = words[:, bit]
+    levels = pam4.thermometer_to_levels(streams[:, 0, :], streams[:, 1, :], streams[:, 2, :])
+    return levels.reshape(-1)
+
+
+def compare(received, capture_times, sent, start, latency=1.5e-9):
+    """Align once by correlation and count errors over the compared symbols and the preamble.
+
+    The sent sequence repeats with the pattern's period, so correlation gives the offset
+    within a period and the expected latency picks the period.
+    """
+    offset, _ = measure.align(received, pam4.compared_symbols())
+    expected = (capture_times[0] - start - latency) / UNIT_INTERVAL
+    first = offset + pam4.PREAMBLE_SYMBOLS
+    first += pam4.PERIOD * round((expected - first) / pam4.PERIOD)
+    sent_index = first + np.arange(received.size)
+    compared = (sent_index >= pam4.PREAMBLE_SYMBOLS) & (sent_index < sent.size)
+    preamble = (sent_index >= pam4.PREAMBLE_SYMBOLS // 2) & (sent_index < pam4.PREAMBLE_SYMBOLS)
+    checked = int(np.count_nonzero(compared))
+    errors = int(np.count_nonzero(received[compared] != sent[sent_index[compared]]))
+    preamble_errors = int(np.count_nonzero(received[preamble] != sent[sent_index[preamble]]))
+    return errors, checked, preamble_errors, first
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the wespa lane at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="", help="comma-separated leaves to take as behavioural views")
+    parser.add_argument("--ctle-code", type=int, default=7)
+    parser.add_argument("--thresholds", default="200,128,56", help="DAC codes of the upper, middle and lower slicers")
+    parser.add_argument("--phase-ps", type=float, default=0.0)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    behavioural = tuple(name for name in args.behavioural.split(",") if name)
+    if behavioural == ("all",):
+        behavioural = tuple(leaf for leaf in LEAVES if leaf != "rx_term")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                          or ROOT / "build" / "runs" / f"lane-{args.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    corners.prepare_run_folder(folder)
+    header = os.environ.get("SIGNOFF_HEADER") or corners.prepare_run_folder(folder, args.corner)
+    supply = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[args.corner]["vdd"])
+    thresholds = [int(code) for code in args.thresholds.split(",")]
+    say(f"corner {args.corner}, folder {folder}, behavioural views: {', '.join(behavioural) or 'none'}")
+
+    sent = pam4.lane_pattern()
+    stop = START + (sent.size + 40) * UNIT_INTERVAL
+    text, names = lane_deck(header, netlist_includes(behavioural), kit_cells(folder), args.ctle_code,
+                            thresholds, args.phase_ps * 1e-12, stop, sent)
+    (folder / "lane.sp").write_text(text)
+    say(f"running {stop * 1e9:.2f} ns of the lane in ngspice")
+    began = time.process_time()
+    wall = time.time()
+    deck.run_ngspice("lane.sp", folder)
+    say(f"ngspice took {time.time() - wall:.0f} s")
+
+    sim_time, waves = measure.read_wrdata(folder / "lane.txt", names)
+    if sim_time[-1] < stop * 0.999:
+        raise deck.SimulationError(f"ngspice stopped at {sim_time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    capture_times, words = captured_words(sim_time, waves, supply)
+    table = d2gmap.build_table()
+    received = words_to_levels(words, table)
+    errors, checked, preamble_errors, shift = compare(received, capture_times, sent, START)
+    say(f"aligned with received symbol 0 as sent symbol {shift}")
+    print(f"symbol_errors = {errors}")
+    print(f"symbols_checked = {checked}")
+    print(f"bits_checked = {2 * checked}")
+    print(f"preamble_errors = {preamble_errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.SimulationError, measure.MeasurementError, d2gmap.NetlistError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        sys.exit(1)
