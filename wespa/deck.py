@@ -16,8 +16,8 @@ class SimulationError(RuntimeError):
 
 
 def circuit_files():
-    """Return the leaf and level subcircuits, behavioural views excluded."""
-    return sorted((ROOT / "circuits").glob("*.sp"))
+    """Return the leaf and level subcircuits, behavioural views excluded, and the channel."""
+    return sorted((ROOT / "circuits").glob("*.sp")) + [ROOT / "benches" / "channel.sp"]
 
 
 def run_ngspice(deck, folder, timeout=None):

@@ -4,12 +4,13 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
 import numpy as np
 
-from wespa import corners, d2gmap, deck, measure, pam4
+from wespa import corners, d2gmap, deck, measure, pam4, prepare
 
 ROOT = corners.ROOT
 UNIT_INTERVAL = 62.5e-12
@@ -89,19 +90,12 @@ def netlist_includes(behavioural=()):
     return files
 
 
-def code_bits(value, width):
-    """Return the bits of a code, LSB first."""
-    if not 0 <= value < 2 ** width:
-        raise ValueError(f"code {value} does not fit {width} bits")
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
 def code_sources(ctle_code, thresholds):
     """Return static CMOS code drivers through a register's output resistance."""
     lines = ["* Static codes from the logic's registers"]
-    nets = [(f"ctle{bit}", value) for bit, value in enumerate(code_bits(ctle_code, 3))]
+    nets = [(f"ctle{bit}", value) for bit, value in enumerate(prepare.code_bits(ctle_code, 3))]
     for slicer, code in enumerate(thresholds):
-        nets += [(f"thr{slicer}_{bit}", value) for bit, value in enumerate(code_bits(code, 8))]
+        nets += [(f"thr{slicer}_{bit}", value) for bit, value in enumerate(prepare.code_bits(code, 8))]
     for net, value in nets:
         level = "{vdd}" if value else "0"
         lines.append(f"V{net} {net}_src 0 {level}")
@@ -181,6 +175,9 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels)
     lines += code_sources(ctle_code, thresholds)
     lines += slice_instance()
     lines += capture_registers()
+    lines += ["* Give every node 1 Gohm to ground, because the kit's flip-flops find no operating",
+              "* point without it. It draws under 1 nA a node.",
+              ".option rshunt=1e9"]
     lines += [".control", f"tran 1p {stop:.4e} 0 1p",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -230,34 +227,105 @@ def compare(received, capture_times, sent, start, latency=1.5e-9):
     return errors, checked, preamble_errors, first
 
 
+def leaf_includes(leaves, behavioural):
+    """Return the leaf files for a partial deck, from the signoff netlist where it holds them all."""
+    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
+    if signoff_netlist and not behavioural:
+        return [pathlib.Path(signoff_netlist)]
+    return [ROOT / "circuits" / ("behavioural/" if leaf in behavioural else "") / f"{leaf}.sp" for leaf in leaves]
+
+
+def prepare_codes(folder, header, supply, behavioural, sent):
+    """Find the CTLE code, threshold codes and clock phase from short runs at this corner."""
+    channel = ROOT / "benches" / "channel.sp"
+    stop = START + (sent.size + 16) * UNIT_INTERVAL
+    say(f"front end at CTLE codes {', '.join(map(str, prepare.CTLE_CODES))}")
+    includes = leaf_includes(prepare.FRONT_END_LEAVES, behavioural)
+    text = prepare.front_end_deck(header, includes, channel, transmitter(sent, START), stop, supply)
+    (folder / "front.sp").write_text(text)
+    deck.run_ngspice("front.sp", folder)
+    results = prepare.analyse_front_end(folder, sent, START, UNIT_INTERVAL)
+    for result in results:
+        say(f"  code {result.code}: eyes {', '.join(f'{h * 1e3:.1f}' for h in result.heights)} mV "
+            f"at {result.delay * 1e12:.1f} ps")
+    best = results[0]
+    _, waves = measure.read_wrdata(folder / f"front{best.code}.txt", ["ctle", "preamp", "cm"])
+    common_mode = float(np.median(waves["cm"])) / 2
+
+    say("threshold DAC transfer")
+    includes = leaf_includes(("offset_dac", "preamp", "bias_gen"), behavioural)
+    (folder / "dac.sp").write_text(prepare.threshold_deck(header, includes, common_mode, [], supply))
+    transfer = prepare.dac_transfer(deck.run_ngspice("dac.sp", folder))
+    lsb = (transfer[-1] - transfer[0]) / 255
+    # Slicer 0 is the upper one, so it takes the upper eye's centre
+    targets = best.centres[::-1]
+    codes = [int(np.argmin(np.abs(transfer - target))) for target in targets]
+    for attempt in range(2):
+        (folder / "thresholds.sp").write_text(prepare.threshold_deck(header, includes, common_mode, codes, supply))
+        deck.run_ngspice("thresholds.sp", folder)
+        balance = [prepare.balance_point(folder, code) for code in codes]
+        moved = [int(np.clip(code + round((target - point) / lsb), 0, 255))
+                 for code, target, point in zip(codes, targets, balance)]
+        if moved == codes or attempt == 1:
+            break
+        codes = moved
+    for name, code, target, point in zip(SLICER_NAMES, codes, targets, balance):
+        say(f"  {name} slicer: eye centre {target * 1e3:.1f} mV, code {code}, threshold {point * 1e3:.1f} mV")
+
+    say("clock buffer delay with its real load")
+    includes = leaf_includes(prepare.CLOCK_LEAVES, behavioural) + [ROOT / "circuits" / f"{level}.sp"
+                                                                     for level in ("demux12_cml", "clockpath")]
+    (folder / "clock.sp").write_text(prepare.clock_deck(header, includes, clock_source(0.0, 0), 2e-9))
+    deck.run_ngspice("clock.sp", folder)
+    delay = prepare.clock_delay(folder, CLOCK_PERIOD)
+    target = START + best.delay + best.preamp_delay
+    phase = (target - delay - EDGE / 2) % UNIT_INTERVAL
+    say(f"  clock buffer {delay * 1e12:.1f} ps, preamp {best.preamp_delay * 1e12:.1f} ps, "
+        f"source phase {phase * 1e12:.1f} ps")
+    return best, codes, balance, phase
+
+
+def eye_figures(sim_time, waves, sent, best):
+    """Return the eye heights and widths at the CTLE output at the lane's own sampling instants."""
+    edges = np.sort(np.concatenate([measure.crossings(sim_time, waves["ck8"], rising=True),
+                                    measure.crossings(sim_time, waves["ck8"], rising=False)]))
+    instants = edges - best.preamp_delay
+    index = np.rint((instants - START - best.delay) / UNIT_INTERVAL).astype(int)
+    keep = (index >= pam4.PREAMBLE_SYMBOLS) & (index < sent.size)
+    instants, index = instants[keep], index[keep]
+    if index.size < pam4.COMPARED_SYMBOLS - 2:
+        raise measure.MeasurementError(f"only {index.size} sampling instants fall on compared symbols")
+    levels = sent[index]
+    heights = measure.eye_heights(measure.sample(sim_time, waves["ctle"], instants), levels)
+    widths = measure.eye_widths(sim_time, waves["ctle"], instants, levels, UNIT_INTERVAL)
+    return heights, widths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the wespa lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="", help="comma-separated leaves to take as behavioural views")
-    parser.add_argument("--ctle-code", type=int, default=7)
-    parser.add_argument("--thresholds", default="200,128,56", help="DAC codes of the upper, middle and lower slicers")
-    parser.add_argument("--phase-ps", type=float, default=0.0)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     if behavioural == ("all",):
         behavioural = tuple(leaf for leaf in LEAVES if leaf != "rx_term")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder
-                          or ROOT / "build" / "runs" / f"lane-{args.corner}")
+                          or ROOT / "build" / "runs" / f"lane-{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corners.prepare_run_folder(folder)
     header = os.environ.get("SIGNOFF_HEADER") or corners.prepare_run_folder(folder, args.corner)
     supply = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[args.corner]["vdd"])
-    thresholds = [int(code) for code in args.thresholds.split(",")]
     say(f"corner {args.corner}, folder {folder}, behavioural views: {', '.join(behavioural) or 'none'}")
 
     sent = pam4.lane_pattern()
+    best, thresholds, balance, phase = prepare_codes(folder, header, supply, behavioural, sent)
+
     stop = START + (sent.size + 40) * UNIT_INTERVAL
-    text, names = lane_deck(header, netlist_includes(behavioural), kit_cells(folder), args.ctle_code,
-                            thresholds, args.phase_ps * 1e-12, stop, sent)
+    text, names = lane_deck(header, netlist_includes(behavioural), kit_cells(folder), best.code,
+                            thresholds, phase, stop, sent)
     (folder / "lane.sp").write_text(text)
     say(f"running {stop * 1e9:.2f} ns of the lane in ngspice")
-    began = time.process_time()
     wall = time.time()
     deck.run_ngspice("lane.sp", folder)
     say(f"ngspice took {time.time() - wall:.0f} s")
@@ -266,14 +334,34 @@ def main(argv=None):
     if sim_time[-1] < stop * 0.999:
         raise deck.SimulationError(f"ngspice stopped at {sim_time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     capture_times, words = captured_words(sim_time, waves, supply)
-    table = d2gmap.build_table()
-    received = words_to_levels(words, table)
-    errors, checked, preamble_errors, shift = compare(received, capture_times, sent, START)
-    say(f"aligned with received symbol 0 as sent symbol {shift}")
+    received = words_to_levels(words, d2gmap.build_table())
+    errors, checked, preamble_errors, first = compare(received, capture_times, sent, START)
+    say(f"aligned with received symbol 0 as sent symbol {first}")
+    heights, widths = eye_figures(sim_time, waves, sent, best)
+    window = (sim_time >= START + pam4.PREAMBLE_SYMBOLS * UNIT_INTERVAL) & (sim_time <= START + sent.size * UNIT_INTERVAL)
+    supply_ma = -float(np.trapezoid(waves["idd"][window], sim_time[window]) / np.ptp(sim_time[window])) * 1e3
+    before = sim_time < START
+    pad_offset = float(np.max(np.abs(waves["pad"][before])))
+
     print(f"symbol_errors = {errors}")
     print(f"symbols_checked = {checked}")
     print(f"bits_checked = {2 * checked}")
     print(f"preamble_errors = {preamble_errors}")
+    print(f"eye_height_mv = {heights.min() * 1e3:.2f}")
+    print(f"eye_width_ui = {widths.min():.3f}")
+    for name, height, width in zip(("lower", "middle", "upper"), heights, widths):
+        print(f"eye_{name}_mv = {height * 1e3:.2f}")
+        print(f"eye_{name}_ui = {width:.3f}")
+    print(f"supply_ma = {supply_ma:.3f}")
+    print(f"energy_pj_per_bit = {supply_ma * 1e-3 * supply / 32e9 * 1e12:.4f}")
+    print(f"pad_offset_mv = {pad_offset * 1e3:.3f}")
+    print(f"ctle_code = {best.code}")
+    for name, code, point in zip(SLICER_NAMES, thresholds, balance):
+        print(f"threshold_code_{name} = {code}")
+        print(f"threshold_{name}_mv = {point * 1e3:.2f}")
+    print(f"clock_phase_ps = {phase * 1e12:.2f}")
+    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_seconds = {used:.0f}")
     return 0
 
 
