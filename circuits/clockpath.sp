@@ -12,7 +12,7 @@ xminimum0 ip in m0p m0n ncml vdd vss cml_buf size=1
 xchain1 m0p m0n t1p t1n ncml vdd vss cml_buf size=2
 xchain2 t1p t1n t2p t2n ncml vdd vss cml_buf size=4
 xchain3 t2p t2n t3p t3n ncml vdd vss cml_buf size=8
-xreplica t3p t3n ck4p ck4n ncml vdd vss cq_replica size=4
+xreplica t3p t3n ck4p ck4n ncml vdd vss cq_replica size=5
 
 * Clock for the CMOS stages
 xminimum1 qp qn m1p m1n ncml vdd vss cml_buf size=1
