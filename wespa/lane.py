@@ -176,8 +176,10 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels)
     lines += slice_instance()
     lines += capture_registers()
     lines += ["* Give every node 1 Gohm to ground, because the kit's flip-flops find no operating",
-              "* point without it. It draws under 1 nA a node.",
-              ".option rshunt=1e9"]
+              "* point without it. It draws under 1 nA a node. Gear integration keeps the time",
+              "* step up on the flip-flops' extracted femtofarad networks, where the trapezoidal",
+              "* rule rings.",
+              ".option rshunt=1e9 method=gear"]
     lines += [".control", f"tran 1p {stop:.4e} 0 1p",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -238,12 +240,14 @@ def leaf_includes(leaves, behavioural):
 def prepare_codes(folder, header, supply, behavioural, sent):
     """Find the CTLE code, threshold codes and clock phase from short runs at this corner."""
     channel = ROOT / "benches" / "channel.sp"
-    stop = START + (sent.size + 16) * UNIT_INTERVAL
+    stop = START + (sent.size + 24) * UNIT_INTERVAL
     say(f"front end at CTLE codes {', '.join(map(str, prepare.CTLE_CODES))}")
     includes = leaf_includes(prepare.FRONT_END_LEAVES, behavioural)
-    text = prepare.front_end_deck(header, includes, channel, transmitter(sent, START), stop, supply)
-    (folder / "front.sp").write_text(text)
-    deck.run_ngspice("front.sp", folder)
+    # Run each code in an ngspice of its own, since alter between transients crashed ngspice 45
+    for code in prepare.CTLE_CODES:
+        text = prepare.front_end_deck(header, includes, channel, transmitter(sent, START), stop, supply, code)
+        (folder / f"front{code}.sp").write_text(text)
+        deck.run_ngspice(f"front{code}.sp", folder)
     results = prepare.analyse_front_end(folder, sent, START, UNIT_INTERVAL)
     for result in results:
         say(f"  code {result.code}: eyes {', '.join(f'{h * 1e3:.1f}' for h in result.heights)} mV "

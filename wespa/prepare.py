@@ -12,7 +12,7 @@ import numpy as np
 
 from wespa import deck, measure, pam4
 
-CTLE_CODES = (3, 4, 5, 6, 7)
+CTLE_CODES = tuple(range(8))
 FRONT_END_LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "bias_gen")
 CLOCK_LEAVES = ("ckbuf_cml", "div2_cml", "cml_buf", "cq_replica", "cml2cmos", "div2_cmos",
                 "cl_pair", "cl_pair_dummy", "bias_gen")
@@ -42,8 +42,8 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def front_end_deck(header, includes, channel, transmitter_lines, stop, supply):
-    """Return a deck of transmitter, channel, termination, CTLE and the three preamps at each CTLE code."""
+def front_end_deck(header, includes, channel, transmitter_lines, stop, supply, code):
+    """Return a deck of transmitter, channel, termination, CTLE and the middle preamp at one CTLE code."""
     lines = ["wespa front end", f".include {header}"] + [f".include {path}" for path in includes]
     lines += [f".include {channel}", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]
     lines += transmitter_lines
@@ -53,23 +53,18 @@ def front_end_deck(header, includes, channel, transmitter_lines, stop, supply):
               "xctle gatep gaten ctlep ctlen c0 c1 c2 ncml vdd 0 ctle",
               "Cwctlep ctlep 0 {3f*cscale*wirescale}",
               "Cwctlen ctlen 0 {3f*cscale*wirescale}"]
-    lines += static_code("c", code_bits(CTLE_CODES[0], 3), supply)
-    for slicer in range(3):
-        bits = " ".join(f"t{slicer}_{bit}" for bit in range(8))
-        lines += static_code(f"t{slicer}_", code_bits(MID_CODE, 8), supply)
-        lines += [f"xdac{slicer} {bits} thp{slicer} thn{slicer} ncml vdd 0 offset_dac",
-                  f"xpreamp{slicer} ctlep ctlen thp{slicer} thn{slicer} pp{slicer} pn{slicer} ncml vdd 0 preamp",
-                  f"* Sampler input, two read pairs",
-                  f"Csamplerp{slicer} pp{slicer} 0 {{1f*cscale}}",
-                  f"Csamplern{slicer} pn{slicer} 0 {{1f*cscale}}"]
-    lines.append(".control")
-    for code in CTLE_CODES:
-        for bit, value in enumerate(code_bits(code, 3)):
-            lines.append(f"alter vc{bit} = {supply if value else 0}")
-        lines += [f"tran 1p {stop:.4e} 0 1p",
-                  f"wrdata front{code}.txt v(ctlep)-v(ctlen) v(pp1)-v(pn1) v(ctlep)+v(ctlen)",
-                  "destroy all"]
-    lines += [".endc", ".end"]
+    lines += static_code("c", code_bits(code, 3), supply)
+    # Give the middle slicer a real DAC and preamp, and the other two their input capacitance
+    bits = " ".join(f"t{bit}" for bit in range(8))
+    lines += static_code("t", code_bits(MID_CODE, 8), supply)
+    lines += [f"xdac {bits} thp thn ncml vdd 0 offset_dac",
+              "xpreamp ctlep ctlen thp thn pp1 pn1 ncml vdd 0 preamp",
+              "Csamplerp pp1 0 {1f*cscale}",
+              "Csamplern pn1 0 {1f*cscale}",
+              "Cpreampsp ctlep 0 {1.6f*cscale}",
+              "Cpreampsn ctlen 0 {1.6f*cscale}"]
+    lines += [".control", f"tran 1p {stop:.4e} 0 1p",
+              f"wrdata front{code}.txt v(ctlep)-v(ctlen) v(pp1)-v(pn1) v(ctlep)+v(ctlen)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -93,18 +88,28 @@ def eye_centres(time, signal, levels, start, unit_interval, delay):
     return np.array([(samples[chosen == j + 1].min() + samples[chosen == j].max()) / 2 for j in range(3)])
 
 
+def lag(time, reference, delayed, longest, step=0.25e-12):
+    """Return the delay of one waveform behind another that correlates them best, from 0 to longest."""
+    grid = np.arange(time[0], time[-1], step)
+    first = np.interp(grid, time, reference)
+    second = np.interp(grid, time, delayed)
+    first -= first.mean()
+    second -= second.mean()
+    shifts = np.arange(int(longest / step) + 1)
+    scores = [np.dot(first[:first.size - shift], second[shift:]) for shift in shifts]
+    return float(shifts[int(np.argmax(scores))] * step)
+
+
 def analyse_front_end(folder, levels, start, unit_interval):
     """Read each code's run and return its FrontEnd, best code first."""
     results = []
-    search = np.arange(0.2e-9, 1.2e-9, 0.5e-12)
+    search = np.arange(0.25e-9, 0.85e-9, 0.5e-12)
     for code in CTLE_CODES:
         time, waves = measure.read_wrdata(folder / f"front{code}.txt", ["ctle", "preamp", "cm"])
         delay, heights = best_delay(time, waves["ctle"], levels, start, unit_interval, search)
         centres = eye_centres(time, waves["ctle"], levels, start, unit_interval, delay)
-        # The middle preamp balances near zero, so only its middle eye is open
-        near = np.arange(delay - unit_interval, delay + 2 * unit_interval, 0.5e-12)
-        preamp_at, _ = best_delay(time, waves["preamp"], levels, start, unit_interval, near, eyes=(1,))
-        results.append(FrontEnd(code, delay, heights, centres, preamp_at - delay))
+        results.append(FrontEnd(code, delay, heights, centres,
+                                lag(time, waves["ctle"], waves["preamp"], unit_interval / 2)))
     return sorted(results, key=lambda result: -result.heights.min())
 
 
@@ -176,8 +181,11 @@ def threshold_deck(header, includes, common_mode, codes, supply, sweep_mv=450):
 
 def dac_transfer(output):
     """Return the DAC's differential output at each of the 256 codes from the run's printout."""
-    values = [float(line.split("=")[1]) for line in output.splitlines()
-              if line.strip().startswith("v(thp)-v(thn) =")]
+    try:
+        values = [float(line.split("=")[1]) for line in output.splitlines()
+                  if line.strip().startswith("v(thp)-v(thn) =")]
+    except ValueError as error:
+        raise measure.MeasurementError("the DAC sweep printed a value that is not a number") from error
     if len(values) != 256:
         raise measure.MeasurementError(f"the DAC sweep printed {len(values)} codes, not 256")
     return np.array(values)
