@@ -15,7 +15,7 @@ xchain3 t2p t2n t3p t3n ncml vdd vss cml_buf size=8
 xreplica t3p t3n ck4p ck4n ncml vdd vss cq_replica size=5
 
 * Clock for the CMOS stages
-xminimum1 qp qn m1p m1n ncml vdd vss cml_buf size=1
+xminimum1 qn qp m1p m1n ncml vdd vss cml_buf size=1
 xconvert m1p m1n ck4cmos nbias vdd vss cml2cmos
 xdivider2 ck4cmos clk2 clk2b vdd vss div2_cmos
 .ends clockpath
