@@ -24,7 +24,8 @@ xterm padp padn gatep gaten vdd 0 rx_term
 .control
 tran 10u 12m
 let padcm = (v(padp) + v(padn))/2
-meas tran settle_time when padcm=0.40 rise=1
+let shortfall = padcm - 0.6*v(vdd) + 0.02
+meas tran settle_time when shortfall=0 rise=1
 meas tran final_cm find padcm at=12m
 let settle_ms = settle_time*1e3
 print settle_ms

@@ -111,9 +111,9 @@ def test_words_decode_through_the_map():
             level = levels[8 * n + stream]
             words[n, bit] = level >= 3 - slicer
     assert np.array_equal(lane.words_to_levels(words, table), levels)
-    # A map of four bits a slicer mixes slicers and must not decode
-    mixed = [(bit, (bit // 4) % 3, bit % 8) for bit in range(24)]
-    assert not np.array_equal(lane.words_to_levels(words, mixed), levels)
+    # The map d2g[4*s+k] reaches 12 bits, mixes slicers and must not decode
+    four_streams = [(4 * s + k, s, k) for s in range(3) for k in range(4)]
+    assert not np.array_equal(lane.words_to_levels(words, four_streams), levels)
 
 
 def test_alignment_finds_a_shift():
@@ -161,3 +161,28 @@ def test_sampling_outside_the_waveform_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasurementError):
         measure.sample(time, time, [2e-9])
+
+
+def test_finfet_count_follows_the_hierarchy(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("""* test cells
+.subckt leaf a b vss
+N1 a b vss vss nmos_slvt l=20n nfin=2
+N2 b a vss vss nmos_slvt l=20n nfin=2 $ reason
+R1 a b 1k
+.ends leaf
+.subckt middle a b vss size=1
+x1 a b vss leaf
+x2 b a
++ vss leaf
+.ends middle
+.subckt wespa_rx a b vss
+x1 a b vss middle size=2
+x2 a b vss leaf
+N3 a a vss vss nmos_slvt l=20n nfin=1
+.ends wespa_rx
+""")
+    assert lane.count_finfets([netlist]) == 7
+    netlist.write_text(netlist.read_text().replace("x2 a b vss leaf", "x2 a b vss missing"))
+    with pytest.raises(lane.deck.SimulationError):
+        lane.count_finfets([netlist])

@@ -34,42 +34,26 @@ def say(message):
 # Netlist assembly
 
 def kit_cells(folder):
-    """Copy the capture cells and the subcircuits they use from the kit, with devices named N for OSDI."""
-    source = corners.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
-    bodies = {}
-    current = None
-    lines = []
-    for line in source.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1]
-            bodies[current] = []
-        if current:
-            # Name devices N for OSDI, and drop W, which BSIM-CMG takes from nfin
-            line = re.sub(r"\s[Ww]=\S+", "", line)
-            bodies[current].append(re.sub(r"^M", "N", line))
-        if words and words[0].lower() == ".ends":
-            current = None
-    wanted, order = list(KIT_CELLS), []
-    while wanted:
-        name = wanted.pop()
-        if name in order:
-            continue
-        if name not in bodies:
+    """Copy the capture cells from the kit's schematic netlist, with devices named N for OSDI.
+
+    The kit's extracted netlist of DFFHQNx1 holds femtofarad RC meshes that took 24 registers
+    over 5 CPU minutes for 2 ns, so the registers take the kit's schematic netlist, and their
+    clock pins get the extracted pin capacitance as a wire load in capture_registers.
+    """
+    source = corners.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+    lines = source.read_text().splitlines()
+    out = []
+    for name in KIT_CELLS:
+        start = next((i for i, line in enumerate(lines) if line.upper().startswith(f".SUBCKT {name.upper()} ")), None)
+        if start is None:
             raise deck.SimulationError(f"{name} is missing from {source}")
-        order.append(name)
-        for line in bodies[name]:
-            if line[:1].lower() == "x":
-                words = line.split("$")[0].split()
-                wanted.append([word for word in words if "=" not in word][-1])
+        end = next(i for i in range(start, len(lines)) if lines[i].upper().startswith(".ENDS"))
+        for line in lines[start:end + 1]:
+            # Drop W, which BSIM-CMG takes from nfin, and name devices N
+            line = re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(re.sub(r"^M", "N", line))
     path = pathlib.Path(folder) / "kit_cells.sp"
-    text = "\n".join(line for name in order for line in bodies[name])
-    path.write_text("* capture cells copied from the kit at run time\n" + text + "\n")
+    path.write_text("* capture cells copied from the kit at run time\n" + "\n".join(out) + "\n")
     return path
 
 
@@ -147,10 +131,13 @@ def clock_source(phase, stop):
 def capture_registers():
     """Return the logic's first registers on a supply of their own: DFFHQNx1 and INVx1."""
     lines = ["* Capture registers, kit cells, not counted in the slice's current",
-             "Vddcapture vddcap 0 {vdd}"]
+             "* Ramp their supply from zero, because the kit's rvt flip-flop finds no operating",
+             "* point of its own at -40 C.",
+             "Vddcapture vddcap 0 PWL(0 0 200p {vdd})"]
     for bit in range(24):
-        lines.append(f"xflop{bit} 0 vddcap clk2g d{bit} qn{bit} DFFHQNx1_ASAP7_75t_R")
-        lines.append(f"xinv{bit} 0 vddcap qn{bit} cap{bit} INVx1_ASAP7_75t_R")
+        lines.append(f"xflop{bit} clk2g d{bit} qn{bit} vddcap 0 DFFHQNx1_ASAP7_75t_R")
+        lines.append(f"xinv{bit} qn{bit} vddcap 0 cap{bit} INVx1_ASAP7_75t_R")
+        lines.append(f"Cpin{bit} clk2g 0 {{0.1f*cscale*wirescale}}")
     return lines
 
 
@@ -164,8 +151,8 @@ def slice_instance():
 def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels):
     """Return the whole lane deck and the names of the vectors that it writes."""
     probes = ["v(padp)-v(padn)", "v(xrx.ctlep)-v(xrx.ctlen)", "v(xrx.ck8p)-v(xrx.ck8n)",
-              "v(clk2g)", "i(vdd)"] + [f"v(cap{bit})" for bit in range(24)]
-    names = ["pad", "ctle", "ck8", "clk2g", "idd"] + [f"cap{bit}" for bit in range(24)]
+              "v(clk2g)", "i(vdd)", "v(xrx.xslicer1.c0)"] + [f"v(cap{bit})" for bit in range(24)]
+    names = ["pad", "ctle", "ck8", "clk2g", "idd", "cmosd"] + [f"cap{bit}" for bit in range(24)]
     lines = ["wespa lane", f".include {header}"] + [f".include {path}" for path in includes]
     lines += [f".include {kit}", f".include {ROOT / 'benches' / 'channel.sp'}"]
     lines += ["* Supplies", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]
@@ -175,11 +162,9 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels)
     lines += code_sources(ctle_code, thresholds)
     lines += slice_instance()
     lines += capture_registers()
-    lines += ["* Give every node 1 Gohm to ground, because the kit's flip-flops find no operating",
-              "* point without it. It draws under 1 nA a node. Gear integration keeps the time",
-              "* step up on the flip-flops' extracted femtofarad networks, where the trapezoidal",
-              "* rule rings.",
-              ".option rshunt=1e9 method=gear"]
+    lines += ["* Give every node 1 Gohm to ground, so that the capture registers, unpowered at the",
+              "* operating point, leave no node floating. It draws under 1 nA a node.",
+              ".option rshunt=1e9"]
     lines += [".control", f"tran 1p {stop:.4e} 0 1p",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -305,6 +290,57 @@ def eye_figures(sim_time, waves, sent, best):
     return heights, widths
 
 
+def count_finfets(paths, top="wespa_rx"):
+    """Return the number of FinFET instances under top, counted through the hierarchy."""
+    devices, children = {}, {}
+    current = None
+    for path in paths:
+        joined = []
+        for line in pathlib.Path(path).read_text().splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                devices[current], children[current] = 0, []
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("n"):
+                devices[current] += 1
+            elif current and keyword.startswith("x"):
+                children[current].append([word for word in words if "=" not in word][-1].lower())
+
+    def total(cell):
+        if cell not in devices:
+            raise deck.SimulationError(f"subcircuit {cell} is not defined")
+        return devices[cell] + sum(total(child) for child in children[cell])
+
+    return total(top)
+
+
+def handoff_margins(sim_time, waves, supply, after):
+    """Return the worst setup and hold of the CMOS 1:2 input against both clk_2g edges."""
+    clock = np.sort(np.concatenate([measure.crossings(sim_time, waves["clk2g"] - supply / 2, rising=True),
+                                    measure.crossings(sim_time, waves["clk2g"] - supply / 2, rising=False)]))
+    data = np.sort(np.concatenate([measure.crossings(sim_time, waves["cmosd"] - supply / 2, rising=True),
+                                   measure.crossings(sim_time, waves["cmosd"] - supply / 2, rising=False)]))
+    setups, holds = [], []
+    for edge in clock[clock > after]:
+        before, later = data[data < edge], data[data > edge]
+        if before.size and later.size:
+            setups.append(edge - before[-1])
+            holds.append(later[0] - edge)
+    if not setups:
+        raise measure.MeasurementError("the CMOS 1:2 input never toggles between clk_2g edges")
+    return min(setups), min(holds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the wespa lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -359,6 +395,9 @@ def main(argv=None):
     print(f"supply_ma = {supply_ma:.3f}")
     print(f"energy_pj_per_bit = {supply_ma * 1e-3 * supply / 32e9 * 1e12:.4f}")
     print(f"pad_offset_mv = {pad_offset * 1e3:.3f}")
+    setup, hold = handoff_margins(sim_time, waves, supply, START + pam4.PREAMBLE_SYMBOLS * UNIT_INTERVAL)
+    print(f"cmos_setup_ps = {setup * 1e12:.1f}")
+    print(f"cmos_hold_ps = {hold * 1e12:.1f}")
     print(f"ctle_code = {best.code}")
     for name, code, point in zip(SLICER_NAMES, thresholds, balance):
         print(f"threshold_code_{name} = {code}")
@@ -366,6 +405,7 @@ def main(argv=None):
     print(f"clock_phase_ps = {phase * 1e12:.2f}")
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_seconds = {used:.0f}")
+    print(f"lane_finfets = {count_finfets(netlist_includes(behavioural))}")
     return 0
 
 

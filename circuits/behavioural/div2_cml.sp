@@ -8,6 +8,9 @@ Ci li vss 10f
 Bq vss lq I = 0.15m*((1 - v(read,vss))*tanh(v(li,vss)/0.05) + 1.6*v(read,vss)*tanh(v(lq,vss)/0.05)) - v(lq,vss)/1k
 Cq lq vss 10f
 
+* Offset latch I by a microvolt, so that the loop leaves its balanced operating point
+Istart vss li 1n
+
 * Drive CML levels
 Bip ip vss V = v(vdd,vss) - 0.15 + 0.15*tanh(v(li,vss)/0.05)
 Bin in vss V = v(vdd,vss) - 0.15 - 0.15*tanh(v(li,vss)/0.05)

@@ -1,0 +1,29 @@
+# Lane bench notes
+
+These are the failures met while bringing up the lane bench, each with its cause and fix.
+
+## Capture registers found no operating point
+
+The kit's extracted DFFHQNx1 failed every operating-point method in ngspice, and with a 1 Gohm shunt on every node one register took 71 s for 2 ns. The extracted netlist holds RC meshes of a few milliohms and attofarads, on which the trapezoidal rule rings and the time step collapses. Gear integration brought one register to 5 s, but 24 registers still took over 5 minutes for 2 ns.
+
+The lane now takes DFFHQNx1 and INVx1 from the kit's schematic netlist, with the devices renamed for OSDI and W dropped, and adds 0.1 fF a clock pin for the extracted wiring. The registers' own supply ramps from zero in 200 ps, because the kit's rvt register returns NaN in a direct operating point at -40 C. The registers are bench parts on a supply of their own, so neither change touches the slice or its current.
+
+## The kit's cells came out with missing subcircuits
+
+The extracted netlist instantiates parasitic subcircuits on continuation lines and ends device lines with `$X=` comments. The first copier read neither and lost the subcircuits. The schematic netlist has neither, which settled it.
+
+## ngspice crashed between front-end transients
+
+A front-end deck that ran all CTLE codes with `alter` between transients ended with a segmentation fault on its third transient in one run of two. The same deck had passed once before. Each code now runs in an ngspice of its own.
+
+## The preamp delay read zero
+
+The first front-end analysis took the preamp delay as the sampling delay that opened the middle preamp's eye widest. The preamp output saturates, so the opening is flat over tens of picoseconds and the search returned its first point. The delay is now the lag that best correlates the preamp output with the CTLE output.
+
+## Behavioural latches stuck at mid-supply
+
+The first behavioural CMOS latches tracked their input linearly, so the divider's loop of two latches settled at VDD/2 and clk_2g never toggled. The latches now slice what they track, which makes the loop regenerate. Their hold nodes first had 100 kohm leaks that emptied them in 0.5 ns, and those leaks were removed.
+
+## The settling bench ran for minutes
+
+The start-up bench first used the whole channel, whose ideal delay line holds the time step under its 84 ps delay for a 12 ms run. At millisecond scale the channel is its few ohms and the coupling capacitors, which the bench now uses.
