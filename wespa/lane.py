@@ -341,11 +341,32 @@ def handoff_margins(sim_time, waves, supply, after):
     return min(setups), min(holds)
 
 
+def plot_eye(path, sim_time, waves, sent, best, corner, heights, view):
+    """Draw the CTLE output folded over two UI about the sampling instants."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    first = START + pam4.PREAMBLE_SYMBOLS * UNIT_INTERVAL + best.delay
+    keep = (sim_time >= first - UNIT_INTERVAL) & (sim_time <= START + sent.size * UNIT_INTERVAL + best.delay)
+    phase = ((sim_time[keep] - first + UNIT_INTERVAL) % (2 * UNIT_INTERVAL)) - UNIT_INTERVAL
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=80)
+    axes.plot(phase * 1e12, waves["ctle"][keep] * 1e3, ",", color="tab:blue", alpha=0.5)
+    axes.axvline(0, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("CTLE output (mV differential)")
+    axes.set_title(f"Lane at {corner}, {view}: smallest eye {heights.min() * 1e3:.0f} mV", fontsize=9)
+    figure.text(0.01, 0.01, "wespa/lane.py --plot", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the wespa lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="", help="comma-separated leaves to take as behavioural views")
     parser.add_argument("--folder")
+    parser.add_argument("--plot", help="write a PNG of the CTLE output eye here")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     if behavioural == ("all",):
@@ -406,6 +427,10 @@ def main(argv=None):
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_seconds = {used:.0f}")
     print(f"lane_finfets = {count_finfets(netlist_includes(behavioural))}")
+    if args.plot:
+        plot_eye(args.plot, sim_time, waves, sent, best, args.corner, heights,
+                 "behavioural views" if behavioural else "schematic")
+        say(f"wrote {args.plot}")
     return 0
 
 
