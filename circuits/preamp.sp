@@ -9,7 +9,7 @@ Nsignaln differencep inn signaln vss nmos_slvt l=20n nfin=30 asej={aj(30)} adej=
 Ntailsignalp signalp ncml vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 60 uA a side
 Ntailsignaln signaln ncml vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ 60 uA a side
 Rsignal signalp signaln {4.7k*rscale} $ 60 uA x 4.7 kohm = 0.28 V holds the gain up to a 250 mV steer
-Csignal signalp signaln {8f*cscale} $ zero near 4 GHz offsets the two output poles
+Csignal signalp signaln {4f*cscale} $ zero near 8.5 GHz; 8 fF held charge through an outer-threshold overdrive
 
 * Threshold pair
 * Its drains are crossed against the signal pair, so the stage balances where
@@ -19,7 +19,7 @@ Nthresholdn differencen thn thresholdn vss nmos_slvt l=20n nfin=30 asej={aj(30)}
 Ntailthresholdp thresholdp ncml vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ matches the signal tails
 Ntailthresholdn thresholdn ncml vss vss nmos_slvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)} $ matches the signal tails
 Rthreshold thresholdp thresholdn {4.7k*rscale} $ matches Rsignal
-Cthreshold thresholdp thresholdn {8f*cscale} $ matches Csignal
+Cthreshold thresholdp thresholdn {4f*cscale} $ matches Csignal
 
 * Shared loads
 Rdifferencep vdd differencep {1k*rscale} $ 135 uA drop 0.135 V, which leaves the device whose gate sits at 0.625 V in saturation at ss

@@ -8,13 +8,18 @@ from wespa import measure, pam4, prepare
 UI = 62.5e-12
 
 
-def test_lag_finds_a_known_delay_and_its_sign():
-    time = np.linspace(0, 1e-9, 4001)
-    reference = np.sin(2 * np.pi * 3e9 * time) + 0.3 * np.sin(2 * np.pi * 7e9 * time)
-    delayed = np.interp(time - 7e-12, time, reference)
-    assert prepare.lag(time, reference, delayed, 30e-12) == pytest.approx(7e-12, abs=0.3e-12)
-    assert prepare.lag(time, reference, 2 * delayed, 30e-12) == pytest.approx(7e-12, abs=0.3e-12)
-    assert prepare.lag(time, delayed, reference, 30e-12) == pytest.approx(0.0, abs=0.3e-12)
+def test_open_span_centre_of_a_delayed_staircase():
+    levels = pam4.lane_pattern()
+    volts = np.array([-0.3, -0.1, 0.1, 0.3])
+    start, delay, lag = 1e-9, 0.4e-9, 12e-12
+    time = np.arange(0, start + delay + (levels.size + 3) * UI, 0.25e-12)
+    # Each symbol holds from its launch plus delay plus lag for one UI
+    index = np.clip(np.floor((time - start - delay - lag) / UI).astype(int), 0, levels.size - 1)
+    signal = volts[levels[index]]
+    centre = prepare.open_span_centre(time, signal, levels, start, UI, delay)
+    assert centre == pytest.approx(lag + UI / 2, abs=1e-12)
+    with pytest.raises(measure.MeasurementError):
+        prepare.open_span_centre(time, -np.abs(signal) - 0.01, levels, start, UI, delay)
 
 
 def test_eye_centres_and_best_delay_on_a_staircase():

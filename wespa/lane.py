@@ -269,7 +269,7 @@ def prepare_codes(folder, header, supply, behavioural, sent):
     delay = prepare.clock_delay(folder, CLOCK_PERIOD)
     target = START + best.delay + best.preamp_delay
     phase = (target - delay - EDGE / 2) % UNIT_INTERVAL
-    say(f"  clock buffer {delay * 1e12:.1f} ps, preamp {best.preamp_delay * 1e12:.1f} ps, "
+    say(f"  clock buffer {delay * 1e12:.1f} ps, preamp output centre {best.preamp_delay * 1e12:.1f} ps, "
         f"source phase {phase * 1e12:.1f} ps")
     return best, codes, balance, phase
 

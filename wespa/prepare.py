@@ -88,16 +88,25 @@ def eye_centres(time, signal, levels, start, unit_interval, delay):
     return np.array([(samples[chosen == j + 1].min() + samples[chosen == j].max()) / 2 for j in range(3)])
 
 
-def lag(time, reference, delayed, longest, step=0.25e-12):
-    """Return the delay of one waveform behind another that correlates them best, from 0 to longest."""
-    grid = np.arange(time[0], time[-1], step)
-    first = np.interp(grid, time, reference)
-    second = np.interp(grid, time, delayed)
-    first -= first.mean()
-    second -= second.mean()
-    shifts = np.arange(int(longest / step) + 1)
-    scores = [np.dot(first[:first.size - shift], second[shift:]) for shift in shifts]
-    return float(shifts[int(np.argmax(scores))] * step)
+def open_span_centre(time, signal, levels, start, unit_interval, delay, step=0.5e-12):
+    """Return the centre of the widest span of sampling offsets after delay in which the middle
+    preamp's output sign is right for every compared symbol."""
+    compared = np.arange(pam4.PREAMBLE_SYMBOLS, levels.size)
+    expected = levels[compared] >= 2
+    offsets = np.arange(-unit_interval, 1.5 * unit_interval, step)
+    right = np.array([np.array_equal(measure.sample(time, signal, start + compared * unit_interval + delay + offset) > 0,
+                                     expected) for offset in offsets])
+    if not right.any():
+        raise measure.MeasurementError("the middle preamp makes errors at every sampling offset")
+    best_start, best_length, run_start = 0, 0, None
+    for index, good in enumerate(np.append(right, False)):
+        if good and run_start is None:
+            run_start = index
+        elif not good and run_start is not None:
+            if index - run_start > best_length:
+                best_start, best_length = run_start, index - run_start
+            run_start = None
+    return float(offsets[best_start] + (best_length - 1) * step / 2)
 
 
 def analyse_front_end(folder, levels, start, unit_interval):
@@ -109,7 +118,7 @@ def analyse_front_end(folder, levels, start, unit_interval):
         delay, heights = best_delay(time, waves["ctle"], levels, start, unit_interval, search)
         centres = eye_centres(time, waves["ctle"], levels, start, unit_interval, delay)
         results.append(FrontEnd(code, delay, heights, centres,
-                                lag(time, waves["ctle"], waves["preamp"], unit_interval / 2)))
+                                open_span_centre(time, waves["preamp"], levels, start, unit_interval, delay)))
     return sorted(results, key=lambda result: -result.heights.min())
 
 

@@ -18,7 +18,7 @@ A front-end deck that ran all CTLE codes with `alter` between transients ended w
 
 ## The preamp delay read zero
 
-The first front-end analysis took the preamp delay as the sampling delay that opened the middle preamp's eye widest. The preamp output saturates, so the opening is flat over tens of picoseconds and the search returned its first point. The delay is now the lag that best correlates the preamp output with the CTLE output.
+The first front-end analysis took the preamp delay as the sampling delay that opened the middle preamp's eye widest. The preamp output saturates, so the opening is flat over tens of picoseconds and the search returned its first point. A lag from correlating the preamp output with the CTLE output then gave 6 ps, which sat 15 ps from the centre of the preamp's error-free span once the outer slicers were examined. The clock phase is now the centre of the widest span of offsets in which the middle preamp's output sign is right for every compared symbol.
 
 ## Behavioural latches stuck at mid-supply
 

@@ -127,3 +127,9 @@ Only the tt, ss and ff corners were run. The slow process at -40 C has no corner
 | The second balance sweep stopped with "no such variable", and the balance error then read the upward sweep twice. | ngspice keeps a vector in the plot of the analysis that made it, and a failed sweep left the previous plot current. | Declare every figure in the constant plot before the first analysis. |
 | Each `meas` result printed an extra `name = number` line, which the deck runner took as a figure. | ngspice prints every `meas` result. | Interpolate the crossing from the sweep vectors and read the `.ac` gains by index. |
 | `ac lin 2 100meg 8g` returned a single frequency. | ngspice gives one point for a linear sweep of two. | Sweep three points, which land on 100 MHz, 4.05 GHz and 8 GHz. |
+
+## Outer slicers kept old decisions in the lane
+
+The first transistor lane at tt made 16 symbol errors, all in the upper and lower slicers, while the CTLE eye was 110 mV high and 0.66 UI wide. Driving two preamps with the front-end run's CTLE waveform showed the cause. With the threshold at +134 mV, the upper preamp was error-free over only 8 ps of sampling phase and kept 8 wrong decisions everywhere else. An input at the far level steers the degenerated pairs past their linear range, and the 8 fF across each degeneration resistor then holds charge into the next symbols.
+
+The capacitors are now 4 fF, which puts the zero near 8.5 GHz. The same test then gives an error-free span of 44 ps for the upper preamp and 46 ps for the middle one. Without the capacitors the spans were 33 and 40 ps, and with 2 fF 39 and 44 ps.
