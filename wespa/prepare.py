@@ -110,16 +110,23 @@ def open_span_centre(time, signal, levels, start, unit_interval, delay, step=0.5
 
 
 def analyse_front_end(folder, levels, start, unit_interval):
-    """Read each code's run and return its FrontEnd, best code first."""
+    """Read each code's run and return its FrontEnd, best code first.
+
+    Only the best code's preamp output is searched for its error-free span, because a
+    code with a closed eye has none.
+    """
     results = []
     search = np.arange(0.25e-9, 0.85e-9, 0.5e-12)
     for code in CTLE_CODES:
         time, waves = measure.read_wrdata(folder / f"front{code}.txt", ["ctle", "preamp", "cm"])
         delay, heights = best_delay(time, waves["ctle"], levels, start, unit_interval, search)
         centres = eye_centres(time, waves["ctle"], levels, start, unit_interval, delay)
-        results.append(FrontEnd(code, delay, heights, centres,
-                                open_span_centre(time, waves["preamp"], levels, start, unit_interval, delay)))
-    return sorted(results, key=lambda result: -result.heights.min())
+        results.append(FrontEnd(code, delay, heights, centres, float("nan")))
+    results.sort(key=lambda result: -result.heights.min())
+    best = results[0]
+    time, waves = measure.read_wrdata(folder / f"front{best.code}.txt", ["ctle", "preamp", "cm"])
+    best.preamp_delay = open_span_centre(time, waves["preamp"], levels, start, unit_interval, best.delay)
+    return results
 
 
 def clock_deck(header, includes, clock_lines, stop):

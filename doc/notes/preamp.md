@@ -4,7 +4,7 @@
 
 `preamp` compares the CTLE output with the threshold voltage from `offset_dac` and drives the sampler's first coupled stage. Its output is positive when the input differential is above the threshold differential. It has two stages, a subtracting stage and a gain stage, and only fixed tail currents at `ncml` flow in its loads.
 
-The subtracting stage is two matched NMOS pairs of 30 fins a side. Each side has its own 6-fin tail, and a 4.7 kohm resistor between the two sources degenerates the pair. The signal pair takes `inp` and `inn`, and the threshold pair takes `thp` and `thn` with its drains crossed, so both pairs share one pair of 1 kohm loads with opposite sign. The stage therefore balances where the input equals the threshold, whatever the curvature of each pair. An 8 fF capacitor across each degeneration resistor puts a zero near 4 GHz that offsets the poles of both stages.
+The subtracting stage is two matched NMOS pairs of 30 fins a side. Each side has its own 6-fin tail, and a 4.7 kohm resistor between the two sources degenerates the pair. The signal pair takes `inp` and `inn`, and the threshold pair takes `thp` and `thn` with its drains crossed, so both pairs share one pair of 1 kohm loads with opposite sign. The stage therefore balances where the input equals the threshold, whatever the curvature of each pair. A 4 fF capacitor across each degeneration resistor puts a zero near 8.5 GHz.
 
 The gain stage is an undegenerated pair of 40 fins a side on an 8-fin tail, with 2.67 kohm loads that put the output common mode at VDD - 0.12 V. At full steering the output swings 0.12 V each side.
 
@@ -63,13 +63,13 @@ Run the bench with `python3 -m wespa.deck benches/preamp.sp --corner tt`. It wri
 
 ## Results
 
-All figures come from the schematic, in the bench runs `preamp-tt`, `preamp-ss` and `preamp-ff`. The block was sized at tt only.
+All figures come from the schematic, in the bench runs `preamp-tt`, `preamp-ss` and `preamp-ff`, rerun with the 4 fF degeneration capacitors. The block was sized at tt only. The gain at 8 GHz now misses the planned 6 dB, and `signoff/pending` lists the two rows that hold it.
 
 | Figure | Meaning | Target at tt | tt | ss | ff |
 |---|---|---|---|---|---|
-| `gain_db_0` | gain at 8 GHz, threshold 0 | 6 dB | 9.32 | 7.47 | 10.37 |
-| `gain_db_p150`, `gain_db_n150` | the same at +/-150 mV | 6 dB | 8.80 | 6.83 | 9.80 |
-| `gain_db_p250`, `gain_db_n250` | the same at +/-250 mV | 6 dB | 7.35 | 5.25 | 7.71 |
+| `gain_db_0` | gain at 8 GHz, threshold 0 | 6 dB | 6.49 | 4.58 | 8.00 |
+| `gain_db_p150`, `gain_db_n150` | the same at +/-150 mV | 6 dB | 6.10 | 4.09 | 7.54 |
+| `gain_db_p250`, `gain_db_n250` | the same at +/-250 mV | 6 dB | 4.96 | 2.83 | 5.81 |
 | `dc_gain_db_0` | gain at 100 MHz, threshold 0 | | 7.29 | 4.65 | 9.43 |
 | `dc_gain_db_p150`, `dc_gain_db_n150` | the same at +/-150 mV | | 6.99 | 4.32 | 9.04 |
 | `dc_gain_db_p250`, `dc_gain_db_n250` | the same at +/-250 mV | | 6.10 | 3.40 | 7.55 |
@@ -86,7 +86,7 @@ All figures come from the schematic, in the bench runs `preamp-tt`, `preamp-ss` 
 | `vds_margin_mv_p150`, `vds_margin_mv_n150` | the same at +/-150 mV | | 79.5 | 53.7 | 102.8 |
 | `loop_gain_first` | feedback loop gain on the difference nodes, estimated from the operating point | | 0.384 | 0.336 | 0.422 |
 | `loop_gain_second` | the same on the outputs | | 0.387 | 0.341 | 0.427 |
-| `input_cap_ff` | capacitance of one input pin at 4 GHz, differential drive | 1 fF | 0.78 | 0.77 | 0.81 |
+| `input_cap_ff` | capacitance of one input pin at 4 GHz, differential drive | 1 fF | 0.73 | 0.70 | 0.77 |
 | `measure_failures` | sweeps without a crossing of the right sign | 0 | 0 | 0 | 0 |
 
 The worst margin at every corner falls at +/-250 mV, shared at ss between the signal device whose gate is high and the tail under the other side.
@@ -109,7 +109,7 @@ The subtracting stage keeps its gain above 0.4 only out to a 250 mV steer. With 
 
 The ss margins assume the 0.5 V input common mode of the plan. The CTLE's own bench puts its output at 0.465 V at ss, and a copy of this bench with both common modes at that level gave a smallest margin of -4 mV at +/-250 mV, in the tail under the low side (that copy run at ss, schematic).
 
-At ss the gain at 8 GHz stands up to 2.8 dB above the gain at 100 MHz. The peaking comes from the degeneration capacitors, and the gain at 100 MHz falls because gm/Id is lower at 105 C.
+With 4 fF degeneration capacitors the gain at 8 GHz sits below the gain at 100 MHz at every corner. The gain at 100 MHz falls at ss because gm/Id is lower at 105 C.
 
 The fixed 20 uA reference in the bench raises every I x R drop at ss by the resistor spread, which `bias_gen` would cancel. That is why the output common mode reads 17 mV low at ss.
 
