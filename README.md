@@ -22,7 +22,23 @@ iref -> bias_gen -> ncml (replica-held I x R) and nbias (iref mirror)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, that is pre-layout ngspice on the ASAP7 models, in the lane bench runs `lane-tt`, `lane-ss` and `lane-ff` (`make lane CORNER=...`). The same bench runs in `signoff run` at those corners. None comes from the model, which is not built yet, or from an extracted layout, since nothing analog is drawn on this kit.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Symbol errors after the demux, 127 symbols (254 bits) | 0 | 0 | 34 (unmet, pending) | 0 |
+| Preamble errors, last 16 preamble symbols | | 0 | 3 | 0 |
+| Smallest vertical eye at the preamp inputs (mVppd) | 40 at ss | 110.4 | 109.1 | 107.9 |
+| Smallest eye width there (UI) | 0.3 at ss | 0.656 | 0.688 | 0.625 |
+| Supply current over the compared window (mA) | | 17.9 | 14.7 | 22.1 |
+| Energy from pads to the CMOS 1:2 outputs (pJ/bit) | 1.5 at tt | 0.392 | 0.306 | 0.507 |
+| Differential offset at the pads before the preamble (mV) | | 0.000 | 0.000 | 0.000 |
+| CMOS 1:2 input setup and hold to clk_2g (ps) | 60 planned | 180, 70 | 34, 94 | 172, 76 |
+| CTLE code found by the front-end run | | 3 | 2 | 4 |
+| Threshold codes, upper, middle, lower | | 166, 128, 89 | 166, 128, 89 | 164, 128, 91 |
+| Thresholds on transistors at those codes (mV) | | 133.6, 1.8, -133.6 | 133.0, 1.7, -133.0 | 127.4, 1.8, -127.4 |
+
+The lane holds 1,560 FinFETs in the slice, plus the 24 capture registers on their own supply. Each lane took about 27 CPU minutes on one thread, of which the 13.4 ns transient took 17 to 20 minutes and the preparation runs the rest (1,603 s at tt, 1,442 s at ss and 1,594 s at ff). At ss the lane makes 34 symbol errors, all on the odd outputs of the 4 GHz coupled-latch stages, and `signoff/pending` lists that row with the other open items. `doc/datasheet.md` gives the block figures and `doc/eye_tt.png` the CTLE eye at tt, drawn by `plot_eye` in `wespa/lane.py` from the waveforms of `lane-tt`.
 
 ## Using it
 

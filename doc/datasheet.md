@@ -17,7 +17,7 @@ wespa receives 32 Gb/s PAM4 at 16 GBd from a pad pair and delivers 24 deserializ
 
 ## Lane
 
-LANE_TABLE
+The lane's figures are in the results table of the README, from the lane bench runs `lane-tt`, `lane-ss` and `lane-ff`. The slice draws 17.9 mA at tt, or 0.392 pJ/bit, and carries 127 PAM4 symbols with no error at tt and ff.
 
 ## Blocks
 

@@ -9,7 +9,7 @@ These are the runs that brought the lane up at tt, and the failures met on the w
 | all behavioural | every leaf but `rx_term` behavioural | 0 symbol errors of 127, 0 preamble errors, eyes of 126, 133 and 131 mV and 0.56 UI at the CTLE output |
 | cumulative swaps | `bias_gen`, then `ctle`, `offset_dac`, `preamp` and `cl_pair` swapped in one at a time, the rest behavioural | no result: the operating point failed in every mixed lane, with singular matrices at the bias replica, the behavioural CMOS latches' hold nodes and the registers' internal nodes |
 | first transistor lane | every leaf transistors | 16 symbol errors, all in the upper and lower slicers, 2 preamble errors, eyes of 111, 120 and 113 mV and 0.66 UI |
-| second transistor lane | every leaf transistors, preamp with 4 fF degeneration capacitors, phase from the preamp's error-free span | SECOND_RUN |
+| second transistor lane | every leaf transistors, preamp with 4 fF degeneration capacitors, phase from the preamp's error-free span | 0 symbol errors of 127, 0 preamble errors, eyes of 110, 120 and 113 mV and 0.66 UI, 17.9 mA |
 
 The mixed lanes did not reach a transient, so the block that broke the first transistor lane was found instead by replaying the front-end run's CTLE waveform into the preamp alone (see the preamp's note).
 
