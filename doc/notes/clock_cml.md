@@ -2,7 +2,7 @@
 
 ## Design
 
-The 8 GHz clock enters `ckbuf_cml`, which terminates it in 100 ohm and drives the 8 GHz trunk. The trunk clocks the three samplers and `div2_cml`. The divider's I output feeds a minimum `cml_buf` and a tapered chain of `cml_buf` at sizes 2, 4 and 8, which ends in `cq_replica`. The Q output feeds a second minimum `cml_buf` and then `cml2cmos`. Every stage has resistor loads and its tail at `ncml`, and each resistor is sized so that the tail current times the load gives the 0.45 VDD swing. This first cut does not use the plan's PMOS loads on a fixed current for the chain.
+The 8 GHz clock enters `ckbuf_cml`, which terminates it in 100 ohm and drives the 8 GHz trunk. The trunk clocks the three samplers and `div2_cml`. The divider's I output feeds a minimum `cml_buf` and a tapered chain of `cml_buf` at sizes 2, 4 and 8, which ends in `cq_replica`. The inverted Q output feeds a second minimum `cml_buf` and then `cml2cmos`, which puts the edges of clk_2g near the centres of the CMOS 1:2 input bits. Every stage has resistor loads and its tail at `ncml`, and each resistor is sized so that the tail current times the load gives the 0.45 VDD swing. This first cut does not use the plan's PMOS loads on a fixed current for the chain.
 
 `ckbuf_cml` has two 50 ohm legs to a centre tap, which a 1 pF capacitor holds to `vss`. The source therefore sets the input common mode. One CML stage follows, with a 150-fin tail and a 150-fin pair a side under 210 ohm loads. Its 1.5 mA is more than the swing needs, and it buys sharp trunk edges for the samplers.
 
