@@ -38,7 +38,7 @@ Every figure below comes from the schematic, that is pre-layout ngspice on the A
 | Threshold codes, upper, middle, lower | | 166, 128, 89 | 166, 128, 89 | 164, 128, 91 |
 | Thresholds on transistors at those codes (mV) | | 133.6, 1.8, -133.6 | 133.0, 1.7, -133.0 | 127.4, 1.8, -127.4 |
 
-The lane holds 1,560 FinFETs in the slice, plus the 24 capture registers on their own supply. Each lane took about 27 CPU minutes on one thread, of which the 13.4 ns transient took 17 to 20 minutes and the preparation runs the rest (1,603 s at tt, 1,442 s at ss and 1,594 s at ff). At ss the lane makes 34 symbol errors, all on the odd outputs of the 4 GHz coupled-latch stages, and `signoff/pending` lists that row with the other open items. `doc/datasheet.md` gives the block figures and `doc/eye_tt.png` the CTLE eye at tt, drawn by `plot_eye` in `wespa/lane.py` from the waveforms of `lane-tt`.
+The lane holds 1,560 FinFETs in the slice, plus the 24 capture registers on their own supply. Each lane took about 27 CPU minutes on one thread, of which the 13.4 ns transient took 17 to 20 minutes and the preparation runs the rest (1,603 s at tt, 1,442 s at ss and 1,594 s at ff). At ss the lane makes 34 symbol errors, all on the odd outputs of the 4 GHz coupled-latch stages, and `signoff/pending` lists that row with the other open items. With every wire load doubled at ss the smallest eye is 109.6 mV, which meets the stretch row. `doc/datasheet.md` gives the block figures and `doc/eye_tt.png` the CTLE eye at tt, drawn by `plot_eye` in `wespa/lane.py` from the waveforms of `lane-tt`.
 
 ## Using it
 
@@ -49,7 +49,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make lane CORNER=ss` | Runs the whole transistor lane at one corner (tt by default) and prints symbol errors after the demux, eye height and width, and supply current |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-Both commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use.
+Both commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 30 minutes on 8 cores and ended SIGNOFF OPEN, with the four lanes running side by side.
 
 ## The lane bench
 
