@@ -10,7 +10,7 @@ import dataclasses
 
 import numpy as np
 
-from wespa import deck, measure, pam4
+from wespa import measure, pam4
 
 CTLE_CODES = tuple(range(8))
 FRONT_END_LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "bias_gen")
