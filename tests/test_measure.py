@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wespa import d2gmap, lane, measure, pam4
+from wespa import d2gmap, lane, measure, netlist, pam4
 
 UI = lane.UNIT_INTERVAL
 
@@ -164,8 +164,8 @@ def test_sampling_outside_the_waveform_fails():
 
 
 def test_finfet_count_follows_the_hierarchy(tmp_path):
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text("""* test cells
+    cells = tmp_path / "cells.sp"
+    cells.write_text("""* test cells
 .subckt leaf a b vss
 N1 a b vss vss nmos_slvt l=20n nfin=2
 N2 b a vss vss nmos_slvt l=20n nfin=2 $ reason
@@ -182,7 +182,7 @@ x2 a b vss leaf
 N3 a a vss vss nmos_slvt l=20n nfin=1
 .ends wespa_rx
 """)
-    assert lane.count_finfets([netlist]) == 7
-    netlist.write_text(netlist.read_text().replace("x2 a b vss leaf", "x2 a b vss missing"))
-    with pytest.raises(lane.deck.SimulationError):
-        lane.count_finfets([netlist])
+    assert netlist.count_finfets([cells]) == 7
+    cells.write_text(cells.read_text().replace("x2 a b vss leaf", "x2 a b vss missing"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.count_finfets([cells])

@@ -3,6 +3,8 @@
 import pathlib
 import sys
 
+from wespa.netlist import NetlistError, read_subcircuits
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 TABLE = ROOT / "wespa" / "d2g_table.py"
@@ -14,46 +16,12 @@ STAGE_OUTPUTS = {
 }
 
 
-class NetlistError(RuntimeError):
-    """The netlist does not describe the expected data path."""
-
-
-def read_subcircuits(paths):
-    """Return {name: (ports, instances)} with instances as (name, nets, cell)."""
-    subcircuits = {}
-    for path in paths:
-        lines = []
-        for raw in pathlib.Path(path).read_text().splitlines():
-            line = raw.split("$")[0].rstrip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
-        for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word]
-                current = (words[1], ports, [])
-            elif keyword == ".ends" and current:
-                subcircuits[current[0]] = (current[1], current[2])
-                current = None
-            elif current and keyword.startswith("x"):
-                nets = [word for word in words[1:] if "=" not in word]
-                current[2].append((words[0], nets[:-1], nets[-1]))
-    return subcircuits
-
-
 def driver(subcircuits, cell, net):
     """Return the instance, its cell and the port name that drives net inside cell."""
-    ports, instances = subcircuits[cell]
-    for name, nets, child in instances:
+    for name, nets, child in subcircuits[cell].instances:
         if child not in subcircuits:
             continue
-        child_ports = subcircuits[child][0]
+        child_ports = subcircuits[child].ports
         for port, connected in zip(child_ports, nets):
             if connected == net and (port in STAGE_OUTPUTS.get(child, {}) or port == "out"):
                 return name, child, port, dict(zip(child_ports, nets))
@@ -78,11 +46,9 @@ def trace_stream(subcircuits, slicer_pin):
 
 def build_table(paths=None):
     """Return [(d2g index, slicer, stream)] for the 24 outputs of wespa_rx."""
-    # Take port lists from the behavioural views where a leaf is still missing
-    default = sorted((CIRCUITS / "behavioural").glob("*.sp")) + sorted(CIRCUITS.glob("*.sp"))
-    subcircuits = read_subcircuits(paths or default)
-    top_ports, instances = subcircuits["wespa_rx"]
-    slicer_ports = subcircuits["slicer"][0]
+    subcircuits = read_subcircuits(paths or sorted(CIRCUITS.glob("*.sp")))
+    top_ports, instances = subcircuits["wespa_rx"].ports, subcircuits["wespa_rx"].instances
+    slicer_ports = subcircuits["slicer"].ports
     table = []
     for index in range(24):
         pin = f"d{index}"

@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from wespa import corners, d2gmap, deck, measure, pam4, prepare
+from wespa import corners, d2gmap, deck, measure, netlist, pam4, prepare
 
 ROOT = corners.ROOT
 UNIT_INTERVAL = 62.5e-12
@@ -37,8 +37,8 @@ def kit_cells(folder):
     """Copy the capture cells from the kit's schematic netlist, with devices named N for OSDI.
 
     The kit's extracted netlist of DFFHQNx1 holds femtofarad RC meshes that took 24 registers
-    over 5 CPU minutes for 2 ns, so the registers take the kit's schematic netlist, and their
-    clock pins get the extracted pin capacitance as a wire load in capture_registers.
+    over 5 CPU minutes for 2 ns, so the registers take the kit's schematic netlist, and
+    capture_registers adds an estimated 0.1 fF of wiring a clock pin.
     """
     source = corners.PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
     lines = source.read_text().splitlines()
@@ -59,19 +59,7 @@ def kit_cells(folder):
 
 def netlist_includes(behavioural=()):
     """Return the files that define the slice: leaves, then levels."""
-    files = []
-    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
-    if signoff_netlist and not behavioural:
-        files.append(pathlib.Path(signoff_netlist))
-    else:
-        for leaf in LEAVES:
-            view = "behavioural/" if leaf in behavioural else ""
-            path = ROOT / "circuits" / f"{view}{leaf}.sp"
-            if not path.exists():
-                raise deck.SimulationError(f"{path} does not exist")
-            files.append(path)
-    files += [ROOT / "circuits" / f"{level}.sp" for level in LEVELS]
-    return files
+    return leaf_includes(LEAVES, behavioural) + [ROOT / "circuits" / f"{level}.sp" for level in LEVELS]
 
 
 def code_sources(ctle_code, thresholds):
@@ -113,7 +101,7 @@ def transmitter(levels, start):
     ]
 
 
-def clock_source(phase, stop):
+def clock_source(phase):
     """Return the 8 GHz clock: 0.6 Vpp a side open circuit behind 50 ohm, delayed by phase."""
     delay = phase % CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - EDGE
@@ -131,8 +119,8 @@ def clock_source(phase, stop):
 def capture_registers():
     """Return the logic's first registers on a supply of their own: DFFHQNx1 and INVx1."""
     lines = ["* Capture registers, kit cells, not counted in the slice's current",
-             "* Ramp their supply from zero, because the kit's rvt flip-flop finds no operating",
-             "* point of its own at -40 C.",
+             "* Ramp their supply from zero, as the CMOS stage bench does, where a direct",
+             "* operating point of the kit's rvt register returned NaN at -40 C.",
              "Vddcapture vddcap 0 PWL(0 0 200p {vdd})"]
     for bit in range(24):
         lines.append(f"xflop{bit} clk2g d{bit} qn{bit} vddcap 0 DFFHQNx1_ASAP7_75t_R")
@@ -158,7 +146,7 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels)
     lines += ["* Supplies", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]
     lines += transmitter(levels, START)
     lines += ["* Channel with far-end coupling", "xchannel txp txn padp padn channel"]
-    lines += clock_source(phase, stop)
+    lines += clock_source(phase)
     lines += code_sources(ctle_code, thresholds)
     lines += slice_instance()
     lines += capture_registers()
@@ -219,7 +207,11 @@ def leaf_includes(leaves, behavioural):
     signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
     if signoff_netlist and not behavioural:
         return [pathlib.Path(signoff_netlist)]
-    return [ROOT / "circuits" / ("behavioural/" if leaf in behavioural else "") / f"{leaf}.sp" for leaf in leaves]
+    files = [ROOT / "circuits" / ("behavioural/" if leaf in behavioural else "") / f"{leaf}.sp" for leaf in leaves]
+    missing = [str(path) for path in files if not path.exists()]
+    if missing:
+        raise deck.SimulationError(f"missing subcircuit files: {', '.join(missing)}")
+    return files
 
 
 def prepare_codes(folder, header, supply, behavioural, sent):
@@ -264,7 +256,7 @@ def prepare_codes(folder, header, supply, behavioural, sent):
     say("clock buffer delay with its real load")
     includes = leaf_includes(prepare.CLOCK_LEAVES, behavioural) + [ROOT / "circuits" / f"{level}.sp"
                                                                      for level in ("demux12_cml", "clockpath")]
-    (folder / "clock.sp").write_text(prepare.clock_deck(header, includes, clock_source(0.0, 0), 2e-9))
+    (folder / "clock.sp").write_text(prepare.clock_deck(header, includes, clock_source(0.0), 2e-9))
     deck.run_ngspice("clock.sp", folder)
     delay = prepare.clock_delay(folder, CLOCK_PERIOD)
     target = START + best.delay + best.preamp_delay
@@ -288,40 +280,6 @@ def eye_figures(sim_time, waves, sent, best):
     heights = measure.eye_heights(measure.sample(sim_time, waves["ctle"], instants), levels)
     widths = measure.eye_widths(sim_time, waves["ctle"], instants, levels, UNIT_INTERVAL)
     return heights, widths
-
-
-def count_finfets(paths, top="wespa_rx"):
-    """Return the number of FinFET instances under top, counted through the hierarchy."""
-    devices, children = {}, {}
-    current = None
-    for path in paths:
-        joined = []
-        for line in pathlib.Path(path).read_text().splitlines():
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                devices[current], children[current] = 0, []
-            elif keyword == ".ends":
-                current = None
-            elif current and keyword.startswith("n"):
-                devices[current] += 1
-            elif current and keyword.startswith("x"):
-                children[current].append([word for word in words if "=" not in word][-1].lower())
-
-    def total(cell):
-        if cell not in devices:
-            raise deck.SimulationError(f"subcircuit {cell} is not defined")
-        return devices[cell] + sum(total(child) for child in children[cell])
-
-    return total(top)
 
 
 def handoff_margins(sim_time, waves, supply, after):
@@ -426,7 +384,7 @@ def main(argv=None):
     print(f"clock_phase_ps = {phase * 1e12:.2f}")
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_seconds = {used:.0f}")
-    print(f"lane_finfets = {count_finfets(netlist_includes(behavioural))}")
+    print(f"lane_finfets = {netlist.count_finfets(netlist_includes(behavioural))}")
     if args.plot:
         plot_eye(args.plot, sim_time, waves, sent, best, args.corner, heights,
                  "behavioural views" if behavioural else "schematic")
@@ -437,6 +395,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (deck.SimulationError, measure.MeasurementError, d2gmap.NetlistError) as error:
+    except (deck.SimulationError, measure.MeasurementError, netlist.NetlistError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

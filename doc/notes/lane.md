@@ -17,7 +17,7 @@ The mixed lanes did not reach a transient, so the block that broke the first tra
 
 The kit's extracted DFFHQNx1 failed every operating-point method in ngspice, and with a 1 Gohm shunt on every node one register took 71 s for 2 ns. The extracted netlist holds RC meshes of a few milliohms and attofarads, on which the trapezoidal rule rings and the time step collapses. Gear integration brought one register to 5 s, but 24 registers still took over 5 minutes for 2 ns.
 
-The lane now takes DFFHQNx1 and INVx1 from the kit's schematic netlist, with the devices renamed for OSDI and W dropped, and adds 0.1 fF a clock pin for the extracted wiring. The registers' own supply ramps from zero in 200 ps, because the kit's rvt register returns NaN in a direct operating point at -40 C. The registers are bench parts on a supply of their own, so neither change touches the slice or its current.
+The lane now takes DFFHQNx1 and INVx1 from the kit's schematic netlist, with the devices renamed for OSDI and W dropped, and adds an estimated 0.1 fF of wiring a clock pin in place of the extracted meshes. The registers' own supply ramps from zero in 200 ps, as in the CMOS stage bench, where a direct operating point of the kit's rvt register returned NaN at -40 C. A 1 Gohm shunt on every node then keeps the unpowered registers from leaving nodes floating at the operating point. The registers are bench parts on a supply of their own, so none of this touches the slice or its current.
 
 ## The kit's cells came out with missing subcircuits
 
