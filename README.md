@@ -49,7 +49,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make lane CORNER=ss` | Runs the whole transistor lane at one corner (tt by default) and prints symbol errors after the demux, eye height and width, and supply current |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-Both commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 30 minutes on 8 cores and ended SIGNOFF OPEN, with the four lanes running side by side.
+Both commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib and pytest on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 27 to 30 minutes on 8 cores in two runs and ended SIGNOFF OPEN both times, with the four lanes running side by side.
 
 ## The lane bench
 
