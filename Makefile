@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
 .PHONY: venv lane test unit signoff d2g clean
 

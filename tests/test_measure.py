@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wespa import d2gmap, lane, measure, netlist, pam4
+from wespa import d2gmap, decode, lane, measure, netlist, pam4
 
 UI = lane.UNIT_INTERVAL
 
@@ -110,10 +110,10 @@ def test_words_decode_through_the_map():
         for bit, slicer, stream in table:
             level = levels[8 * n + stream]
             words[n, bit] = level >= 3 - slicer
-    assert np.array_equal(lane.words_to_levels(words, table), levels)
+    assert np.array_equal(decode.words_to_levels(words, table), levels)
     # The map d2g[4*s+k] reaches 12 bits, mixes slicers and must not decode
     four_streams = [(4 * s + k, s, k) for s in range(3) for k in range(4)]
-    assert not np.array_equal(lane.words_to_levels(words, four_streams), levels)
+    assert not np.array_equal(decode.words_to_levels(words, four_streams), levels)
 
 
 def test_alignment_finds_a_shift():
@@ -131,11 +131,11 @@ def test_compare_counts_errors_in_the_window():
     first = 20
     received = sent[first:first + 136].copy()
     capture_times = start + latency + (first + np.arange(17) * 8) * UI
-    errors, checked, preamble_errors, aligned = lane.compare(received, capture_times, sent, start, latency)
+    errors, checked, preamble_errors, aligned = decode.compare(received, capture_times, sent, start, latency)
     assert (errors, checked, preamble_errors, aligned) == (0, 124, 0, 20)
     received[40] = (received[40] + 2) % 4
     received[5] = (received[5] + 1) % 4
-    errors, _, preamble_errors, _ = lane.compare(received, capture_times, sent, start, latency)
+    errors, _, preamble_errors, _ = decode.compare(received, capture_times, sent, start, latency)
     assert (errors, preamble_errors) == (1, 1)
 
 
