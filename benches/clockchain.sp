@@ -7,9 +7,11 @@ Vckbuf vdd vdd_ckbuf 0
 Vdivider vdd vdd_divider 0
 Vbufferi vdd vdd_bufferi 0
 Vbufferq vdd vdd_bufferq 0
+Vreplica vdd vdd_replica 0
+Vconverter vdd vdd_converter 0
 Vchain2 vdd vdd_chain2 0
 Vchain4 vdd vdd_chain4 0
-Vchain8 vdd vdd_chain8 0
+Vchain6 vdd vdd_chain6 0
 
 * Bias
 Ireference vdd iref 20u
@@ -30,29 +32,38 @@ xckbuf ckinp ckinn ck8p ck8n ncml vdd_ckbuf 0 ckbuf_cml
 Cwck8p ck8p 0 {6f*cscale*wirescale}
 Cwck8n ck8n 0 {6f*cscale*wirescale}
 
-* Stand in for the gates that follow
+* Stand in for the gates beyond the clock blocks
 * These carry no cscale, because they model FinFET gates and not passives.
 * The nine cl_pair stages of the three samplers switch 8.2 fF each side,
-* taken from the clock charge of three demux12_cml at tt. cq_replica's
-* input is estimated at 2 fF and cml2cmos at 0.5 fF.
+* taken from the clock charge of three demux12_cml at tt. Each of the six
+* 4 GHz stages takes 3.0 fF a side by the same measure, and div2_cmos
+* presents 0.2 fF at its clock input.
 Csamplerp ck8p 0 8.2f
 Csamplern ck8n 0 8.2f
-Creplicap replicap 0 2f
-Creplican replican 0 2f
-Cconverterp converterp 0 0.5f
-Cconvertern convertern 0 0.5f
+Cstagesp ck4p 0 18f
+Cstagesn ck4n 0 18f
+Cdivider ck4cmos 0 0.2f
 
 * Divider
 xdivider ck8p ck8n ip in qp qn ncml vdd_divider 0 div2_cml
 
 * Minimum buffers
+* The second buffer reads I inverted, so that the converted clock rises when I falls.
 xbufferi ip in chainp chainn ncml vdd_bufferi 0 cml_buf size=1
-xbufferq qp qn converterp convertern ncml vdd_bufferq 0 cml_buf size=1
+xbufferq in ip converterp convertern ncml vdd_bufferq 0 cml_buf size=1
 
 * Tapered chain
 xchain2 chainp chainn c2p c2n ncml vdd_chain2 0 cml_buf size=2
 xchain4 c2p c2n c4p c4n ncml vdd_chain4 0 cml_buf size=4
-xchain8 c4p c4n replicap replican ncml vdd_chain8 0 cml_buf size=8
+xchain6 c4p c4n replicap replican ncml vdd_chain6 0 cml_buf size=6
+
+* Replica and 4 GHz trunk
+xreplica replicap replican ck4p ck4n ncml vdd_replica 0 cq_replica size=5
+Cwck4p ck4p 0 {6f*cscale*wirescale}
+Cwck4n ck4n 0 {6f*cscale*wirescale}
+
+* Converter of the CMOS stages' clock
+xconverter converterp convertern ck4cmos nbias vdd_converter 0 cml2cmos
 
 .control
 * Run the nominal clock
@@ -62,6 +73,7 @@ let clock = v(ck8p)-v(ck8n)
 let idiff = v(ip)-v(in)
 let qdiff = v(qp)-v(qn)
 let chain = v(replicap)-v(replican)
+let clock4 = v(ck4p)-v(ck4n)
 let imagnitude = abs(idiff)
 
 * Find the first full toggle
@@ -76,6 +88,12 @@ meas tran out1 when chain=0 cross=1 from=$&edge1 > /dev/null
 meas tran out2 when chain=0 cross=1 from=$&edge2 > /dev/null
 let chain_delay_ps = (out1-edge1+out2-edge2)*0.5e12
 echo "chain_delay_ps = $&chain_delay_ps"
+
+* Measure the 4 GHz trunk on the same edges
+meas tran trunk1 when clock4=0 cross=1 from=$&edge1 > /dev/null
+meas tran trunk2 when clock4=0 cross=1 from=$&edge2 > /dev/null
+let clock4_delay_ps = (trunk1-edge1+trunk2-edge2)*0.5e12
+echo "clock4_delay_ps = $&clock4_delay_ps"
 
 * Measure the chain duty cycle
 meas tran high when chain=0 rise=1 from=2n > /dev/null
@@ -117,17 +135,23 @@ meas tran ibufferi avg i(vbufferi) from=2n to=3n > /dev/null
 meas tran ibufferq avg i(vbufferq) from=2n to=3n > /dev/null
 meas tran ichain2 avg i(vchain2) from=2n to=3n > /dev/null
 meas tran ichain4 avg i(vchain4) from=2n to=3n > /dev/null
-meas tran ichain8 avg i(vchain8) from=2n to=3n > /dev/null
+meas tran ichain6 avg i(vchain6) from=2n to=3n > /dev/null
+meas tran ireplica avg i(vreplica) from=2n to=3n > /dev/null
+meas tran iconverter avg i(vconverter) from=2n to=3n > /dev/null
 let ckbuf_supply_ma = ickbuf*1e3
 let divider_supply_ma = idivider*1e3
 let buffer_i_supply_ma = ibufferi*1e3
 let buffer_q_supply_ma = ibufferq*1e3
-let chain_supply_ma = (ichain2+ichain4+ichain8)*1e3
+let chain_supply_ma = (ichain2+ichain4+ichain6)*1e3
 echo "ckbuf_supply_ma = $&ckbuf_supply_ma"
 echo "divider_supply_ma = $&divider_supply_ma"
 echo "buffer_i_supply_ma = $&buffer_i_supply_ma"
 echo "buffer_q_supply_ma = $&buffer_q_supply_ma"
+let replica_supply_ma = ireplica*1e3
+let converter_supply_ma = iconverter*1e3
 echo "chain_supply_ma = $&chain_supply_ma"
+echo "replica_supply_ma = $&replica_supply_ma"
+echo "converter_supply_ma = $&converter_supply_ma"
 
 * Check saturation with the clock held at its crossing
 * The divider's clock switches are left out, because they work in triode.
@@ -161,9 +185,9 @@ let margin[21] = v(xchain2.tail)-@n.xchain2.ntail[vdssat]
 let margin[22] = v(c4n)-v(xchain4.tail)-@n.xchain4.ninp[vdssat]
 let margin[23] = v(c4p)-v(xchain4.tail)-@n.xchain4.ninn[vdssat]
 let margin[24] = v(xchain4.tail)-@n.xchain4.ntail[vdssat]
-let margin[25] = v(replican)-v(xchain8.tail)-@n.xchain8.ninp[vdssat]
-let margin[26] = v(replicap)-v(xchain8.tail)-@n.xchain8.ninn[vdssat]
-let margin[27] = v(xchain8.tail)-@n.xchain8.ntail[vdssat]
+let margin[25] = v(replican)-v(xchain6.tail)-@n.xchain6.ninp[vdssat]
+let margin[26] = v(replicap)-v(xchain6.tail)-@n.xchain6.ninn[vdssat]
+let margin[27] = v(xchain6.tail)-@n.xchain6.ntail[vdssat]
 let saturation_margin_v = vecmin(margin)
 echo "saturation_margin_v = $&saturation_margin_v"
 

@@ -46,11 +46,11 @@ Vdddemux vdddemux 0 pwl(0 0 200p {vdd})
 Vdddivider vdddivider 0 pwl(0 0 200p {vdd})
 Vddload vddload 0 pwl(0 0 200p {vdd})
 
-* Make nbias until bias_gen exists
-.func aj(n) {n*1.188e-15}
-.func pj(n) {(n*54+88)*1e-9}
-Iref vddload nbias 20u
-Nbias nbias nbias 0 0 nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ 10 uA a fin, as nbias is defined
+* Bias from the reference current
+* Keep the reference on from the start, as the SoC's bandgap is. Ramped with the supplies,
+* its 20 uA took about 1.4 ns to charge the nbias capacitor, and the clock converter started late.
+Ireference vddload iref 20u
+Xbias iref nbias ncml vddload 0 bias_gen
 
 * Send PRBS7 at 4 Gb/s
 * The pattern is x^7 + x^6 + 1 from all ones, 52 bits with 15 ps edges centred on multiples of 250 ps.

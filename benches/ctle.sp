@@ -1,15 +1,13 @@
 ctle bench
-.func aj(n) {n*1.188e-15}
-.func pj(n) {(n*54+88)*1e-9}
 
 * Supplies
 * Feed the equalizer from its own source, so that supply_ma holds its current alone.
 Vsupply vdd 0 {vdd}
 Vctle vddctle 0 {vdd}
 
-* Bias until bias_gen exists
-Iref 0 ncml 20u
-Nbias ncml ncml 0 0 nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+* Bias from the reference current
+Ireference vdd iref 20u
+Xbias iref nbias ncml vdd 0 bias_gen
 
 * Transmitter, 50 ohm a side
 * Each side's open-circuit level is twice its pad level. The staircase holds zero
@@ -30,10 +28,16 @@ Vcode1 code1 0 {vdd}
 Vcode2 code2 0 {vdd}
 
 * Output load
-* Three preamp inputs are estimated at 3 fF a side until the preamp exists,
-* and the output wire carries its 3 fF estimate.
-Cpreampp outp 0 {3f*cscale}
-Cpreampn outn 0 {3f*cscale}
+* The three slicers' preamps take their thresholds from DACs at the lane's codes
+* at tt (166, 128 and 89), and the output wire carries its 3 fF estimate. The
+* preamp outputs carry only their own wiring, because the sampler beyond them
+* does not reach the CTLE.
+Xdacupper 0 vdd vdd 0 0 vdd 0 vdd upperthp upperthn ncml vdd 0 offset_dac
+Xdacmiddle 0 0 0 0 0 0 0 vdd middlethp middlethn ncml vdd 0 offset_dac
+Xdaclower vdd 0 0 vdd vdd 0 vdd 0 lowerthp lowerthn ncml vdd 0 offset_dac
+Xpreampupper outp outn upperthp upperthn upperp uppern ncml vdd 0 preamp
+Xpreampmiddle outp outn middlethp middlethn middlep middlen ncml vdd 0 preamp
+Xpreamplower outp outn lowerthp lowerthn lowerp lowern ncml vdd 0 preamp
 Cwirep outp 0 {3f*cscale*wirescale}
 Cwiren outn 0 {3f*cscale*wirescale}
 

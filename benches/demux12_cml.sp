@@ -11,6 +11,7 @@ Vsampler supply vddsampler 0
 Vstageeven supply vddeven 0
 Vstageodd supply vddodd 0
 Vreplica supply vddreplica 0
+Vconverters supply vddconverters 0
 
 * Bias the tails from the reference current
 Ireference supply iref 20u
@@ -48,9 +49,9 @@ Rclock4n clock4sourcen replican 100
 Xreplica replicap replican clock4p clock4n ncml vddreplica 0 cq_replica size=5
 
 * Load the 4 GHz clock with four more 4 GHz stages and the trunk
-* Each 4 GHz stage takes 2.5 fF a side, from the charge its clock pins draw on an edge.
-Cstages4p clock4p 0 {10f*cscale}
-Cstages4n clock4n 0 {10f*cscale}
+* Each 4 GHz stage takes 3.0 fF a side, from the charge its clock pins draw on an edge.
+Cstages4p clock4p 0 {12f*cscale}
+Cstages4n clock4n 0 {12f*cscale}
 Ctrunk4p clock4p 0 {6f*cscale*wirescale}
 Ctrunk4n clock4n 0 {6f*cscale*wirescale}
 
@@ -58,19 +59,19 @@ Ctrunk4n clock4n 0 {6f*cscale*wirescale}
 Xsampler dp dn clock8p clock8n evenp evenn oddp oddn ncml vddsampler 0 demux12_cml size=1
 
 * Split each stream into two 4 Gb/s streams
-Xstageeven evenp evenn clock4p clock4n evenevenp evenevenn evenoddp evenoddn ncml vddeven 0 demux12_cml size=0.75
-Xstageodd oddp oddn clock4p clock4n oddevenp oddevenn oddoddp oddoddn ncml vddodd 0 demux12_cml size=0.75
+Xstageeven evenp evenn clock4p clock4n evenevenp evenevenn evenoddp evenoddn ncml vddeven 0 demux12_cml size=0.75 holdfins=12
+Xstageodd oddp oddn clock4p clock4n oddevenp oddevenn oddoddp oddoddn ncml vddodd 0 demux12_cml size=0.75 holdfins=12
 
-* Load the outputs with the cml2cmos inputs
-* Each cml2cmos input is taken as 0.5 fF a side until that block exists.
-Ceveneven1 evenevenp 0 {0.5f*cscale}
-Ceveneven2 evenevenn 0 {0.5f*cscale}
-Cevenodd1 evenoddp 0 {0.5f*cscale}
-Cevenodd2 evenoddn 0 {0.5f*cscale}
-Coddeven1 oddevenp 0 {0.5f*cscale}
-Coddeven2 oddevenn 0 {0.5f*cscale}
-Coddodd1 oddoddp 0 {0.5f*cscale}
-Coddodd2 oddoddn 0 {0.5f*cscale}
+* Convert the outputs to CMOS
+* Each converter drives a demux12_cmos input, which presents about 1 fF through its open pass gate.
+Xconverteveneven evenevenp evenevenn cmoseveneven nbias vddconverters 0 cml2cmos
+Xconverterevenodd evenoddp evenoddn cmosevenodd nbias vddconverters 0 cml2cmos
+Xconverteroddeven oddevenp oddevenn cmosoddeven nbias vddconverters 0 cml2cmos
+Xconverteroddodd oddoddp oddoddn cmosoddodd nbias vddconverters 0 cml2cmos
+Cdemuxeveneven cmoseveneven 0 {1f*cscale}
+Cdemuxevenodd cmosevenodd 0 {1f*cscale}
+Cdemuxoddeven cmosoddeven 0 {1f*cscale}
+Cdemuxoddodd cmosoddodd 0 {1f*cscale}
 
 .control
 echo "demux12_cml bench: operating point with the data at its common mode"
@@ -106,9 +107,21 @@ let margins[19] = v(xsampler.x3.latchap) - v(xsampler.x3.holda) - @n.xsampler.x3
 let margins[20] = v(xsampler.x3.buffera) - @n.xsampler.x3.nbuffertaila[vdssat]
 let margins[21] = v(evenn) - v(xsampler.x3.buffera) - @n.xsampler.x3.nbufferap[vdssat]
 let min_vds_margin_mv = 1000*vecmin(margins)
+
+* Check the hold sources of a 4 GHz stage at balance
+* Latch A of every stage holds while the clock is low.
+let holdmargins = vector(6)
+let holdmargins[0] = v(xstageodd.x1.holdtail) - @n.xstageodd.x1.nholdtail[vdssat]
+let holdmargins[1] = v(xstageodd.x1.latchap) - v(xstageodd.x1.holda) - @n.xstageodd.x1.nholdan[vdssat]
+let holdmargins[2] = v(xstageodd.x2.holdtail) - @n.xstageodd.x2.nholdtail[vdssat]
+let holdmargins[3] = v(xstageodd.x2.latchap) - v(xstageodd.x2.holda) - @n.xstageodd.x2.nholdan[vdssat]
+let holdmargins[4] = v(xstageodd.x3.holdtail) - @n.xstageodd.x3.nholdtail[vdssat]
+let holdmargins[5] = v(xstageodd.x3.latchap) - v(xstageodd.x3.holda) - @n.xstageodd.x3.nholdan[vdssat]
+let stage_hold_margin_mv = 1000*vecmin(holdmargins)
 echo "read_source_v = $&read_source_v"
 echo "read_source_cml_v = $&read_source_cml_v"
 echo "min_vds_margin_mv = $&min_vds_margin_mv"
+echo "stage_hold_margin_mv = $&stage_hold_margin_mv"
 
 * Make 168 bits of PRBS7, +/-100 mV for bits 0 to 79 and +/-15 mV after
 * Bits 4 to 79 and 80 to 155 are checked, so that the start and the end of the run are left out.
@@ -193,7 +206,9 @@ let oddodd = v(oddoddp) - v(oddoddn)
 let oddeven = v(oddevenp) - v(oddevenn)
 let evenodd = v(evenoddp) - v(evenoddn)
 let eveneven = v(evenevenp) - v(evenevenn)
-linearize clock8 clock4 replicain samplereven samplerodd oddodd oddeven evenodd eveneven
+let heldodd = v(xstageodd.x2.latchap) - v(xstageodd.x2.latchan)
+let heldeven = v(xstageeven.x2.latchap) - v(xstageeven.x2.latchan)
+linearize clock8 clock4 replicain samplereven samplerodd oddodd oddeven evenodd eveneven heldodd heldeven
 let missed = 0
 
 * Time the sampler from each rising 8 GHz crossing in the large half
@@ -380,6 +395,68 @@ if delaycount > 0
   let tcq_4g_ps = 1e12*delaysum/delaycount
 end
 echo "tcq_4g_ps = $&tcq_4g_ps"
+
+* Find the worst level that the odd slaves keep while they hold
+* Latch A of X2 holds the odd output's bit while the 4 GHz clock is low. Its level,
+* signed by that bit, is read from the falling crossing to 10 ps before the next
+* rising one, where its read switch starts to conduct. A lost bit reads below zero.
+echo "demux12_cml bench: reading the held levels of the odd slaves"
+let held_level_v = 1
+let heldcount = 0
+let m = 1
+while m < lastedge
+  let start = floor((rise4[m] + 2*unit - 20e-12)/step)
+  let i = start
+  let found = 0
+  while found = 0
+    if clock4[i] >= 0
+      if clock4[i+1] < 0
+        let found = 1
+      end
+    end
+    if found = 0
+      let i = i + 1
+      if i > start + 40
+        let found = -1
+      end
+    end
+  end
+  if found = 1
+    let first = i + 1
+    let last = floor((rise4[m+1] - 10e-12)/step)
+    let s = 0
+    while s < 2
+      if s = 0
+        let trace = heldodd
+        let j = 4*m + offsets[0]
+      else
+        let trace = heldeven
+        let j = 4*m + offsets[2]
+      end
+      if j >= firstbit
+        if j <= lastbit
+          let level = vecmin(trace[first,last])
+          if bits[j] = 0
+            let level = -vecmax(trace[first,last])
+          end
+          if level < held_level_v
+            let held_level_v = level
+          end
+          let heldcount = heldcount + 1
+        end
+      end
+      let s = s + 1
+    end
+  else
+    let missed = missed + 1
+  end
+  let m = m + 1
+end
+if heldcount = 0
+  echo "error: the odd slaves held no checked bit"
+  quit 1
+end
+echo "held_level_v = $&held_level_v"
 
 * Compare each output bit with the sent one at the centre of its 250 ps
 echo "demux12_cml bench: checking the 4 Gb/s outputs"

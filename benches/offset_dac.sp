@@ -1,18 +1,13 @@
 * offset_dac bench: code sweep and settling
 
-* Junction rule
-.func aj(n) {n*1.188e-15}
-.func pj(n) {(n*54+88)*1e-9}
-
 * Supplies
+* The reference, bias_gen and the preamp have a supply of their own, so that supply_ma counts the DAC alone.
 Vsupply vdd 0 {vdd}
 Vreference refsupply 0 {vdd}
 
-* Stand-in for bias_gen
-* Keep the 20 uA reference on its own supply, so that supply_ma counts the DAC alone.
-Iref refsupply ncml 20u
-Nbias ncml ncml 0 0 nmos_slvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)} $ two fins at 20 uA, so one fin carries about 10 uA
-Cwire_ncml ncml 0 {0.15f*cscale*wirescale}
+* Bias from the reference current
+Ireference refsupply iref 20u
+Xbias iref nbias ncml refsupply 0 bias_gen
 
 * Code drivers
 * Each code bit is the sum of a static level, which the sweep alters, and a step
@@ -55,11 +50,12 @@ Cwire_code7 code7 0 {0.15f*cscale*wirescale}
 * Device under test
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 outp outn ncml vdd 0 offset_dac
 
-* Preamp threshold inputs
-* The preamp does not exist yet, so each output carries the estimated 0.5 fF of
-* one pair's gates and their wiring.
-Cpreampp outp 0 {0.5f*cscale}
-Cpreampn outn 0 {0.5f*cscale}
+* Preamp
+* Its signal inputs sit at 0.5 V behind 300 ohm a side, as the CTLE output does.
+Vpreampinput preampinput 0 0.5
+Rpreampinputp preampinput preampinp 300
+Rpreampinputn preampinput preampinn 300
+Xpreamp preampinp preampinn outp outn preampoutp preampoutn ncml refsupply 0 preamp
 
 .control
 * Read the supply level

@@ -1,11 +1,14 @@
 preamp bench: balance, gain and operating point at five thresholds
 
-* Supply
+* Supplies
+* The bias and the sampler have supplies of their own, so that supply_ma holds the preamp alone.
 Vsupply vdd 0 {vdd}
+Vbias biassupply 0 {vdd}
+Vsampler samplersupply 0 {vdd}
 
-* Bias until bias_gen exists
-Iref 0 ncml 20u
-Nbias ncml ncml 0 0 nmos_slvt l=20n nfin=2 asej={2*1.188e-15} adej={2*1.188e-15} psej={(2*54+88)*1e-9} pdej={(2*54+88)*1e-9}
+* Bias from the reference current
+Ireference biassupply iref 20u
+Xbias iref nbias ncml biassupply 0 bias_gen
 
 * CTLE output, 300 ohm a side
 Vinputcommon inputcommon 0 0.5
@@ -26,9 +29,13 @@ Rthresholdn dacn thn 1k
 * Preamp
 Xpreamp inp inn thp thn outp outn ncml vdd 0 preamp
 
-* Sampler read pairs, estimated at 1 fF a side until the sampler exists
-Csamplerp outp 0 {1f*cscale}
-Csamplern outn 0 {1f*cscale}
+* Sampler's first stage
+* Both its latches read the preamp, and the stages behind its buffers do not reach it.
+* Hold the clock with latch A reading. At every instant but an edge one read pair on
+* each output reads and the other holds, as here.
+Vclockp clockp 0 {vdd}
+Vclockn clockn 0 {0.55*vdd}
+Xsampler outp outn outp outn evenp evenn oddp oddn clockp clockn ncml samplersupply 0 cl_pair size=1
 
 .control
 * Keep the figures in the constant plot so that every analysis sees them

@@ -1,5 +1,5 @@
 * cl_pair: coupled latch pair
-.subckt cl_pair dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss size=1
+.subckt cl_pair dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss size=1 holdfins=8
 .func aj(n) {n*1.188e-15}
 .func pj(n) {(n*54+88)*1e-9}
 
@@ -10,16 +10,17 @@ Nreadclocka reada ckp readtail vss nmos_lvt l=20n nfin={16*size} asej={aj(16*siz
 Nreadclockb readb ckn readtail vss nmos_lvt l=20n nfin={16*size} asej={aj(16*size)} adej={aj(16*size)} psej={pj(16*size)} pdej={pj(16*size)} $ matches the A switch
 
 * Steer I_hold to the holding latch
-Nholdtail holdtail ncml vss vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ I_hold = I_up - alpha, 80 uA
-Nholdclockb holdb ckp holdtail vss nmos_lvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ drops 0.1 V, which the higher hold source affords
-Nholdclocka holda ckn holdtail vss nmos_lvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ matches the B switch
+* Give the 4 GHz stages holdfins=12, so that I_hold equals I_read. Under the replica's clock at 105 C their off read switch leaks about a tenth of a hold source of 8 fins into the holding latch.
+Nholdtail holdtail ncml vss vss nmos_slvt l=20n nfin={holdfins*size} asej={aj(holdfins*size)} adej={aj(holdfins*size)} psej={pj(holdfins*size)} pdej={pj(holdfins*size)} $ I_hold = I_up - alpha, 80 uA at 8 fins, and I_read itself at 12 fins
+Nholdclockb holdb ckp holdtail vss nmos_lvt l=20n nfin={holdfins*size} asej={aj(holdfins*size)} adej={aj(holdfins*size)} psej={pj(holdfins*size)} pdej={pj(holdfins*size)} $ one fin per tail fin keeps the drop near 0.1 V at either I_hold, which the higher hold source affords
+Nholdclocka holda ckn holdtail vss nmos_lvt l=20n nfin={holdfins*size} asej={aj(holdfins*size)} adej={aj(holdfins*size)} psej={pj(holdfins*size)} pdej={pj(holdfins*size)} $ matches the B switch
 
 * Read and hold in latch A
-Rlatchap vdd latchap {2.625k/size*rscale} $ 0.315 V at I_read, 0.21 V at I_hold
+Rlatchap vdd latchap {2.625k/size*rscale} $ 0.315 V at I_read, 0.21 V at an 80 uA I_hold
 Rlatchan vdd latchan {2.625k/size*rscale} $ matches its partner
 Nreadap latchan dap reada vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ 7.5 uA a fin puts the source at 0.24 V at ss
 Nreadan latchap dan reada vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ matches its partner
-Nholdap latchan latchap holda vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ low density gives a loop gain of 1.8 against the switch leak
+Nholdap latchan latchap holda vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ low density gives a hold loop gain of 1.6 at 8 hold fins and 1.9 at 12 against the switch leak
 Nholdan latchap latchan holda vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ matches its partner
 
 * Read and hold in latch B
@@ -32,7 +33,7 @@ Nholdbn latchbp latchbn holdb vss nmos_slvt l=20n nfin={12*size} asej={aj(12*siz
 
 * Buffer latch A
 Nbuffertaila buffera ncml vss vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ as much as I_read, restores full swing in hold
-Nbufferap qan latchap buffera vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ steers most of its tail on the 0.21 V hold swing
+Nbufferap qan latchap buffera vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ steers most of its tail on the smallest hold swing, 0.21 V
 Nbufferan qap latchan buffera vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ matches its partner
 Rbufferap vdd qap {2.625k/size*rscale} $ CML swing of 0.45 VDD
 Rbufferan vdd qan {2.625k/size*rscale} $ matches its partner

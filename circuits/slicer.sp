@@ -10,8 +10,9 @@ xpreamp inp inn thp thn prep pren ncml vdd vss preamp
 xsampler prep pren ck8p ck8n evenp evenn oddp oddn ncml vdd vss demux12_cml size=1
 
 * CML 1:2 at 4 GHz
-xdemuxeven evenp evenn ck4p ck4n s0p s0n s2p s2n ncml vdd vss demux12_cml size=0.75
-xdemuxodd oddp oddn ck4p ck4n s1p s1n s3p s3n ncml vdd vss demux12_cml size=0.75
+* Hold with as much current as the stages read with. At 105 C the off read switch leaks a tenth of a smaller hold source into the holding latch, and the odd slave then loses its bit.
+xdemuxeven evenp evenn ck4p ck4n s0p s0n s2p s2n ncml vdd vss demux12_cml size=0.75 holdfins=12
+xdemuxodd oddp oddn ck4p ck4n s1p s1n s3p s3n ncml vdd vss demux12_cml size=0.75 holdfins=12
 
 * Conversion to CMOS
 xconv0 s0p s0n c0 nbias vdd vss cml2cmos

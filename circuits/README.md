@@ -34,7 +34,7 @@ No ideal source, switch, delay or amplifier stands in or between the blocks. Sta
 | `ncml` | one fin at a drain of 0.2 V sinks I_u with I_u x 1 kohm x rscale = VDD / 70, which is 10 uA at tt; held by a replica loop, so every I x R drop tracks the resistor spread and the supply | every resistor-loaded block |
 | `nbias` | one fin at a drain of 0.2 V sinks 10 uA, mirrored from iref | blocks without resistor loads |
 
-A tail of N fins at `ncml` therefore drops N x 10 uA x R at tt. Until `bias_gen` exists, a block bench makes both nets from an ideal 20 uA source into a diode-connected `nmos_slvt` of two fins.
+A tail of N fins at `ncml` therefore drops N x 10 uA x R at tt. Every block bench biases its block from `bias_gen` on a 20 uA reference, so its currents follow the resistor spread and the supply as they do in the slice.
 
 ## Signal levels
 
@@ -58,7 +58,7 @@ A CML pair is positive when its `p` net is above its `n` net. The preamp output 
 | `ctle` | inp inn outp outn code0 code1 code2 ncml vdd vss | source-degenerated pair with a 3-bit switched source capacitor |
 | `preamp` | inp inn thp thn outp outn ncml vdd vss | subtracting stage of two matched pairs with a gain near 0.5, then an undegenerated CML gain stage |
 | `offset_dac` | code0 ... code7 outp outn ncml vdd vss | 8-bit threshold voltage, (code - 127.5) LSB, at least +/-320 mV |
-| `cl_pair` | dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss | coupled latches A (reads while ckp is high) and B (reads while ckp is low), shared read and hold sources, each with its inserted buffer; parameter `size` |
+| `cl_pair` | dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss | coupled latches A (reads while ckp is high) and B (reads while ckp is low), shared read and hold sources, each with its inserted buffer; parameters `size` and `holdfins`, the hold source's fins at size 1 (8 by default) |
 | `cl_pair_dummy` | dap dan qap qan ckp ckn ncml vdd vss | as `cl_pair`, with latch B as the dummy and no buffer on it |
 | `ckbuf_cml` | inp inn outp outn ncml vdd vss | 100 ohm terminated 8 GHz clock receiver and buffer |
 | `div2_cml` | ckp ckn ip in qp qn ncml vdd vss | static divide-by-2, I from the latch that reads while ckp is high, Q from the other |
@@ -69,8 +69,8 @@ A CML pair is positive when its `p` net is above its `n` net. The preamp output 
 | `div2_cmos` | ckin clk2 clk2b vdd vss | CMOS divide-by-2 with the clk_2g drivers |
 | `bias_gen` | iref nbias ncml vdd vss | iref mirror and replica-bias loop |
 
-The sampler and each CML 1:2 stage are a `demux12_cml` of three coupled stages. The even path is master, slave and master, and the odd path is master and slave, so both outputs change while ckp is high.
+The sampler and each CML 1:2 stage are a `demux12_cml` of three coupled stages, which passes `size` and `holdfins` to each. The even path is master, slave and master, and the odd path is master and slave, so both outputs change while ckp is high. The sampler keeps the default hold source of two thirds of its read source. The 4 GHz stages take `holdfins=12`, so that their hold source carries as much as their read source and a holding latch outruns the leak of the off read switch at 105 C.
 
 ## Timing
 
-The sampler's outputs change one clock-to-Q after the rising 8 GHz edge, so the 4 GHz clock must have its edges one clock-to-Q after the falling 8 GHz edge. The divider latch that toggles on the rising edge, its minimum buffer and the tapered chain take 62.5 ps at tt, and `cq_replica` adds the sampler's clock-to-Q. The CMOS 1:2 outputs change after the falling edge of clk_2g, so the logic's first registers capture them on the rising edge near the centre of each 500 ps bit.
+The sampler's outputs change one clock-to-Q after the rising 8 GHz edge, so the 4 GHz clock must have its edges one clock-to-Q after the falling 8 GHz edge. The divider latch that toggles on the rising edge (I), its minimum buffer and the tapered chain of sizes 2, 4 and 6 take 62.5 ps at tt, and `cq_replica` adds the sampler's clock-to-Q. A second minimum buffer reads I inverted and feeds `cml2cmos` and `div2_cmos`, so clk_2g samples the CMOS 1:2 inputs near the middle of each CML bit. The CMOS 1:2 outputs change after the falling edge of clk_2g, so the logic's first registers capture them on the rising edge near the centre of each 500 ps bit.

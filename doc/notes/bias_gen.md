@@ -40,6 +40,8 @@ A step on `vdd` moves the reference and the replica drain at once, and the loop 
 
 The `iref` pin sits about 0.2 V below `vdd` at tt, and the bandgap's output stage must work across that drop.
 
+Every block bench biases its block from `bias_gen` on a 20 uA reference. The CTLE, preamp, threshold DAC and CMOS stage benches used an ideal 20 uA into a two-fin diode before, which held the unit at the diode's gate voltage rather than at a 0.2 V drain and did not follow the resistor spread. Their notes give each figure before and after the change.
+
 ## Bench
 
 `benches/bias_gen.sp` loads `ncml` with 1,500 tail fins and `nbias` with 100, all with their drains at a 0.2 V supply, so that their gate-drain capacitance is present. Each net also carries its routing estimate across the slice. One probe fin on each net, with its drain at a clean 0.2 V, gives the unit currents.

@@ -24,47 +24,51 @@ The DC gain is lower than the plan's figure on purpose. At the outer PAM4 levels
 
 ## Bench
 
-`benches/ctle.sp` drives the pads through `rx_term` from a 50 ohm a side transmitter held at the pad common mode. It takes the AC response from the gate differential to the output differential at every code, with DC read at 1 MHz. A PAM4 staircase at code 7 then holds each of the four pad levels for 500 ps, and the bench compares the three output steps. Each output carries the three preamp inputs, estimated at 3 fF, and the 3 fF wire estimate.
+`benches/ctle.sp` drives the pads through `rx_term` from a 50 ohm a side transmitter held at the pad common mode. It takes the AC response from the gate differential to the output differential at every code, with DC read at 1 MHz. A PAM4 staircase at code 7 then holds each of the four pad levels for 500 ps, and the bench compares the three output steps. The outputs carry the 3 fF wire estimate and the three slicers' preamps, each with its `offset_dac` at the lane's code at tt (166, 128 and 89), so the preamps' input capacitance follows their thresholds as it does in the slice. The preamp outputs carry only their own wiring, since the sampler beyond them does not reach the CTLE.
 
-An ideal 20 uA reference into a two-fin diode makes `ncml` in this bench. The diode's drain sits at its gate voltage rather than at the 0.2 V of the bias rule, so the tails carry somewhat less current than with `bias_gen` and the output common mode sits a little higher.
+`bias_gen` makes `ncml` from a 20 uA reference, so every tail follows the resistor spread and the supply as it does in the lane. The CTLE has a supply source of its own, so `supply_ma` holds its current alone.
 
-Run the bench with `python3 -m wespa.deck benches/ctle.sp --corner tt`. It reports each analysis as it starts and takes about one second.
+Run the bench with `python3 -m wespa.deck benches/ctle.sp --corner tt`. It reports each analysis as it starts and takes about 25 CPU seconds, most of them in the three DACs and preamps.
 
 ## Results
 
-All figures come from the schematic, in the bench runs `ctle-tt`, `ctle-ss` and `ctle-ff`.
+All figures come from the schematic, in the bench runs `circuits-ctle-tt`, `circuits-ctle-ss` and `circuits-ctle-ff`. The columns marked before are the bench with its diode reference and 3 fF preamp estimates, in the runs `circuits-before-ctle-tt` and `circuits-before-ctle-ss`.
 
-| Figure | Meaning | tt | ss | ff |
-|---|---|---|---|---|
-| `boost_db` | gain at 8 GHz over DC, code 7 | 8.39 | 7.81 | 8.07 |
-| `dc_gain_db` | code 7 | 1.00 | 1.01 | 1.01 |
-| `gain_8g_db` | code 7 | 9.38 | 8.82 | 9.08 |
-| `peak_ghz` | peak of the gain, code 7 | 11.1 | 8.5 | 14.8 |
-| `outer_eye_ratio` | smaller outer step over the middle step | 0.954 | 0.904 | 0.961 |
-| `out_cm_v` | output common mode | 0.520 | 0.465 | 0.579 |
-| `supply_ma` | current from the equalizer's supply | 1.41 | 1.37 | 1.44 |
-| `tail_margin_v` | tail drain-source voltage over the model's saturation voltage, operating point | 0.072 | 0.031 | 0.112 |
-| `pair_margin_v` | the same for the pair | 0.220 | 0.158 | 0.281 |
-| `pam4_pair_vds_min_v` | least pair drain-source voltage over the staircase | 0.067 | 0.053 | 0.108 |
-| `pam4_tail_vds_min_v` | least tail drain-source voltage over the staircase | 0.156 | 0.145 | 0.172 |
+| Figure | Meaning | tt before | tt | ss before | ss | ff |
+|---|---|---|---|---|---|---|
+| `boost_db` | gain at 8 GHz over DC, code 7 | 8.39 | 8.51 | 7.81 | 7.87 | 8.28 |
+| `dc_gain_db` | code 7 | 1.00 | 1.20 | 1.01 | 0.75 | 1.53 |
+| `gain_8g_db` | code 7 | 9.38 | 9.70 | 8.82 | 8.62 | 9.81 |
+| `peak_ghz` | peak of the gain, code 7 | 11.1 | 11.5 | 8.5 | 8.6 | 15.9 |
+| `outer_eye_ratio` | smaller outer step over the middle step | 0.954 | 0.956 | 0.904 | 0.913 | 0.980 |
+| `out_cm_v` | output common mode | 0.520 | 0.506 | 0.465 | 0.480 | 0.533 |
+| `supply_ma` | current from the equalizer's supply | 1.41 | 1.52 | 1.37 | 1.27 | 1.87 |
+| `tail_margin_v` | tail drain-source voltage over the model's saturation voltage, operating point | 0.072 | 0.063 | 0.031 | 0.042 | 0.086 |
+| `pair_margin_v` | the same for the pair | 0.220 | 0.209 | 0.158 | 0.170 | 0.241 |
+| `pam4_pair_vds_min_v` | least pair drain-source voltage over the staircase | 0.067 | 0.062 | 0.053 | 0.060 | 0.068 |
+| `pam4_tail_vds_min_v` | least tail drain-source voltage over the staircase | 0.156 | 0.151 | 0.145 | 0.150 | 0.158 |
+
+The signed-off row is `boost_db` at ss, at least 5 dB, which the CTLE meets with 7.87 dB. With `bias_gen` the tails carry about 8% more at tt and 7% less at ss than with the diode, because the unit now follows the resistor spread. The CTLE therefore draws more at tt and less at ss, and its output common mode moves 14 mV down at tt and 15 mV up at ss.
 
 Code 7 is `boost_db` above.
 
 | Code | Boost at tt (dB) | Boost at ss (dB) | Boost at ff (dB) |
 |---|---|---|---|
-| 0 | -0.18 | -0.26 | -0.08 |
-| 1 | 1.89 | 2.24 | 1.33 |
-| 2 | 3.91 | 4.21 | 3.04 |
-| 3 | 5.41 | 5.52 | 4.52 |
-| 4 | 6.51 | 6.41 | 5.74 |
-| 5 | 7.32 | 7.02 | 6.69 |
-| 6 | 7.92 | 7.47 | 7.46 |
+| 0 | -0.12 | -0.15 | -0.05 |
+| 1 | 1.92 | 2.40 | 1.32 |
+| 2 | 3.94 | 4.37 | 3.02 |
+| 3 | 5.46 | 5.65 | 4.52 |
+| 4 | 6.58 | 6.52 | 5.78 |
+| 5 | 7.40 | 7.11 | 6.79 |
+| 6 | 8.03 | 7.55 | 7.62 |
 
 ## Limits
 
 The tails have little margin at ss. At the outer PAM4 levels the low-side tail there falls below the model's saturation voltage, and the outer eye ratio only just clears 90%.
 
 The least pair drain-source voltage over the staircase falls on the overshoot of the large steps, where the pair briefly enters triode. The settled levels keep more headroom.
+
+The three preamps take the lane's tt codes at every corner. The first lane found codes within two LSB of them at ss and ff.
 
 Only the tt, ss and ff corners were run. The plan also asks for the slow process at -40 C, which has no corner of its own, so this block has not been run there.
 

@@ -36,40 +36,33 @@ The block holds 80 FinFETs, two resistors and the wire loads of every net it dri
 
 ## Bench
 
-`benches/offset_dac.sp` makes `ncml` from an ideal 20 uA source into a two-fin diode until `bias_gen` exists. It drives each code bit through 2 kohm, loads each output with 0.5 fF for the preamp's gates and wiring, and sweeps all 256 codes with one operating point each. DNL is the worst step over all 256 codes, and INL is measured from the line through codes 0 and 255. A transient then steps the code from 0 to 255, to 127 and to 128, and reports the longest time the output takes to stay within half an LSB of its swept level. Run it with
+`benches/offset_dac.sp` makes `ncml` with `bias_gen` from a 20 uA reference. It drives each code bit through 2 kohm and loads the outputs with the threshold pair of a real `preamp`, whose signal inputs sit at 0.5 V behind 300 ohm a side as the CTLE output does. The reference, `bias_gen` and the preamp have a supply of their own, so `supply_ma` counts the DAC alone. The bench sweeps all 256 codes with one operating point each. DNL is the worst step over all 256 codes, and INL is measured from the line through codes 0 and 255. A transient then steps the code from 0 to 255, to 127 and to 128, and reports the longest time the output takes to stay within half an LSB of its swept level. Run it with
 
 ```
 python3 -m wespa.deck benches/offset_dac.sp --corner tt
 ```
 
-It takes about 35 s of one thread.
+It takes about 85 s of one thread.
 
 ## Results
 
-These figures come from the schematic, in the runs `offset_dac-tt`, `offset_dac-ss` and `offset_dac-ff` of the bench above.
+These figures come from the schematic, in the runs `circuits-offset_dac-tt`, `circuits-offset_dac-ss` and `circuits-offset_dac-ff` of the bench above. The columns marked before are the bench with its diode reference and 0.5 fF preamp estimates, in the runs `circuits-before-offset_dac-tt` and `circuits-before-offset_dac-ss`.
 
-| Figure | tt | ss | ff | Target at tt |
-|---|---|---|---|---|
-| dac_span_mv | 797.5 | 898.1 | 658.8 | about 800 |
-| dac_lsb_mv | 3.13 | 3.52 | 2.58 | at most 4 |
-| dac_dnl_lsb | 0.04 | 0.16 | 0.07 | within 0.5 |
-| dac_inl_lsb | 0.51 | 3.27 | 0.39 | within 1 |
-| out_cm_min_v | 0.497 | 0.423 | 0.568 | 0.47 |
-| out_cm_max_v | 0.501 | 0.440 | 0.570 | 0.53 |
-| supply_ma | 0.165 | 0.171 | 0.159 | 0.2 |
-| tail_vd_min_v | 0.283 | 0.194 | 0.389 | |
-| dac_settle_ns | 0.24 | 0.26 | 0.17 | at most 2 |
+| Figure | Target | tt before | tt | ss before | ss | ff |
+|---|---|---|---|---|---|---|
+| dac_span_mv | at least 640 | 797.5 | 865.2 | 898.1 | 843.1 | 876.0 |
+| dac_lsb_mv | at most 4 | 3.13 | 3.39 | 3.52 | 3.31 | 3.44 |
+| dac_dnl_lsb | within 0.5 | 0.04 | 0.04 | 0.16 | 0.09 | 0.06 |
+| dac_inl_lsb | within 1 | 0.51 | 0.74 | 3.27 | 1.66 | 0.53 |
+| out_cm_min_v | 0.47 at tt | 0.497 | 0.478 | 0.423 | 0.445 | 0.511 |
+| out_cm_max_v | 0.53 at tt | 0.501 | 0.484 | 0.440 | 0.454 | 0.516 |
+| supply_ma | 0.2 | 0.165 | 0.180 | 0.171 | 0.156 | 0.214 |
+| tail_vd_min_v | | 0.283 | 0.249 | 0.194 | 0.222 | 0.281 |
+| dac_settle_ns | at most 2 | 0.24 | 0.16 | 0.26 | 0.17 | 0.15 |
 
-The bench's fixed 20 uA reference does not track the resistor spread, so its I R rises 15% at ss and falls 15% at ff. That moves the common mode at those corners and, at ss, pulls the lower output down to about 0.2 V, where the tails leave saturation and INL grows. A schematic run of the same bench with `ncml` set as `bias_gen` defines it (one fin at a 0.2 V drain sinks VDD / 70 / (1 kohm x rscale)) gives the following.
+The signed-off rows are `dac_span_mv` and `dac_lsb_mv`, which hold at every corner. `bias_gen` holds I R against the resistor spread, so the span and the common mode now track the loads. The diode reference let I R rise 15% at ss, which pulled the lower output to about 0.2 V, where the tails left saturation and INL reached 3.3 LSB. With `bias_gen` the common mode falls about 20 mV at tt, because one fin at a 0.2 V drain sinks 10 uA rather than the diode's 9.3 uA. The spans agree within 10 mV with the earlier schematic run in which `ncml` was set as `bias_gen` defines it.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| dac_span_mv | 867 | 838 | 886 |
-| dac_inl_lsb | 0.75 | 1.57 | 0.55 |
-| out_cm_min_v | 0.478 | 0.447 | 0.508 |
-| out_cm_max_v | 0.483 | 0.455 | 0.513 |
-
-Expect the common mode to fall by about 20 mV at tt when `bias_gen` replaces the stand-in, because one fin at a 0.2 V drain then sinks 10 uA rather than the stand-in's 9.3 uA. The CTLE's loads see the same shift.
+The INL at ss, 1.66 LSB, still misses its target of 1 LSB. The tails' drains follow the lower output down to 0.22 V there. The common mode there sits 26 to 35 mV below the CTLE's 0.480 V (`circuits-ctle-ss`), where the plan allows 30 mV, and the later headroom repair must raise it.
 
 ## Failures met
 

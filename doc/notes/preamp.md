@@ -48,7 +48,7 @@ If you change a feedback tail, a load or a gain pair, read the loop gains again.
 
 ## Bench
 
-`benches/preamp.sp` drives `inp` and `inn` through 300 ohm a side, as the CTLE output does, and `thp` and `thn` through 1 kohm a side, as the DAC does, both around 0.5 V. Each output carries 1 fF for the sampler's two read pairs, an estimate until the sampler exists. An ideal 20 uA reference into a two-fin diode makes `ncml` until `bias_gen` exists.
+`benches/preamp.sp` drives `inp` and `inn` through 300 ohm a side, as the CTLE output does, and `thp` and `thn` through 1 kohm a side, as the DAC does, both around 0.5 V. The outputs drive the sampler's first stage, a `cl_pair` at size 1 whose two latches both read the preamp, with its clock held so that latch A reads. The stages behind its buffers do not reach the preamp. At every instant but a clock edge one read pair on each output reads and the other holds, as they do there, and the sampler then presents 0.68 fF a side (scratch ac run in `circuits-loads-tt`, schematic). `bias_gen` makes `ncml` from a 20 uA reference. The bias and the sampler have supplies of their own, so `supply_ma` holds the preamp alone.
 
 The deck runs the following at each of the five thresholds, with the input biased at the threshold.
 
@@ -59,35 +59,37 @@ The deck runs the following at each of the five thresholds, with the input biase
 
 It then reads the subtracting stage's gain with both pairs steered by 350 mV, and repeats the upward balance sweeps with the DAC common mode 30 mV above the input. Every sweep checks that the output starts and ends with the right sign, and `measure_failures` counts any that do not.
 
-Run the bench with `python3 -m wespa.deck benches/preamp.sp --corner tt`. It writes each analysis into the run's log as it starts and takes about 5 s.
+Run the bench with `python3 -m wespa.deck benches/preamp.sp --corner tt`. It writes each analysis into the run's log as it starts and takes about 15 CPU seconds.
 
 ## Results
 
-All figures come from the schematic, in the bench runs `preamp-tt`, `preamp-ss` and `preamp-ff`, rerun with the 4 fF degeneration capacitors. The block was sized at tt only. The gain at 8 GHz now misses the planned 6 dB, and `signoff/pending` lists the two rows that hold it.
+All figures come from the schematic, in the bench runs `circuits-preamp-tt`, `circuits-preamp-ss` and `circuits-preamp-ff`. The columns marked before are the bench with its diode reference and a 1 fF sampler estimate, in the runs `circuits-before-preamp-tt` and `circuits-before-preamp-ss`. The block was sized at tt only. The gain at 8 GHz at +/-250 mV now reaches the planned 6 dB at tt and ff but not at ss, and `signoff/pending` lists the two rows that hold it.
 
-| Figure | Meaning | Target at tt | tt | ss | ff |
-|---|---|---|---|---|---|
-| `gain_db_0` | gain at 8 GHz, threshold 0 | 6 dB | 6.49 | 4.58 | 8.00 |
-| `gain_db_p150`, `gain_db_n150` | the same at +/-150 mV | 6 dB | 6.10 | 4.09 | 7.54 |
-| `gain_db_p250`, `gain_db_n250` | the same at +/-250 mV | 6 dB | 4.96 | 2.83 | 5.81 |
-| `dc_gain_db_0` | gain at 100 MHz, threshold 0 | | 7.29 | 4.65 | 9.43 |
-| `dc_gain_db_p150`, `dc_gain_db_n150` | the same at +/-150 mV | | 6.99 | 4.32 | 9.04 |
-| `dc_gain_db_p250`, `dc_gain_db_n250` | the same at +/-250 mV | | 6.10 | 3.40 | 7.55 |
-| `difference_gain_0` | subtracting stage at 100 MHz, threshold 0 | 0.4 to 0.8 | 0.535 | 0.482 | 0.582 |
-| `difference_gain_p150`, `difference_gain_n150` | the same at +/-150 mV | 0.4 to 0.8 | 0.517 | 0.464 | 0.557 |
-| `difference_gain_p250`, `difference_gain_n250` | the same at +/-250 mV | 0.4 to 0.8 | 0.467 | 0.417 | 0.469 |
-| `difference_gain_p350`, `difference_gain_n350` | the same with both pairs steered by 350 mV | 0.4 to 0.8 | 0.317 | 0.316 | 0.164 |
-| `balance_error_mv` | worst distance of the balance point from the threshold, both sweep directions | 2 mV | 0.00001 | 0.00001 | 0.00002 |
-| `balance_error_cm30_mv` | the same with the DAC common mode 30 mV high | | 1.55 | 5.49 | 0.37 |
-| `out_cm_v` | output common mode | 0.58 V within 20 mV | 0.578 | 0.528 | 0.629 |
-| `supply_ma` | current from `vdd` | 0.6 mA | 0.356 | 0.350 | 0.360 |
-| `min_vds_margin_mv` | smallest Vds - Vdsat over the FinFETs and the five thresholds | above 0 at ss | 52.0 | 23.8 | 77.3 |
-| `vds_margin_mv_0` | the same at threshold 0 | | 100.7 | 67.6 | 128.4 |
-| `vds_margin_mv_p150`, `vds_margin_mv_n150` | the same at +/-150 mV | | 79.5 | 53.7 | 102.8 |
-| `loop_gain_first` | feedback loop gain on the difference nodes, estimated from the operating point | | 0.384 | 0.336 | 0.422 |
-| `loop_gain_second` | the same on the outputs | | 0.387 | 0.341 | 0.427 |
-| `input_cap_ff` | capacitance of one input pin at 4 GHz, differential drive | 1 fF | 0.73 | 0.70 | 0.77 |
-| `measure_failures` | sweeps without a crossing of the right sign | 0 | 0 | 0 | 0 |
+| Figure | Meaning | Target at tt | tt before | tt | ss before | ss | ff |
+|---|---|---|---|---|---|---|---|
+| `gain_db_0` | gain at 8 GHz, threshold 0 | 6 dB | 6.49 | 7.66 | 4.58 | 4.07 | 11.46 |
+| `gain_db_p150`, `gain_db_n150` | the same at +/-150 mV | 6 dB | 6.10 | 7.31 | 4.09 | 3.56 | 11.22 |
+| `gain_db_p250`, `gain_db_n250` | the same at +/-250 mV | 6 dB | 4.96 | 6.35 | 2.83 | 2.22 | 10.50 |
+| `dc_gain_db_0` | gain at 100 MHz, threshold 0 | | 7.29 | 8.52 | 4.65 | 3.48 | 14.20 |
+| `dc_gain_db_p150`, `dc_gain_db_n150` | the same at +/-150 mV | | 6.99 | 8.27 | 4.32 | 3.12 | 14.02 |
+| `dc_gain_db_p250`, `dc_gain_db_n250` | the same at +/-250 mV | | 6.10 | 7.54 | 3.40 | 2.13 | 13.43 |
+| `difference_gain_0` | subtracting stage at 100 MHz, threshold 0 | 0.4 to 0.8 | 0.535 | 0.565 | 0.482 | 0.459 | 0.722 |
+| `difference_gain_p150`, `difference_gain_n150` | the same at +/-150 mV | 0.4 to 0.8 | 0.517 | 0.549 | 0.464 | 0.440 | 0.707 |
+| `difference_gain_p250`, `difference_gain_n250` | the same at +/-250 mV | 0.4 to 0.8 | 0.467 | 0.504 | 0.417 | 0.393 | 0.661 |
+| `difference_gain_p350`, `difference_gain_n350` | the same with both pairs steered by 350 mV | 0.4 to 0.8 | 0.317 | 0.373 | 0.316 | 0.288 | 0.482 |
+| `balance_error_mv` | worst distance of the balance point from the threshold, both sweep directions | 2 mV | 0.00001 | 0.00001 | 0.00001 | 0.00001 | 0.00001 |
+| `balance_error_cm30_mv` | the same with the DAC common mode 30 mV high | | 1.55 | 2.24 | 5.49 | 4.17 | 1.91 |
+| `out_cm_v` | output common mode | 0.58 V within 20 mV | 0.578 | 0.569 | 0.528 | 0.539 | 0.599 |
+| `supply_ma` | current from `vdd` | 0.4 mA | 0.356 | 0.384 | 0.350 | 0.323 | 0.466 |
+| `min_vds_margin_mv` | smallest Vds - Vdsat over the FinFETs and the five thresholds | above 0 at ss | 52.0 | 40.5 | 23.8 | 32.1 | 40.9 |
+| `vds_margin_mv_0` | the same at threshold 0 | | 100.7 | 102.6 | 67.6 | 65.0 | 126.7 |
+| `vds_margin_mv_p150`, `vds_margin_mv_n150` | the same at +/-150 mV | | 79.5 | 69.4 | 53.7 | 65.0 | 72.1 |
+| `loop_gain_first` | feedback loop gain on the difference nodes, estimated from the operating point | | 0.384 | 0.403 | 0.336 | 0.319 | 0.499 |
+| `loop_gain_second` | the same on the outputs | | 0.387 | 0.410 | 0.341 | 0.320 | 0.516 |
+| `input_cap_ff` | capacitance of one input pin at 4 GHz, differential drive | 1 fF | 0.73 | 0.74 | 0.70 | 0.69 | 0.81 |
+| `measure_failures` | sweeps without a crossing of the right sign | 0 | 0 | 0 | 0 | 0 | 0 |
+
+With `bias_gen` every tail follows the resistor spread, so the currents rise about 8% at tt, fall about 8% at ss and rise about 30% at ff against the diode reference, and the feedback loops follow them. Most of the change in gain comes from the bias. With the 1 fF estimate and `bias_gen`, `gain_db_p250` read 6.13 dB at tt and 1.80 dB at ss (scratch runs `circuits-scratch-preamp1f-tt` and `circuits-scratch-preamp1f-ss`), so the real sampler, which presents 0.68 fF a side, adds 0.2 to 0.4 dB.
 
 The worst margin at every corner falls at +/-250 mV, shared at ss between the signal device whose gate is high and the tail under the other side.
 
@@ -107,11 +109,11 @@ The transfer at tt, output differential in mV, is odd about zero, so only the ne
 
 The subtracting stage keeps its gain above 0.4 only out to a 250 mV steer. With both pairs steered by 350 mV it falls to the figure in the table, because the degeneration drop that a wider linear range needs would take the headroom that the ss margins rely on.
 
-The ss margins assume the 0.5 V input common mode of the plan. The CTLE's own bench puts its output at 0.465 V at ss, and a copy of this bench with both common modes at that level gave a smallest margin of -4 mV at +/-250 mV, in the tail under the low side (that copy run at ss, schematic).
+The ss margins assume the 0.5 V input common mode of the plan. The CTLE's own bench puts its output at 0.480 V at ss. With the diode reference it read 0.465 V there, and a copy of this bench with the diode reference and both common modes at that level gave a smallest margin of -4 mV at +/-250 mV, in the tail under the low side (that copy run at ss, schematic). That copy has not been run with `bias_gen`.
 
 With 4 fF degeneration capacitors the gain at 8 GHz sits below the gain at 100 MHz at every corner. The gain at 100 MHz falls at ss because gm/Id is lower at 105 C.
 
-The fixed 20 uA reference in the bench raises every I x R drop at ss by the resistor spread, which `bias_gen` would cancel. That is why the output common mode reads 17 mV low at ss.
+At ff the loop gains reach 0.5, where they were 0.42 with the diode reference, because `bias_gen` raises the ff currents with the low resistors. The loops stay well below the latching gain of 1, and the balance sweeps find no hysteresis there.
 
 Mismatch was not run here. The trim bench covers it with the DAC and the sampler.
 
@@ -127,6 +129,7 @@ Only the tt, ss and ff corners were run. The slow process at -40 C has no corner
 | The second balance sweep stopped with "no such variable", and the balance error then read the upward sweep twice. | ngspice keeps a vector in the plot of the analysis that made it, and a failed sweep left the previous plot current. | Declare every figure in the constant plot before the first analysis. |
 | Each `meas` result printed an extra `name = number` line, which the deck runner took as a figure. | ngspice prints every `meas` result. | Interpolate the crossing from the sweep vectors and read the `.ac` gains by index. |
 | `ac lin 2 100meg 8g` returned a single frequency. | ngspice gives one point for a linear sweep of two. | Sweep three points, which land on 100 MHz, 4.05 GHz and 8 GHz. |
+| With the sampler's clock held at its crossing, `gain_db_p250` read 5.58 dB at tt against 6.35 dB with the clock held high (scratch run `circuits-scratch-preampcross-tt`, schematic). | At the crossing every latch of the first stage sits half reading and half holding at balance, where its positive feedback gives the read pairs a capacitance of -1.3 fF a side at 100 MHz and a conductance of 35 uS a side at 8 GHz (scratch ac run in `circuits-loads-tt`). No latch sits there in operation. | Hold the clock with latch A reading, which is the state of the read pairs at every instant but an edge. |
 
 ## Outer slicers kept old decisions in the lane
 
