@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: venv lane test unit signoff d2g clean
+.PHONY: venv lane model budget logic slice-table test unit signoff d2g clean
 
 venv: $(VENV)/.installed
 
@@ -18,6 +18,22 @@ $(VENV)/.installed:
 # Run the transistor lane at one corner
 lane: venv
 	$(PYTHON) -m wespa.lane --corner $(CORNER) --folder $(BUILD)/runs/lane-$(CORNER)
+
+# Run the block simulations and the model at one corner
+model: venv
+	$(PYTHON) -m wespa.model_bench --corner $(CORNER) --folder $(BUILD)/runs/model-$(CORNER)
+
+# Print the voltage and timing budget at one corner
+budget: venv
+	$(PYTHON) -m wespa.budget --corner $(CORNER)
+
+# Run the logic bench: cocotb cases around the model and the reset test
+logic: venv
+	$(PYTHON) -m wespa.logic_bench
+
+# Regenerate the logic bench's slice table from the model at tt
+slice-table: venv
+	$(PYTHON) -m wespa.model_bench --corner tt --folder $(BUILD)/runs/model-table --table tests/cases/slice_table_tt.json
 
 # Regenerate the d2g map from the netlist
 d2g:

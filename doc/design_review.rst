@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the wespa receiver slice was reviewed before any circuit existed, by working concrete cases through it at the worst corner with real loads. A second reading of the plan and the specification added four cases. Each fault that held is listed below with its failing case, its severity, the fix, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+The plan of the wespa receiver slice was reviewed before any circuit existed, by working concrete cases through it at the worst corner with real loads. A second reading of the plan and the specification added four cases. The first transistor lane was then reviewed from its netlists, its benches and short block runs, and the revised plan was read once more. Each fault that held is listed below with its failing case, its severity, the fix, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 Faults in the plan
 ------------------
@@ -29,7 +29,7 @@ Faults in the plan
      - The model took the preamp's gain but not the threshold against code, so codes trained on the model could sit 12 to 51 mV from the eye centre on transistors.
      - fatal
      - The model takes each slicer's threshold against code from a DC sweep on transistors at the same corner, and the lane prints both thresholds at each chosen code.
-     - The lane prints the transistor threshold at each code it uses. The model and ``threshold_mismatch_mv`` come with the model.
+     - The model takes each slicer's threshold curve from the block simulations at the lane's corner, and the lane prints ``threshold_mismatch_mv``, the model's threshold against the transistors' at the logic's codes.
    * - 4
      - The CTLE gates swung +/-0.19 V about 0.40 V, which crushed the low-side tail at ss and compressed the outer eyes in a way a small-signal model cannot show.
      - serious
@@ -44,7 +44,7 @@ Faults in the plan
      - The map ``d2g[4*s+k]`` reached only 12 of the 24 bits, so the Gray decode would mix slicers and symbol times while a bench built on the same map still passed.
      - serious
      - ``d2g[8*s+k]``, with stream ``k`` holding symbol ``8n+k``, in one table traced from the netlist.
-     - The unit tests trace the table from the netlist and decode a known pattern through it. The lane decodes through the same table. The logic bench comes with the logic.
+     - The unit tests trace the table from the netlist and decode a known pattern through it. The lane decodes through the same table, and the logic bench's model of the slice places its decisions through it.
    * - 7
      - The kit's DFFHQNx1 has only QN, so the capture flops inverted every bit and all 127 symbols came out wrong.
      - serious
@@ -54,7 +54,7 @@ Faults in the plan
      - The PRBS7 checker locked on the decoded word before any threshold was searched, so lock timed out on a working lane with the outer DACs outside their eyes.
      - serious
      - The checker locks on the middle slicer's stream alone, the middle threshold is trained first, each outer search scans inward from the rail, and a slicer with no error-free code is flagged.
-     - Not built yet. The logic bench must hold cases with reset codes outside the eyes, three-sigma offsets and a closed eye that ends in fail.
+     - The logic bench holds cases with reset codes outside the eyes, three-sigma offsets and a closed eye that ends in fail with its flag.
 
 Cases from the second reading
 -----------------------------
@@ -77,7 +77,7 @@ Cases from the second reading
      - The 0.6 VDD divider charges the two 100 nF coupling capacitors through 8.4 kohm, so the pads take about 5 ms to settle after power-up, while a 16-bit time-out at 1 GHz gives up after 66 us.
      - serious
      - Bring-up waits a programmable, prescaled time before lock, 10 ms by default and shortened in simulation.
-     - The start-up bench ``benches/cm_settling.sp`` prints the settling time with the capacitors empty. The wait comes with the logic.
+     - The start-up bench ``benches/cm_settling.sp`` prints the settling time with the capacitors empty, and the logic bench's settling case checks that bring-up honours the programmed wait.
    * - 11
      - A main cursor near 0.65 puts the upper eye's top edge near 236 mV, so a 7-bit DAC of +/-240 mV rails on a good eye at a few percent more gain or 20 mV of offset.
      - serious
@@ -87,4 +87,97 @@ Cases from the second reading
      - The register port is clocked by clk_2g, but the registers run on the 1 GHz enable, so a one-cycle write in the wrong enable phase is lost without any sign.
      - serious
      - The port takes a request on every clk_2g edge and holds it for the 1 GHz logic.
-     - Not built yet. The logic bench must write and read in both enable phases.
+     - The logic bench writes and reads single-cycle requests in both enable phases.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was reviewed by reading its netlists and benches and by short block runs at one corner each. The block benches were also run at four crossings that the specification's ranges allow. The faults found are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At 105 degC the off read switch of a 4 GHz coupled latch, driven by the replica's slow 0.27 V clock, leaks about a tenth of the hold current into the holding latch. The odd slave's held level falls to 0.08 V, and it flips in some holds. Cold corners leak 30 times less, which is why only ss failed.
+     - fatal
+     - In the 4 GHz stages the hold source carries as much as the read source.
+     - The coupled-latch bench prints ``held_level_v``, the worst level that a holding odd slave keeps. The ``prbs`` row holds the lane at every corner. The bench with the real clock path at every crossing comes with the corners.
+   * - 14
+     - Every tail current follows 1 / rscale, so at ss with passives 15% low each fin carries 35% more than at ss. The sampler's read tails fall into triode, its block bench loses 33 of 76 bits, ``bias_gen`` misses its unit by 6.8%, and the CTLE and preamp tails leave saturation on the outer levels.
+     - fatal
+     - The headroom rule of the plan at ``ss_low_rc`` and ss at -40 degC, by loads whose swing does not follow the resistors or by stacks sized for that density.
+     - Not built yet. The crossing rows of the block benches come with the corners, and ``signoff/pending`` lists them.
+   * - 15
+     - The 4 GHz edge is a chain of resistor-loaded stages, so it follows the passives. No bench measured the clock's distance from the centre of the 1:2 data on the real clock path, and it reaches 11 to 14.5 ps at some crossings.
+     - serious
+     - A clock bench drives the whole clock path from a real source with every real load and finds the centre from the error-free window of a swept clock. The chain's stages take loads that do not follow the resistors.
+     - Not built yet. ``clock_centre`` stands in ``signoff/pending``.
+   * - 16
+     - clk_2g came from the inverted Q phase of the divider, which left the CMOS 1:2 input 48 ps of hold at ss against the planned 60 ps.
+     - serious
+     - clk_2g comes from the inverted I phase through its own minimum buffer, and the chain is trimmed by the delay of the second load on I.
+     - The lane prints ``cmos_setup_ps`` and ``cmos_hold_ps`` at every corner. The clock bench is not built yet.
+   * - 17
+     - The preamp's input offset has a sigma of 19 mV, and the DAC's binary mid-scale carry under the middle slicer has up to 3.3 LSB of DNL over mismatch seeds, which moves the searched midpoint by 5.2 mV of the 8 mV row.
+     - serious
+     - The DAC is segmented, and the outer slicers' threshold pairs stay in saturation to about 190 mV.
+     - Not built yet. The trim bench and ``threshold_error`` stand in ``signoff/pending``.
+   * - 18
+     - The block benches biased from an ideal reference that does not follow the resistors, so they showed ss better than it is, and some loaded their block with estimates of blocks that exist.
+     - serious
+     - Every block bench biases from ``bias_gen`` and loads its block with its real next stage.
+     - Every block bench biases from ``bias_gen`` and loads its block with its real next stage. Their clocks still come from ideal sources, which the clock bench and the real clock path in the benches will replace, as ``signoff/pending`` lists.
+   * - 19
+     - A linear model overstates the lane's smallest eye by 5 to 8%, because the CTLE compresses the outer levels. At the higher CTLE codes the eye rises steeply just before its best phase, so jitter costs much of the eye at 1e-12, and sampling at the pulse peak costs about a fifth of it.
+     - serious
+     - The model takes the outer levels' compression from the CTLE's large-signal step and each slicer's threshold curve at the CTLE's common mode, and chooses code and phase by the eye at 1e-12.
+     - The model bench prints ``eye_1e12_mv`` at every corner (``model_eye_1e12``), and the lane prints ``model_error_pct`` against the transistors at the logic's codes (``model_agreement``).
+   * - 20
+     - With every wire doubled at ss the eye at the preamp inputs barely moves, while the 4 GHz stages lose bits and the lane makes errors, so the eye alone hides the failure.
+     - serious
+     - ``make wires2x`` reruns the coupled-latch bench with its real clock and the clock bench as well as the lane, and prints the held level, the centre error and the handoff beside the eye.
+     - Not built yet. ``make_wires2x`` stands in ``signoff/pending``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Training with the default 10 ms common-mode wait would simulate 2 x 10^7 clk_2g cycles with a model call in each, and a trim bench that searched on transient decisions over ten seeds would cost about 65 CPU minutes a corner.
+     - serious
+     - Training and the logic bench write a wait of microseconds through the register port. The trim bench searches each seed's DC threshold curve.
+     - Training and the logic bench write the wait in microseconds, and the logic bench's settling case checks that the wait is honoured. The README gives the CI time. The trim bench is not built yet.
+   * - 22
+     - The plan first took the crossing ``ss_low_rc`` as 18% more current than ss, while the tails carry 1.35 times as much, so the margins it asked for were short.
+     - serious
+     - The plan gives the right ratio and the margins that follow from it.
+     - Not built yet. The crossing rows of the block benches come with the corners.
+   * - 23
+     - The model answered a code change in the same clk_2g cycle, while on the slice a new code reaches the first registers about 2 ns later. A dwell that starts at once counts symbols decided at the old code, which stops a search one code early on transistors while every model run passes.
+     - serious
+     - The model applies a code after the slice's latency, taken from the block simulations, and the logic waits longer than that after every code change before it counts.
+     - The block simulations measure the latency and the model applies it. The logic bench's latency case checks that the searched thresholds do not move, and the lane prints ``threshold_mismatch_mv``.
+   * - 24
+     - Three unary DAC bits still switch 63 units at the mid-scale carry, which leaves about 1.6 LSB of DNL under the middle slicer.
+     - serious
+     - Segment until no step switches more than about 8 units, or enlarge the unit devices.
+     - Not built yet. The trim bench and ``dac_mismatch_dnl`` stand in ``signoff/pending``.
+   * - 25
+     - A CML clock swing of 0.45 VDD is below 0.3 V at the low supply, and a chain that follows the resistors spends more of the 15 ps than the budget holds.
+     - serious
+     - Clocks that drive coupled latches or the divider swing at least 0.47 VDD, and the divider, minimum buffers and chain take PMOS triode loads fed from ``iref``.
+     - Not built yet. ``chain_replica_loads`` and ``clock_centre`` stand in ``signoff/pending``.
