@@ -124,3 +124,24 @@ def test_codes_outside_their_width_fail():
     with pytest.raises(ValueError):
         lanedeck.code_bits(256, 8)
     assert lanedeck.code_bits(6, 3) == [0, 1, 1]
+
+
+def test_codes_step_from_their_start_values():
+    lines = lanedeck.code_sources(2, [164, 127, 90], [127, 127, 127])
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    # Code 2 at the CTLE: bit 1 high, no step
+    assert sources["Vctle1"].endswith("{vdd}") and sources["Vctle0"].endswith(" 0")
+    # Upper slicer from 127 (0111 1111) to 164 (1010 0100)
+    upper = [sources[f"Vthr0_{bit}"] for bit in range(8)]
+    for bit, line in enumerate(upper):
+        start, final = (127 >> bit) & 1, (164 >> bit) & 1
+        if start == final:
+            assert "PWL" not in line
+        else:
+            assert "PWL" in line
+            values = line[line.index("(") + 1:line.index(")")].split()
+            assert values[1] == ("{vdd}" if start else "0") and values[-1] == ("{vdd}" if final else "0")
+            assert float(values[2]) == pytest.approx(lanedeck.CODE_STEP)
+    # Middle slicer already at 127 has no step at all
+    assert not any("PWL" in sources[f"Vthr1_{bit}"] for bit in range(8))
+    assert all("PWL" not in line for line in lanedeck.code_sources(2, [164, 127, 90]))

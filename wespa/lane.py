@@ -11,7 +11,7 @@ import numpy as np
 
 from wespa import block_results, blocksim, corners, d2gmap, deck, measure, model, netlist, pam4, slice_table, training
 from wespa.decode import captured_words, compare, words_to_levels
-from wespa.lanedeck import LEAVES, START, UNIT_INTERVAL, kit_cells, lane_deck, netlist_includes
+from wespa.lanedeck import CODE_STEP, LEAVES, START, START_CODE, UNIT_INTERVAL, kit_cells, lane_deck, netlist_includes
 
 ROOT = corners.ROOT
 SLICER_NAMES = ("upper", "middle", "lower")
@@ -105,6 +105,39 @@ def train_on_model(folder, header, supply, corner):
     return results, link, choice, trained
 
 
+def operating_point_failed(log):
+    """Return whether ngspice gave up on the lane's operating point, as its log says."""
+    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
+    return "operating point could not be simulated" in text or "Transient op failed" in text
+
+
+def run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent):
+    """Run the lane's transient at the logic's codes and return the names of its vectors.
+
+    Newton finds no operating point at some codes: at ff with a lower threshold code of
+    92 the CML divider solves to its balanced point and no stepping method converges.
+    The lane then holds every threshold code at START_CODE through the operating point
+    and steps to the logic's codes at CODE_STEP, 0.8 ns before the first symbol.
+    """
+    kit = kit_cells(folder)
+    for start in (None, [START_CODE] * 3):
+        text, names = lane_deck(header, netlist_includes(behavioural), kit, code, thresholds, phase, stop, sent,
+                                start_thresholds=start)
+        (folder / "lane.sp").write_text(text)
+        first = "the logic's codes" if start is None else f"codes {START_CODE} stepping to the logic's"
+        say(f"running {stop * 1e9:.2f} ns of the lane in ngspice from {first}, 8 GHz source delay {phase * 1e12:.1f} ps")
+        wall = time.time()
+        try:
+            deck.run_ngspice("lane.sp", folder)
+        except deck.SimulationError:
+            if start is not None or not operating_point_failed(folder / "lane.log"):
+                raise
+            say("ngspice found no operating point at the logic's codes")
+            continue
+        say(f"ngspice took {time.time() - wall:.0f} s")
+        return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the wespa lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -132,13 +165,7 @@ def main(argv=None):
 
     say("step 4 of 4: the transistor lane at the logic's codes")
     stop = START + (sent.size + 40) * UNIT_INTERVAL
-    text, names = lane_deck(header, netlist_includes(behavioural), kit_cells(folder), code,
-                            thresholds, phase, stop, sent)
-    (folder / "lane.sp").write_text(text)
-    say(f"running {stop * 1e9:.2f} ns of the lane in ngspice, 8 GHz source delay {phase * 1e12:.1f} ps")
-    wall = time.time()
-    deck.run_ngspice("lane.sp", folder)
-    say(f"ngspice took {time.time() - wall:.0f} s")
+    names = run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent)
 
     sim_time, waves = measure.read_wrdata(folder / "lane.txt", names)
     if sim_time[-1] < stop * 0.999:

@@ -17,6 +17,8 @@ LEVELS = ("demux12_cml", "slicer", "clockpath", "wespa_rx")
 LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "cl_pair", "cl_pair_dummy", "ckbuf_cml",
           "div2_cml", "cml_buf", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
 KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+CODE_STEP = 0.2e-9
+START_CODE = 127
 
 
 def code_bits(value, width):
@@ -67,15 +69,25 @@ def netlist_includes(behavioural=()):
     return leaf_includes(LEAVES, behavioural) + [ROOT / "circuits" / f"{level}.sp" for level in LEVELS]
 
 
-def code_sources(ctle_code, thresholds):
-    """Return static CMOS code drivers through a register's output resistance."""
-    lines = ["* Static codes from the logic's registers"]
-    nets = [(f"ctle{bit}", value) for bit, value in enumerate(code_bits(ctle_code, 3))]
-    for slicer, code in enumerate(thresholds):
-        nets += [(f"thr{slicer}_{bit}", value) for bit, value in enumerate(code_bits(code, 8))]
-    for net, value in nets:
+def code_sources(ctle_code, thresholds, start_thresholds=None):
+    """Return CMOS code drivers through a register's output resistance.
+
+    With start_thresholds, the threshold codes hold those values through the operating
+    point and step to thresholds at CODE_STEP, well before the first symbol.
+    """
+    start_thresholds = thresholds if start_thresholds is None else start_thresholds
+    lines = ["* Codes from the logic's registers"]
+    nets = [(f"ctle{bit}", value, value) for bit, value in enumerate(code_bits(ctle_code, 3))]
+    for slicer, (code, start) in enumerate(zip(thresholds, start_thresholds)):
+        nets += [(f"thr{slicer}_{bit}", value, first)
+                 for bit, (value, first) in enumerate(zip(code_bits(code, 8), code_bits(start, 8)))]
+    for net, value, first in nets:
         level = "{vdd}" if value else "0"
-        lines.append(f"V{net} {net}_src 0 {level}")
+        if first == value:
+            lines.append(f"V{net} {net}_src 0 {level}")
+        else:
+            initial = "{vdd}" if first else "0"
+            lines.append(f"V{net} {net}_src 0 PWL(0 {initial} {CODE_STEP:.3e} {initial} {CODE_STEP + EDGE:.3e} {level})")
         lines.append(f"R{net} {net}_src {net} 1k")
     return lines
 
@@ -141,7 +153,7 @@ def slice_instance():
     return [f"xrx padp padn ckp ckn iref ctle0 ctle1 ctle2 {thresholds} {outputs} clk2g vdd 0 wespa_rx"]
 
 
-def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels):
+def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels, start_thresholds=None):
     """Return the whole lane deck and the names of the vectors that it writes."""
     probes = ["v(padp)-v(padn)", "v(xrx.ctlep)-v(xrx.ctlen)", "v(xrx.ck8p)-v(xrx.ck8n)",
               "v(clk2g)", "i(vdd)", "v(xrx.xslicer1.c0)"] + [f"v(cap{bit})" for bit in range(24)]
@@ -152,7 +164,7 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels)
     lines += transmitter(levels, START)
     lines += ["* Channel with far-end coupling", "xchannel txp txn padp padn channel"]
     lines += clock_source(phase)
-    lines += code_sources(ctle_code, thresholds)
+    lines += code_sources(ctle_code, thresholds, start_thresholds)
     lines += slice_instance()
     lines += capture_registers()
     lines += ["* Give every node 1 Gohm to ground, so that the capture registers, unpowered at the",

@@ -1,6 +1,6 @@
 # Lane bench notes
 
-These are the runs that brought the lane up at tt, and the failures met on the way, each with its cause and fix.
+These are the runs that brought the lane up, and the failures met on the way, each with its cause and fix.
 
 ## Bring-up runs
 
@@ -12,6 +12,19 @@ These are the runs that brought the lane up at tt, and the failures met on the w
 | second transistor lane | every leaf transistors, preamp with 4 fF degeneration capacitors, phase from the preamp's error-free span | 0 symbol errors of 127, 0 preamble errors, eyes of 110, 120 and 113 mV and 0.66 UI, 17.9 mA |
 
 The mixed lanes did not reach a transient, so the block that broke the first transistor lane was found instead by replaying the front-end run's CTLE waveform into the preamp alone (see the preamp's note).
+
+## Training on the model
+
+The lane now runs four steps at its corner: the block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The runs below are schematic lanes with the model beside them.
+
+| Run | Codes from the logic | Result |
+|---|---|---|
+| `lane-tt` | CTLE 2, thresholds 164, 127, 90 | 0 symbol errors of 127, smallest eye 103.4 mV against 102.9 mV from the model (0.45%), 18.31 mA |
+| `lane-ss` | CTLE 2, thresholds 166, 127, 89 | 0 symbol errors of 127, smallest eye 110.2 mV against 107.4 mV from the model (2.49%), 14.99 mA |
+
+## No operating point at ff
+
+The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converges at ff, while at tt it then fails. The lane therefore tries the logic's codes first, and when ngspice reports no operating point it holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.
 
 ## Capture registers found no operating point
 
