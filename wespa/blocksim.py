@@ -433,7 +433,7 @@ def clock_delay(time, source, trunk, after):
 
 
 def flip_instant(lead, new):
-    """Return the lead at which decisions turn from old to new: the middle of the gap between them.
+    """Return the data lead at which decisions turn from old to new: the middle of the gap between them.
 
     lead is how long before the clock crossing the data edge crossed, and new tells
     whether the decision took the data after the edge. Decisions must be old below one
