@@ -21,6 +21,7 @@ The lane now runs four steps at its corner: the block simulations, the model bui
 |---|---|---|
 | `lane-tt` | CTLE 2, thresholds 164, 127, 90 | 0 symbol errors of 127, smallest eye 103.4 mV against 102.9 mV from the model (0.45%), 18.31 mA |
 | `lane-ss` | CTLE 2, thresholds 166, 127, 89 | 0 symbol errors of 127, smallest eye 110.2 mV against 107.4 mV from the model (2.49%), 14.99 mA |
+| `lane-ff` | CTLE 3, thresholds 162, 127, 92 | 0 symbol errors of 127, smallest eye 99.1 mV against 99.2 mV from the model (0.07%), 22.61 mA, run from threshold codes stepped from 127 as below |
 
 ## No operating point at ff
 
