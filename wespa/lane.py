@@ -182,7 +182,10 @@ def main(argv=None):
 
     say("model against transistors at the same codes and phase")
     model_heights = link.eyes(code, choice.phase).same_pattern
-    model_error = abs(model_heights.min() - heights.min()) / heights.min() * 100
+    # Divide by the eye's size, so that a closed transistor eye reads as a large error, not a negative one
+    if heights.min() == 0:
+        raise measure.MeasurementError("the transistors' smallest eye is exactly zero, so the model's error has no scale")
+    model_error = abs(model_heights.min() - heights.min()) / abs(heights.min()) * 100
     measured = blocksim.measure_thresholds(folder, header, supply, results.ctle_common_mode, thresholds)
     modelled = np.array([results.thresholds[s, thresholds[s]] for s in range(3)])
     mismatch = float(np.max(np.abs(modelled - measured)))

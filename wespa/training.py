@@ -197,14 +197,19 @@ def eye_centre_codes(table, ctle, offsets=(0.0, 0.0, 0.0)):
 
 # Closed loop in the simulator
 
-async def reset_logic(dut, cycles=4):
-    """Start clk_2g, hold reset low for some cycles and release it."""
+def quiet_inputs(dut):
+    """Hold reset and drive every other input of the logic low."""
     dut.rst_n.value = 0
     dut.d2g.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_write.value = 0
     dut.reg_read.value = 0
+
+
+async def reset_logic(dut, cycles=4):
+    """Start clk_2g, hold reset low for some cycles and release it."""
+    quiet_inputs(dut)
     cocotb.start_soon(Clock(dut.clk_2g, 500, unit="ps").start())
     await ClockCycles(dut.clk_2g, cycles)
     dut.rst_n.value = 1

@@ -9,6 +9,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, ReadOnly, Timer
 
+from wespa import training
+
 OUTPUTS = ("ctle_code", "thr_code0", "thr_code1", "thr_code2", "word", "word_valid", "ready", "fail", "reg_rdata")
 
 
@@ -25,12 +27,7 @@ async def reset_case(dut):
     checks = []
 
     # Assert reset before any clock edge
-    dut.d2g.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.reg_write.value = 0
-    dut.reg_read.value = 0
-    dut.rst_n.value = 0
+    training.quiet_inputs(dut)
     await Timer(1, unit="ns")
     await ReadOnly()
     found = unknown_outputs(dut)
