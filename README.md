@@ -65,7 +65,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 2,256 s (38 minutes) on 8 cores, with the four lanes running side by side and one more lane of the same bench running beside it for most of that time, and ended SIGNOFF OPEN.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 2,183 s (36 minutes) on 8 cores, with the four lanes running side by side, and ended SIGNOFF OPEN.
 
 ## The lane bench
 
