@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: venv lane model budget logic slice-table test unit signoff d2g clean
+.PHONY: venv lane model budget logic slice-table crossings wires2x clock test unit signoff d2g clean
 
 venv: $(VENV)/.installed
 
@@ -22,6 +22,18 @@ lane: venv
 # Run the block simulations and the model at one corner
 model: venv
 	$(PYTHON) -m wespa.model_bench --corner $(CORNER) --folder $(BUILD)/runs/model-$(CORNER)
+
+# Run the clock bench at one corner
+clock: venv
+	$(PYTHON) -m wespa.clock_bench --corner $(CORNER) --folder $(BUILD)/runs/clock-$(CORNER)
+
+# Run each block's shortest bench at the four crossings and record the results
+crossings: venv
+	$(PYTHON) -m wespa.crossings --jobs 6 --write doc/crossings.md
+
+# Rerun the lane, the coupled-latch bench and the clock bench with every wire load doubled
+wires2x: venv
+	$(PYTHON) -m wespa.wires2x --corner ss --jobs 6 --write doc/wires2x.md
 
 # Print the voltage and timing budget at one corner
 budget: venv

@@ -3,6 +3,7 @@ bias_gen bench: unit currents, supply and iref steps, tail kick
 .func aj(n) {n*1.188e-15}
 .func pj(n) {(n*54+88)*1e-9}
 .csparam rscale_value = {rscale}
+.csparam cscale_value = {cscale}
 
 * Step the supply by 20 mV at 1 ns
 * A 1 ohm grid resistance stands for the supply's source impedance.
@@ -44,6 +45,11 @@ Nprobenbias probenbias nbias 0 0 nmos_slvt l=20n nfin=1 asej={aj(1)} adej={aj(1)
 .control
 set noaskquit
 
+* Keep each device's Vdsat for the margins
+save all @n.xbias.ncascode[vdssat] @n.xbias.nmirror[vdssat] @n.xbias.npbias[vdssat] @n.xbias.npdiode[vdssat] @n.xbias.nptail[vdssat] @n.xbias.nreplica[vdssat] @n.xbias.npplus[vdssat] @n.xbias.npminus[vdssat] @n.xbias.nmdiode[vdssat] @n.xbias.nmout[vdssat]
+echo "rscale = $&rscale_value"
+echo "cscale = $&cscale_value"
+
 * Run the operating point
 op
 let ncml_unit_ua = -1e6 * i(vprobencml)
@@ -71,20 +77,25 @@ let inbias = -1e6 * i(vprobenbias)
 * Mark every measure unfound
 * A measure that misses its event keeps its old value, so each starts
 * below zero and is checked after the last one.
-set measures = ( ncml_before ncml_after ncml_peak nbias_before nbias_after nbias_peak ncml_rest ncml_dip nbias_rest nbias_dip )
+set measures = ( ncml_before ncml_after ncml_peak ncml_late vdd_before vdd_after vdd_late nbias_start nbias_before nbias_after nbias_peak ncml_rest ncml_dip nbias_rest nbias_dip )
 foreach name $measures
   let $name = -1
 end
 
 * Measure the supply step on the ncml unit
 meas tran ncml_before avg incml from=0.5n to=1n
+meas tran vdd_before avg v(vdd) from=0.5n to=1n
 meas tran ncml_after avg incml from=8.5n to=9n
 meas tran ncml_peak max incml from=1n to=9n
+meas tran vdd_after avg v(vdd) from=8.5n to=9n
 
 * Measure the iref step on the nbias unit
+meas tran nbias_start avg inbias from=0.5n to=1n
 meas tran nbias_before avg inbias from=8.5n to=9n
 meas tran nbias_after avg inbias from=18.5n to=19n
 meas tran nbias_peak max inbias from=9n to=19n
+meas tran ncml_late avg incml from=18.5n to=19n
+meas tran vdd_late avg v(vdd) from=18.5n to=19n
 
 * Measure the tail kick
 meas tran ncml_rest avg v(ncml) from=18.5n to=19n
@@ -126,5 +137,50 @@ let ncml_kick_mv = 1000 * (ncml_rest - ncml_dip)
 let nbias_kick_mv = 1000 * (nbias_rest - nbias_dip)
 echo "ncml_kick_mv = $&ncml_kick_mv"
 echo "nbias_kick_mv = $&nbias_kick_mv"
+
+* Compare both units with their targets at every settled level
+* The levels are the operating point (0.5 to 1 ns), the supply step
+* (8.5 to 9 ns) and the iref step (18.5 to 19 ns). The ncml unit should be
+* VDD / (70 x 1 kohm x rscale) at each, and the nbias unit 10 uA until the
+* iref step and 11 uA after it.
+let unit_errors = vector(3)
+let unit_errors[0] = 100 * (ncml_before * 1e-6 * 70e3 * rscale_value / vdd_before - 1)
+let unit_errors[1] = 100 * (ncml_after * 1e-6 * 70e3 * rscale_value / vdd_after - 1)
+let unit_errors[2] = 100 * (ncml_late * 1e-6 * 70e3 * rscale_value / vdd_late - 1)
+let nbias_errors = vector(3)
+let nbias_errors[0] = 100 * (nbias_start / 10 - 1)
+let nbias_errors[1] = 100 * (nbias_before / 10 - 1)
+let nbias_errors[2] = 100 * (nbias_after / 11 - 1)
+echo "ncml unit errors in percent: $&unit_errors"
+echo "nbias unit errors in percent: $&nbias_errors"
+let unit_error_pct = vecmax(abs(unit_errors))
+let nbias_error_pct = vecmax(abs(nbias_errors))
+echo "unit_error_pct = $&unit_error_pct"
+echo "nbias_error_pct = $&nbias_error_pct"
+
+* Find the saturation margins at the settled levels
+* The windows are the operating point (0 to 0.9 ns) and the level after both
+* steps (18.5 to 19 ns). A PMOS margin is Vsd - Vdsat. Nreplica and Nmirror
+* are left out of saturation_margin_mv, because they copy the slice's tails
+* at the drain voltage that defines each unit, so their margin is the tails'
+* own. unit_margin_mv reports them.
+let levels = (time lt 0.9n) or ((time gt 18.5n) and (time lt 19n))
+let away = 1 - levels
+let margin = vector(8)
+let margin[0] = vecmin(v(nbias) - v(xbias.refdrain) - @n.xbias.ncascode[vdssat] + away)
+let margin[1] = vecmin(v(xbias.pbias) - @n.xbias.npbias[vdssat] + away)
+let margin[2] = vecmin(v(vdd) - v(xbias.pbias) - @n.xbias.npdiode[vdssat] + away)
+let margin[3] = vecmin(v(vdd) - v(xbias.tail) - @n.xbias.nptail[vdssat] + away)
+let margin[4] = vecmin(v(xbias.tail) - v(xbias.mirror) - @n.xbias.npplus[vdssat] + away)
+let margin[5] = vecmin(v(xbias.tail) - v(ncml) - @n.xbias.npminus[vdssat] + away)
+let margin[6] = vecmin(v(xbias.mirror) - @n.xbias.nmdiode[vdssat] + away)
+let margin[7] = vecmin(v(ncml) - @n.xbias.nmout[vdssat] + away)
+let unit_margin = vector(2)
+let unit_margin[0] = vecmin(v(xbias.replica) - @n.xbias.nreplica[vdssat] + away)
+let unit_margin[1] = vecmin(v(xbias.refdrain) - @n.xbias.nmirror[vdssat] + away)
+let saturation_margin_mv = 1000 * vecmin(margin)
+let unit_margin_mv = 1000 * vecmin(unit_margin)
+echo "saturation_margin_mv = $&saturation_margin_mv"
+echo "unit_margin_mv = $&unit_margin_mv"
 .endc
 .end

@@ -10,13 +10,15 @@ Ireference vdd iref 20u
 Xbias iref nbias ncml vdd 0 bias_gen
 
 * Transmitter, 50 ohm a side
-* Each side's open-circuit level is twice its pad level. The staircase holds zero
-* for 200 ps, then -400, -133, +133 and +400 mV differential at the pads for
-* 500 ps each, with 15 ps edges.
-Vtxp txp 0 dc {0.6*vdd} ac 0.5 pwl(0 {0.6*vdd} 200p {0.6*vdd} 215p {0.6*vdd-0.4} 700p {0.6*vdd-0.4} 715p {0.6*vdd-0.1333} 1200p {0.6*vdd-0.1333} 1215p {0.6*vdd+0.1333} 1700p {0.6*vdd+0.1333} 1715p {0.6*vdd+0.4})
-Vtxn txn 0 dc {0.6*vdd} ac 0.5 180 pwl(0 {0.6*vdd} 200p {0.6*vdd} 215p {0.6*vdd+0.4} 700p {0.6*vdd+0.4} 715p {0.6*vdd+0.1333} 1200p {0.6*vdd+0.1333} 1215p {0.6*vdd-0.1333} 1700p {0.6*vdd-0.1333} 1715p {0.6*vdd-0.4})
-Rtxp txp padp 50
-Rtxn txn padn 50
+* The two sources float on 1 Gohm, so rx_term sets the pad common mode as it does
+* behind the coupling capacitors. Each source's value is the differential pad
+* level. The staircase holds zero for 200 ps, then -400, -133, +133 and +400 mV
+* for 500 ps each, with 15 ps edges.
+Vtxp txsp middle dc 0 ac 0.5 pwl(0 0 200p 0 215p -0.4 700p -0.4 715p -0.133333 1200p -0.133333 1215p 0.133333 1700p 0.133333 1715p 0.4)
+Vtxn middle txsn dc 0 ac 0.5 pwl(0 0 200p 0 215p -0.4 700p -0.4 715p -0.133333 1200p -0.133333 1215p 0.133333 1700p 0.133333 1715p 0.4)
+Rmiddle middle 0 1G
+Rtxp txsp padp 50
+Rtxn txsn padn 50
 
 * Termination and equalizer
 Xterm padp padn gatep gaten vdd 0 rx_term
@@ -41,6 +43,10 @@ Xpreamplower outp outn lowerthp lowerthn lowerp lowern ncml vdd 0 preamp
 Cwirep outp 0 {3f*cscale*wirescale}
 Cwiren outn 0 {3f*cscale*wirescale}
 
+* Passive scales of the run
+.csparam passive_rscale = {rscale}
+.csparam passive_cscale = {cscale}
+
 .control
 * Declare the figures
 * A vector made after an analysis lives in that analysis's plot and is lost
@@ -54,27 +60,69 @@ let peak_ghz = 0
 let out_cm = 0
 let gate_cm = 0
 let supply_ma = 0
-let tail_vds = 0
-let pair_vds = 0
-let tail_margin = 0
-let pair_margin = 0
 let outer_eye_ratio = 0
+let settled_eye_ratio = 0
 let lower_step_mv = 0
 let middle_step_mv = 0
 let upper_step_mv = 0
-let pam4_pair_vds_min = 0
-let pam4_tail_vds_min = 0
+let settled = vector(5)
+let index = 0
+let margins = vector(8)
+let pair_margin_mv = 1000
+let tail_margin_mv = 1000
+let bias_margin_mv = 1000
+let held_margin_mv = 1000
+let staircase_margin_mv = 1000
+let saturation_margin_mv = 1000
+let level_margin_mv = 0
+let least = 0
+let held = vector(4)
+let groups = vector(4)
+let rscale = passive_rscale
+let cscale = passive_cscale
 
-* Solve the operating point at code 7
-echo "ctle bench: operating point at code 7"
-op
+* Check saturation on every settled level
+* Every device but the bank switches, which work in triode, must stay saturated.
+* The levels run lowest first, with zero last, so that the zero level's
+* operating point is the one left for the figures below.
+echo "ctle bench: settled PAM4 levels at code 7"
+foreach level -0.4 -0.133333 0.133333 0.4 0
+  alter vtxp dc = $level
+  alter vtxn dc = $level
+  op
+  let margins[0] = v(outn) - v(xctle.srcp) - @n.xctle.ninp[vdssat]
+  let margins[1] = v(outp) - v(xctle.srcn) - @n.xctle.ninn[vdssat]
+  let margins[2] = v(xctle.srcp) - @n.xctle.ntailp[vdssat]
+  let margins[3] = v(xctle.srcn) - @n.xctle.ntailn[vdssat]
+  let margins[4] = v(xctle.referencedrain) - @n.xctle.nreference[vdssat]
+  let margins[5] = v(vddctle) - v(xctle.referencedrain) - @n.xctle.nmirrordiode[vdssat]
+  let margins[6] = v(vddctle) - v(xctle.tailbias) - @n.xctle.nmirrorout[vdssat]
+  let margins[7] = v(xctle.tailbias) - @n.xctle.ntaildiode[vdssat]
+  let least = 1000 * vecmin(margins[0,1])
+  let pair_margin_mv = (pair_margin_mv + least - abs(pair_margin_mv - least)) / 2
+  let least = 1000 * vecmin(margins[2,3])
+  let tail_margin_mv = (tail_margin_mv + least - abs(tail_margin_mv - least)) / 2
+  let least = 1000 * vecmin(margins[4,7])
+  let bias_margin_mv = (bias_margin_mv + least - abs(bias_margin_mv - least)) / 2
+  let settled[index] = v(outp) - v(outn)
+  let index = index + 1
+  let level_margin_mv = 1000 * vecmin(margins)
+  echo "ctle bench: level $level V, least margin $&level_margin_mv mV"
+end
 let out_cm = (v(outp) + v(outn)) / 2
 let gate_cm = (v(gatep) + v(gaten)) / 2
 let supply_ma = -1000 * i(vctle)
-let tail_vds = v(xctle.srcp)
-let pair_vds = v(outn) - v(xctle.srcp)
-let tail_margin = tail_vds - @n.xctle.ntailp[vdssat]
-let pair_margin = pair_vds - @n.xctle.ninp[vdssat]
+
+* Compare the settled steps
+let settled_lower = settled[1] - settled[0]
+let settled_middle = settled[2] - settled[1]
+let settled_upper = settled[3] - settled[2]
+if (settled_lower > 0) & (settled_middle > 0) & (settled_upper > 0)
+  let settled_eye_ratio = (settled_lower + settled_upper - abs(settled_lower - settled_upper)) / 2 / settled_middle
+else
+  let failures = failures + 1
+  echo "ctle bench: the settled levels do not rise with the transmitter's"
+end
 
 * Sweep the codes
 echo "ctle bench: AC response at codes 0 to 7"
@@ -115,10 +163,13 @@ end
 
 * Run the staircase at code 7
 echo "ctle bench: PAM4 staircase at code 7"
+save v(outp) v(outn) v(vddctle) v(xctle.srcp) v(xctle.srcn) v(xctle.referencedrain) v(xctle.tailbias)
+save @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat] @n.xctle.ntailp[vdssat] @n.xctle.ntailn[vdssat]
+save @n.xctle.nreference[vdssat] @n.xctle.nmirrordiode[vdssat] @n.xctle.nmirrorout[vdssat] @n.xctle.ntaildiode[vdssat]
+alter vtxp dc = 0
+alter vtxn dc = 0
 tran 1p 2200p 0 1p
 let vout = v(outp) - v(outn)
-let pair_vds_p = v(outn) - v(xctle.srcp)
-let pair_vds_n = v(outp) - v(xctle.srcn)
 let out_level0_v = -999
 let out_level1_v = -999
 let out_level2_v = -999
@@ -131,53 +182,87 @@ if (out_level0_v > -999) & (out_level1_v > -999) & (out_level2_v > -999) & (out_
   let lower_step_mv = 1000 * (out_level1_v - out_level0_v)
   let middle_step_mv = 1000 * (out_level2_v - out_level1_v)
   let upper_step_mv = 1000 * (out_level3_v - out_level2_v)
-  let outer_eye_ratio = lower_step_mv / middle_step_mv
-  if upper_step_mv < lower_step_mv
-    let outer_eye_ratio = upper_step_mv / middle_step_mv
-  end
+  let outer_eye_ratio = (lower_step_mv + upper_step_mv - abs(lower_step_mv - upper_step_mv)) / 2 / middle_step_mv
 else
   let failures = failures + 1
   echo "ctle bench: staircase level measure failed"
 end
 
-* Find the least headroom
-let pair_vds_p_min = 999
-let pair_vds_n_min = 999
-let tail_vds_p_min = 999
-let tail_vds_n_min = 999
-meas tran pair_vds_p_min min pair_vds_p from=200p to=2200p
-meas tran pair_vds_n_min min pair_vds_n from=200p to=2200p
-meas tran tail_vds_p_min min v(xctle.srcp) from=200p to=2200p
-meas tran tail_vds_n_min min v(xctle.srcn) from=200p to=2200p
-let pam4_pair_vds_min = pair_vds_p_min
-if pair_vds_n_min < pair_vds_p_min
-  let pam4_pair_vds_min = pair_vds_n_min
-end
-let pam4_tail_vds_min = tail_vds_p_min
-if tail_vds_n_min < tail_vds_p_min
-  let pam4_tail_vds_min = tail_vds_n_min
-end
-if pam4_pair_vds_min > 998
+* Take the worst device at every time point
+* min(a, b) is written (a + b - |a - b|) / 2 here and below, because ngspice
+* has no minimum of two vectors or two numbers.
+let pairp = v(outn) - v(xctle.srcp) - @n.xctle.ninp[vdssat]
+let pairn = v(outp) - v(xctle.srcn) - @n.xctle.ninn[vdssat]
+let worst = (pairp + pairn - abs(pairp - pairn)) / 2
+let device = v(xctle.srcp) - @n.xctle.ntailp[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+let device = v(xctle.srcn) - @n.xctle.ntailn[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+let device = v(xctle.referencedrain) - @n.xctle.nreference[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+let device = v(vddctle) - v(xctle.referencedrain) - @n.xctle.nmirrordiode[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+let device = v(vddctle) - v(xctle.tailbias) - @n.xctle.nmirrorout[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+let device = v(xctle.tailbias) - @n.xctle.ntaildiode[vdssat]
+let worst = (worst + device - abs(worst - device)) / 2
+
+* Find the least margin at the end of each hold
+* The last 100 ps of each hold count as the level. The edges between them are
+* left out of the rule, because the boosted overshoot drives the pair into
+* triode for a few picoseconds, a compression that outer_eye_ratio measures.
+let held0 = 999
+let held1 = 999
+let held2 = 999
+let held3 = 999
+let whole = 999
+meas tran held0 min worst from=600p to=700p
+meas tran held1 min worst from=1100p to=1200p
+meas tran held2 min worst from=1600p to=1700p
+meas tran held3 min worst from=2100p to=2200p
+meas tran whole min worst from=200p to=2200p
+if (held0 < 999) & (held1 < 999) & (held2 < 999) & (held3 < 999) & (whole < 999)
+  let held = vector(4)
+  let held[0] = held0
+  let held[1] = held1
+  let held[2] = held2
+  let held[3] = held3
+  let held_margin_mv = 1000 * vecmin(held)
+  let staircase_margin_mv = 1000 * whole
+else
   let failures = failures + 1
   echo "ctle bench: headroom measure failed"
 end
+let groups = vector(4)
+let groups[0] = pair_margin_mv
+let groups[1] = tail_margin_mv
+let groups[2] = bias_margin_mv
+let groups[3] = held_margin_mv
+let saturation_margin_mv = vecmin(groups)
 
 * Print the figures
-echo "boost_db = $&boost_db"
-echo "peak_ghz = $&peak_ghz"
-echo "outer_eye_ratio = $&outer_eye_ratio"
-echo "lower_step_mv = $&lower_step_mv"
-echo "middle_step_mv = $&middle_step_mv"
-echo "upper_step_mv = $&upper_step_mv"
-echo "out_cm_v = $&out_cm"
-echo "gate_cm_v = $&gate_cm"
-echo "supply_ma = $&supply_ma"
-echo "tail_vds_v = $&tail_vds"
-echo "tail_margin_v = $&tail_margin"
-echo "pair_vds_v = $&pair_vds"
-echo "pair_margin_v = $&pair_margin"
-echo "pam4_pair_vds_min_v = $&pam4_pair_vds_min"
-echo "pam4_tail_vds_min_v = $&pam4_tail_vds_min"
-echo "measure_failures = $&failures"
+* A failed measure leaves every figure out, so the run cannot pass on stale values.
+if failures > 0
+  echo "ctle bench error: $&failures measures failed, no figures printed"
+else
+  echo "boost_db = $&boost_db"
+  echo "peak_ghz = $&peak_ghz"
+  echo "outer_eye_ratio = $&outer_eye_ratio"
+  echo "settled_eye_ratio = $&settled_eye_ratio"
+  echo "lower_step_mv = $&lower_step_mv"
+  echo "middle_step_mv = $&middle_step_mv"
+  echo "upper_step_mv = $&upper_step_mv"
+  echo "out_cm_v = $&out_cm"
+  echo "gate_cm_v = $&gate_cm"
+  echo "supply_ma = $&supply_ma"
+  echo "pair_margin_mv = $&pair_margin_mv"
+  echo "tail_margin_mv = $&tail_margin_mv"
+  echo "bias_margin_mv = $&bias_margin_mv"
+  echo "held_margin_mv = $&held_margin_mv"
+  echo "saturation_margin_mv = $&saturation_margin_mv"
+  echo "staircase_margin_mv = $&staircase_margin_mv"
+  echo "rscale = $&rscale"
+  echo "cscale = $&cscale"
+end
 .endc
 .end

@@ -1,7 +1,9 @@
-* offset_dac bench: code sweep and settling
+* offset_dac bench: code sweep, headroom and settling behind the CTLE
+.csparam rscale={rscale}
+.csparam cscale={cscale}
 
 * Supplies
-* The reference, bias_gen and the preamp have a supply of their own, so that supply_ma counts the DAC alone.
+* The reference, bias_gen, the front end and the preamp have a supply of their own, so that supply_ma counts the DAC alone.
 Vsupply vdd 0 {vdd}
 Vreference refsupply 0 {vdd}
 
@@ -50,11 +52,18 @@ Cwire_code7 code7 0 {0.15f*cscale*wirescale}
 * Device under test
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 outp outn ncml vdd 0 offset_dac
 
+* Front end
+* The transmitter holds zero differential at 0.6 VDD behind 50 ohm a side, so the
+* CTLE sets the preamp's input common mode as it does in the slice.
+Vtransmitter transmitter 0 {0.6*vdd}
+Rtransmitterp transmitter padp 50
+Rtransmittern transmitter padn 50
+Xterm padp padn gatep gaten refsupply 0 rx_term
+Xctle gatep gaten preampinp preampinn refsupply refsupply refsupply ncml refsupply 0 ctle
+Cwirep preampinp 0 {3f*cscale*wirescale}
+Cwiren preampinn 0 {3f*cscale*wirescale}
+
 * Preamp
-* Its signal inputs sit at 0.5 V behind 300 ohm a side, as the CTLE output does.
-Vpreampinput preampinput 0 0.5
-Rpreampinputp preampinput preampinp 300
-Rpreampinputn preampinput preampinn 300
 Xpreamp preampinp preampinn outp outn preampoutp preampoutn ncml refsupply 0 preamp
 
 .control
@@ -65,6 +74,9 @@ set supply = $&level
 let level = v(ncml)
 set bias = $&level
 echo "ncml at $bias V"
+let level = (v(preampinp) + v(preampinn)) / 2
+set ctlecm = $&level
+echo "CTLE output common mode at $ctlecm V"
 
 * Prepare the result vectors
 setplot new
@@ -73,6 +85,7 @@ let output = vector(256)
 let common = vector(256)
 let current = vector(256)
 let tailmin = vector(256)
+let margin = vector(256)
 
 * Sweep all codes
 let code = 0
@@ -99,12 +112,27 @@ while code lt 256
     end
   end
   set lowest = $&level
+
+  * Take Vds - Vdsat of the top fin of each cell's stack
+  * The fins below it run in triode as parts of one long device, and the steering switches are meant for triode.
+  let tops = vector(8)
+  let tops[0] = v(xdac.tail0) - v(xdac.stack0_1) - @n.xdac.ntail0_1[vdssat]
+  let tops[1] = v(xdac.tail1) - v(xdac.stack1_1) - @n.xdac.ntail1_1[vdssat]
+  let tops[2] = v(xdac.tail2) - v(xdac.stack2_1) - @n.xdac.ntail2_1[vdssat]
+  let tops[3] = v(xdac.tail3) - v(xdac.stack3_1) - @n.xdac.ntail3_1[vdssat]
+  let tops[4] = v(xdac.tail4) - v(xdac.stack4_1) - @n.xdac.ntail4_1[vdssat]
+  let tops[5] = v(xdac.tail5) - v(xdac.stack5_1) - @n.xdac.ntail5_1[vdssat]
+  let tops[6] = v(xdac.tail6) - v(xdac.stack6_1) - @n.xdac.ntail6_1[vdssat]
+  let tops[7] = v(xdac.tail7) - v(xdac.stack7_1) - @n.xdac.ntail7_1[vdssat]
+  let level = vecmin(tops)
+  set headroom = $&level
   destroy $curplot
   setplot $results
   let output[code] = $differential
   let common[code] = $middle
   let current[code] = $drawn
   let tailmin[code] = $lowest
+  let margin[code] = $headroom
   let code = code + 1
   if code - 64 * floor(code / 64) = 0
     echo "swept codes up to $&code"
@@ -122,6 +150,15 @@ let out_cm_min_v = vecmin(common)
 let out_cm_max_v = vecmax(common)
 let supply_ma = vecmax(current)
 let tail_vd_min_v = vecmin(tailmin)
+
+* Take the headroom over the codes within 250 mV of zero, the thresholds the slice must reach
+* At the end codes one output falls to VDD less the whole span, and at ss_low_rc the
+* top fins there leave saturation. The end codes are printed apart.
+let inside = abs(output) le 250
+let saturation_margin_mv = 1000 * vecmin(margin * inside + (1 - inside))
+let saturation_margin_end_codes_mv = 1000 * vecmin(margin * (1 - inside) + inside)
+let dac_cm_offset_mv = 1000 * vecmax(abs(common - $ctlecm))
+let ctle_cm_v = $ctlecm
 let smallest_step = vecmin(output[1,255] - output[0,254])
 if smallest_step le 0
   echo "code step below zero, the DAC is not monotonic"
@@ -135,6 +172,9 @@ set carry = $&level
 set band = $&dac_lsb_mv
 print dac_span_mv dac_lsb_mv dac_dnl_lsb dac_inl_lsb
 print out_cm_min_v out_cm_max_v supply_ma tail_vd_min_v
+print saturation_margin_mv saturation_margin_end_codes_mv dac_cm_offset_mv ctle_cm_v
+echo "rscale = $&rscale"
+echo "cscale = $&cscale"
 
 * Step the code
 foreach bit 0 1 2 3 4 5 6 7

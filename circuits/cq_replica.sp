@@ -5,26 +5,27 @@
 
 * Hold the read switch on
 Nreadtail readtail ncml vss vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ I_read of the coupled latch
-Nreadclock read vdd readtail vss nmos_lvt l=20n nfin={16*size} asej={aj(16*size)} adej={aj(16*size)} psej={pj(16*size)} pdej={pj(16*size)} $ read switch of the coupled latch, gate at the clock high level
+Nreadclock read vdd readtail vss nmos_lvt l=20n nfin={192*size} asej={aj(192*size)} adej={aj(192*size)} psej={pj(192*size)} pdej={pj(192*size)} $ held on, so its size loads no clock, and its 8 mV drop leaves the tail its headroom at ss_low_rc
 
 * Read the input as a latch in read mode
-Rlatchp vdd latchp {2.625k/size*rscale} $ latch load of the coupled latch
-Rlatchn vdd latchn {2.625k/size*rscale} $ matches its partner
-Nreadp latchn inp read vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ read pair of the coupled latch
-Nreadn latchp inn read vss nmos_slvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ matches its partner
+Rlatchp vdd latchp {2.917k/size*rscale} $ 0.5 VDD at I_read steers the buffer's large pair and keeps the buffer tail above saturation
+Rlatchn vdd latchn {2.917k/size*rscale} $ matches its partner
+Nreadp latchn inp read vss nmos_slvt l=20n nfin={24*size} asej={aj(24*size)} adej={aj(24*size)} psej={pj(24*size)} pdej={pj(24*size)} $ 2.5 uA a fin keeps the tail in saturation with the chain's common mode at 0.71 VDD at ss_low_rc, three times the first lane's load on the chain
+Nreadn latchp inn read vss nmos_slvt l=20n nfin={24*size} asej={aj(24*size)} adej={aj(24*size)} psej={pj(24*size)} pdej={pj(24*size)} $ matches its partner
 
 * Load the latch with an idle hold pair
-Nholdp latchn latchp hold vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ gate and drain load of the hold pair
-Nholdn latchp latchn hold vss nmos_slvt l=20n nfin={12*size} asej={aj(12*size)} adej={aj(12*size)} psej={pj(12*size)} pdej={pj(12*size)} $ matches its partner
-Nholdclock hold vss vss vss nmos_lvt l=20n nfin={8*size} asej={aj(8*size)} adej={aj(8*size)} psej={pj(8*size)} pdej={pj(8*size)} $ hold switch of the coupled latch, held off
+* Size the idle hold pair for the delay. Its load brings the replica to within about 1.5 ps of the sampler's clock-to-Q, which the fast buffer alone would undercut by about 4 ps.
+Nholdp latchn latchp hold vss nmos_slvt l=20n nfin={24*size} asej={aj(24*size)} adej={aj(24*size)} psej={pj(24*size)} pdej={pj(24*size)} $ sets the delay
+Nholdn latchp latchn hold vss nmos_slvt l=20n nfin={24*size} asej={aj(24*size)} adej={aj(24*size)} psej={pj(24*size)} pdej={pj(24*size)} $ matches its partner
+Nholdclock hold vss vss vss nmos_lvt l=20n nfin={16*size} asej={aj(16*size)} adej={aj(16*size)} psej={pj(16*size)} pdej={pj(16*size)} $ hold switch of the sampler's latch, held off
 
-* Buffer the latch
-* Build the buffer at twice the latch's scale, because it drives the whole 4 GHz clock trunk while the latch drives only the buffer.
-Nbuffertail buffer ncml vss vss nmos_slvt l=20n nfin={24*size} asej={aj(24*size)} adej={aj(24*size)} psej={pj(24*size)} pdej={pj(24*size)} $ twice the inserted buffer of the coupled latch
-Nbufferp outn latchp buffer vss nmos_slvt l=20n nfin={16*size} asej={aj(16*size)} adej={aj(16*size)} psej={pj(16*size)} pdej={pj(16*size)} $ same density as the inserted buffer
-Nbuffern outp latchn buffer vss nmos_slvt l=20n nfin={16*size} asej={aj(16*size)} adej={aj(16*size)} psej={pj(16*size)} pdej={pj(16*size)} $ matches its partner
-Rbufferp vdd outp {1.3125k/size*rscale} $ CML swing of 0.45 VDD
-Rbuffern vdd outn {1.3125k/size*rscale} $ matches its partner
+* Drive the 4 GHz trunk
+* The trunk carries the clock pins of six 4 GHz stages, and its edge settles as the load resistor times that charge. The buffer therefore runs at 56/12 of I_read on a low resistance.
+Nbuffertail buffer ncml vss vss nmos_slvt l=20n nfin={56*size} asej={aj(56*size)} adej={aj(56*size)} psej={pj(56*size)} pdej={pj(56*size)} $ 2.8 mA at size 5 holds the 20% to 80% edge under 15 ps at ss
+Nbufferp outn latchp buffer vss nmos_slvt l=20n nfin={64*size} asej={aj(64*size)} adej={aj(64*size)} psej={pj(64*size)} pdej={pj(64*size)} $ 4.4 uA a fin at balance, which the latch steers fully and which keeps the tail in saturation at ss_low_rc
+Nbuffern outp latchn buffer vss nmos_slvt l=20n nfin={64*size} asej={aj(64*size)} adej={aj(64*size)} psej={pj(64*size)} pdej={pj(64*size)} $ matches its partner
+Rbufferp vdd outp {0.6625k/size*rscale} $ 0.53 VDD, which leaves 0.49 VDD on the trunk at ss_low_rc
+Rbuffern vdd outn {0.6625k/size*rscale} $ matches its partner
 
 * Load the local wiring
 Cwirereadtail readtail vss {0.15f*cscale*wirescale}

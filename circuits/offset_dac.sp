@@ -4,8 +4,8 @@
 .func pj(n) {(n*54+88)*1e-9}
 
 * Load resistors
-Rloadp vdd outp {2.46k*rscale} $ all bits together drop 0.4 V across one load, so the common mode sits 0.2 V below vdd
-Rloadn vdd outn {2.46k*rscale} $ matches Rloadp
+Rloadp vdd outp {1.92k*rscale} $ all cells together drop 0.34 V across one load at tt, which keeps the span above 640 mV at 0.665 V and lifts the common mode toward the CTLE's
+Rloadn vdd outn {1.92k*rscale} $ matches Rloadp
 Cwire_outp outp vss {0.15f*cscale*wirescale}
 Cwire_outn outn vss {0.15f*cscale*wirescale}
 

@@ -112,12 +112,12 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - Every tail current follows 1 / rscale, so at ss with passives 15% low each fin carries 35% more than at ss. The sampler's read tails fall into triode, its block bench loses 33 of 76 bits, ``bias_gen`` misses its unit by 6.8%, and the CTLE and preamp tails leave saturation on the outer levels.
      - fatal
      - The headroom rule of the plan at ``ss_low_rc`` and ss at -40 degC, by loads whose swing does not follow the resistors or by stacks sized for that density.
-     - Not built yet. The crossing rows of the block benches come with the corners, and ``signoff/pending`` lists them.
+     - ``make crossings`` runs every block's shortest bench at the four crossings and records them in ``doc/crossings.md``. The sign-off run holds rows of the project's own at the crossings where a block missed: ``ctle_headroom_ss_low_rc`` and ``ctle_headroom_ss_cold``, ``preamp_headroom_ss_low_rc`` and ``preamp_headroom_ss_cold``, ``latch_errors_ss_low_rc``, ``latch_headroom_ss_low_rc`` and ``latch_headroom_ss_cold``, ``dac_common_mode_ss_low_rc``, ``clock_swing_ss_low_rc`` and ``clock_swing_ff_hot_low``, and ``bias_unit_ss_low_rc``, which stays in ``signoff/pending`` with its figure and four attempts. The lane at ss.
    * - 15
      - The 4 GHz edge is a chain of resistor-loaded stages, so it follows the passives. No bench measured the clock's distance from the centre of the 1:2 data on the real clock path, and it reaches 11 to 14.5 ps at some crossings.
      - serious
      - A clock bench drives the whole clock path from a real source with every real load and finds the centre from the error-free window of a swept clock. The chain's stages take loads that do not follow the resistors.
-     - Not built yet. ``clock_centre`` stands in ``signoff/pending``.
+     - The clock bench (``wespa/clock_bench.py``) and the row ``clock_centre`` at tt, ss and ff in the sign-off run, the crossings in ``make crossings`` and doubled wires in ``make wires2x``. The fault ``clock_path_phase.patch`` feeds the chain from Q and must fail ``clock_centre``.
    * - 16
      - clk_2g came from the inverted Q phase of the divider, which left the CMOS 1:2 input 48 ps of hold at ss against the planned 60 ps.
      - serious
@@ -132,7 +132,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - The block benches biased from an ideal reference that does not follow the resistors, so they showed ss better than it is, and some loaded their block with estimates of blocks that exist.
      - serious
      - Every block bench biases from ``bias_gen`` and loads its block with its real next stage.
-     - Every block bench biases from ``bias_gen`` and loads its block with its real next stage. Their clocks still come from ideal sources, which the clock bench and the real clock path in the benches will replace, as ``signoff/pending`` lists.
+     - Every block bench biases from ``bias_gen`` and loads its block with its real next stage: the CTLE bench with the three preamps and their DACs, the preamp bench with a sampler's read pairs. The coupled-latch bench takes its clocks from the real clock path, and the CMOS stage bench its clock from the real converter and divider. The block benches' rows in the sign-off run.
    * - 19
      - A linear model overstates the lane's smallest eye by 5 to 8%, because the CTLE compresses the outer levels. At the higher CTLE codes the eye rises steeply just before its best phase, so jitter costs much of the eye at 1e-12, and sampling at the pulse peak costs about a fifth of it.
      - serious
@@ -142,7 +142,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - With every wire doubled at ss the eye at the preamp inputs barely moves, while the 4 GHz stages lose bits and the lane makes errors, so the eye alone hides the failure.
      - serious
      - ``make wires2x`` reruns the coupled-latch bench with its real clock and the clock bench as well as the lane, and prints the held level, the centre error and the handoff beside the eye.
-     - Not built yet. ``make_wires2x`` stands in ``signoff/pending``.
+     - ``make wires2x`` (``wespa/wires2x.py``) runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wires and writes the moves to ``doc/wires2x.md``. The stretch row ``eye_wires2x`` and the lane's errors at that point in the sign-off run.
 
 Review of the revised plan
 --------------------------
@@ -165,7 +165,7 @@ Review of the revised plan
      - The plan first took the crossing ``ss_low_rc`` as 18% more current than ss, while the tails carry 1.35 times as much, so the margins it asked for were short.
      - serious
      - The plan gives the right ratio and the margins that follow from it.
-     - Not built yet. The crossing rows of the block benches come with the corners.
+     - The crossing rows of the block benches in the sign-off run, and ``doc/crossings.md``.
    * - 23
      - The model answered a code change in the same clk_2g cycle, while on the slice a new code reaches the first registers about 2 ns later. A dwell that starts at once counts symbols decided at the old code, which stops a search one code early on transistors while every model run passes.
      - serious
@@ -180,4 +180,4 @@ Review of the revised plan
      - A CML clock swing of 0.45 VDD is below 0.3 V at the low supply, and a chain that follows the resistors spends more of the 15 ps than the budget holds.
      - serious
      - Clocks that drive coupled latches or the divider swing at least 0.47 VDD, and the divider, minimum buffers and chain take PMOS triode loads fed from ``iref``.
-     - Not built yet. ``chain_replica_loads`` and ``clock_centre`` stand in ``signoff/pending``.
+     - ``clock_load_bias`` holds the swing of the divider, the minimum buffers, the chain and ``ckbuf_cml`` on loads fed from ``nbias``. The rows ``clock_swing`` and ``clock_edge`` at every corner and ``clock_swing_ss_low_rc`` and ``clock_swing_ff_hot_low`` on the clock chain bench, and ``clock_centre``.

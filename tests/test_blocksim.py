@@ -397,11 +397,11 @@ def test_measured_thresholds_on_transistors(tmp_path):
     header = corners.prepare_run_folder(tmp_path, "tt")
     codes = [200, 128, 56]
     report(f"measuring the thresholds at codes {codes} at tt in {tmp_path}")
-    found = blocksim.measure_thresholds(tmp_path, header, 0.7, 0.506, codes)
+    found = blocksim.measure_thresholds(tmp_path, header, 0.7, 0.542, codes)
     report(f"thresholds {np.round(found * 1e3, 2)} mV")
-    # The DAC steps about 3.4 mV a code about mid-scale, and the preamp balances within a few mV of it
-    assert found == pytest.approx((np.array(codes) - 127.5) * 3.39e-3, abs=8e-3)
-    assert found[0] > 0.2 and found[2] < -0.2
+    # The DAC steps about 2.7 mV a code, and the preamp balances within a few mV of it
+    assert found == pytest.approx((np.array(codes) - 127.5) * 2.69e-3, abs=8e-3)
+    assert found[0] > 0.15 and found[2] < -0.15
 
 
 # Budget and model bench

@@ -112,7 +112,8 @@ def test_clock_swings_0p3_v_a_side_into_a_matched_load(clock_run):
     settled = time > 0.2e-9
     assert waves["load"][settled].max() == pytest.approx(0.3, abs=3e-3)
     assert waves["load"][settled].min() == pytest.approx(-0.3, abs=3e-3)
-    assert waves["p"][settled].max() == pytest.approx(0.7 - 0.15, abs=3e-3)
+    assert waves["p"][settled].max() == pytest.approx(0.7, abs=3e-3)
+    assert waves["p"][settled].min() == pytest.approx(0.7 - 0.3, abs=3e-3)
 
 
 def test_clock_phase_wraps_at_the_period():

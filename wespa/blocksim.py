@@ -15,7 +15,7 @@ from wespa.slice_table import CTLE_CODES, SLICERS, THRESHOLD_CODES
 ROOT = corners.ROOT
 CHANNEL = ROOT / "benches" / "channel.sp"
 LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "cl_pair", "cl_pair_dummy", "ckbuf_cml", "div2_cml",
-          "cml_buf", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
+          "cml_buf", "clock_load_bias", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
 
 # Frequency grid of the transfer
 # The CTLE's bank capacitors and their 20 kohm pull-downs leave a tail of several
@@ -43,7 +43,7 @@ DECISION_READ = 0.7 * UNIT_INTERVAL
 
 # Latency: one threshold bit stepped by a register clocked by clk_2g
 LATENCY_STEP_BIT = 6
-LATENCY_REQUEST = 0.7e-9
+LATENCY_REQUEST = 1.2e-9
 LATENCY_STOP = 3.5e-9
 
 
@@ -89,7 +89,7 @@ def differential_drive(name, node, common_mode, volts):
         positive = "PWL(" + " ".join(f"{t:.5e} {common_mode + v / 2:.6f}" for t, v in volts) + ")"
         negative = "PWL(" + " ".join(f"{t:.5e} {common_mode - v / 2:.6f}" for t, v in volts) + ")"
     return [f"V{name}p {node}p_source 0 {positive}", f"V{name}n {node}n_source 0 {negative}",
-            f"R{name}p {node}p_source {node}p {{255*rscale}}", f"R{name}n {node}n_source {node}n {{255*rscale}}",
+            f"R{name}p {node}p_source {node}p {{210*rscale}}", f"R{name}n {node}n_source {node}n {{210*rscale}}",
             f"Cw{name}p {node}p 0 {{3f*cscale*wirescale}}", f"Cw{name}n {node}n 0 {{3f*cscale*wirescale}}"]
 
 
@@ -247,7 +247,7 @@ def threshold_deck(header, includes, supply, common_mode, codes, every_code=True
     lines += ["* Preamp input about the CTLE's common mode", "Vin in 0 0",
               f"Binp inp_source 0 V = {common_mode:.6f} + v(in)/2",
               f"Binn inn_source 0 V = {common_mode:.6f} - v(in)/2",
-              "Rinp inp_source inp {255*rscale}", "Rinn inn_source inn {255*rscale}",
+              "Rinp inp_source inp {210*rscale}", "Rinn inn_source inn {210*rscale}",
               "* Code bits of the code source", "Vcode code 0 0"]
     for bit in range(8):
         lines.append(f"Bthr{bit} thr{bit} 0 V = {supply} * (floor((v(code) + 0.5) / {2 ** bit})"
@@ -264,7 +264,8 @@ def threshold_deck(header, includes, supply, common_mode, codes, every_code=True
                   "  let output = v(thp) - v(thn)", "  echo \"dac_$&code = $&output\"", "  destroy all",
                   "  let code = code + 1", "end"]
     for code in codes:
-        lines += [f"echo \"thresholds: balance at code {code}\"", f"alter vcode dc = {code}", "op",
+        # Reparse before each code, so that no sweep starts its gmin stepping from the last sweep's end
+        lines += [f"echo \"thresholds: balance at code {code}\"", "reset", f"alter vcode dc = {code}", "op",
                   f"let low = v(thp) - v(thn) - {BALANCE_WINDOW}", f"let high = v(thp) - v(thn) + {BALANCE_WINDOW}",
                   f"dc vin $&low $&high {BALANCE_STEP}", f"wrdata {prefix}{code}.txt v(outp)-v(outn)", "destroy all"]
     lines += [".endc", ".end"]

@@ -9,11 +9,24 @@ LIMITS = ROOT / "signoff" / "wespa.limits.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# Crossings that the specification's ranges allow beside the locked corners
+CROSSINGS = {
+    "ss_cold": {"base": "ss", "temp": -40, "vdd": 0.665, "params": {"rscale": 1.15, "cscale": 1.15}},
+    "ff_hot_low": {"base": "ff", "temp": 105, "vdd": 0.665, "params": {"rscale": 0.85, "cscale": 0.85}},
+    "ss_low_rc": {"base": "ss", "temp": 105, "vdd": 0.665, "params": {"rscale": 0.85, "cscale": 0.85}},
+    "ff_high_rc": {"base": "ff", "temp": -40, "vdd": 0.735, "params": {"rscale": 1.15, "cscale": 1.15}},
+}
+
 
 def corners():
-    """Return the corner table of the locked limits, by name."""
+    """Return the corner table of the locked limits and the crossings, by name."""
     table = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    for name, crossing in CROSSINGS.items():
+        base = found[crossing["base"]]
+        found[name] = {"name": name, "process": base["process"], "vdd": crossing["vdd"],
+                       "temp": crossing["temp"], "params": {**base["params"], **crossing["params"]}}
+    return found
 
 
 def header_text(name, wirescale=None):
@@ -50,7 +63,7 @@ def prepare_run_folder(folder, name=None, wirescale=None):
 def main():
     import argparse
     parser = argparse.ArgumentParser(description="write a corner header and .spiceinit into a run folder")
-    parser.add_argument("corner", choices=sorted(MODEL_FILES))
+    parser.add_argument("corner", choices=sorted(corners()))
     parser.add_argument("folder")
     parser.add_argument("--wirescale", type=float)
     args = parser.parse_args()

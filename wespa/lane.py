@@ -145,6 +145,7 @@ def main(argv=None):
                         help="comma-separated leaves to take as behavioural views in the transient only")
     parser.add_argument("--folder")
     parser.add_argument("--plot", help="write a PNG of the CTLE output eye here")
+    parser.add_argument("--wirescale", type=float, help="scale every wire load, standalone runs only")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     if behavioural == ("all",):
@@ -153,7 +154,7 @@ def main(argv=None):
                           or ROOT / "build" / "runs" / f"lane-{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corners.prepare_run_folder(folder)
-    header = os.environ.get("SIGNOFF_HEADER") or corners.prepare_run_folder(folder, args.corner)
+    header = os.environ.get("SIGNOFF_HEADER") or corners.prepare_run_folder(folder, args.corner, args.wirescale)
     supply = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[args.corner]["vdd"])
     say(f"corner {args.corner}, folder {folder}, behavioural views: {', '.join(behavioural) or 'none'}")
 

@@ -15,7 +15,7 @@ CLOCK_PERIOD = 2 * UNIT_INTERVAL
 START = 1.0e-9
 LEVELS = ("demux12_cml", "slicer", "clockpath", "wespa_rx")
 LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "cl_pair", "cl_pair_dummy", "ckbuf_cml",
-          "div2_cml", "cml_buf", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
+          "div2_cml", "cml_buf", "clock_load_bias", "cq_replica", "cml2cmos", "demux12_cmos", "div2_cmos", "bias_gen")
 KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
 CODE_STEP = 0.2e-9
 START_CODE = 127
@@ -119,11 +119,15 @@ def transmitter(levels, start):
 
 
 def clock_source(phase):
-    """Return the 8 GHz clock: 0.6 Vpp a side open circuit behind 50 ohm, delayed by phase."""
+    """Return the 8 GHz clock: 0.6 Vpp a side open circuit behind 50 ohm, delayed by phase.
+
+    The common mode sits at VDD - 0.15 V, where a CML driver would hold it, so that
+    each input of ckbuf_cml swings from VDD to VDD - 0.3 V across its termination.
+    """
     delay = phase % CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - EDGE
-    high = "{vdd}"
-    low = "{vdd-0.6}"
+    high = "{vdd+0.15}"
+    low = "{vdd-0.45}"
     return [
         "* 8 GHz half-rate clock through 50 ohm a side",
         f"Vckp cksp 0 PULSE({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CLOCK_PERIOD:.4e})",

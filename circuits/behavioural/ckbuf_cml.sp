@@ -1,5 +1,5 @@
 * ckbuf_cml: behavioural view
-.subckt ckbuf_cml inp inn outp outn ncml vdd vss
+.subckt ckbuf_cml inp inn outp outn nbias pload vdd vss
 
 * Terminate 100 ohm about a floating centre tap
 Rtp inp tap 50

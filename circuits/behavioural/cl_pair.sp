@@ -1,13 +1,14 @@
 * cl_pair: behavioural view
-.subckt cl_pair dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss size=1
+.subckt cl_pair dap dan dbp dbn qap qan qbp qbn ckp ckn ncml vdd vss size=1 holdfins=8
 
 * Read and hold weights
 Bread read vss V = 0.5 + 0.5*tanh(v(ckp,ckn)/0.04)
 
 * Latch A reads while ckp is high, latch B while it is low
-Ba vss la I = 0.15m*(v(read,vss)*tanh(v(dap,dan)/0.05) + 1.6*(1 - v(read,vss))*tanh(v(la,vss)/0.05)) - v(la,vss)/1k
+* Scale the hold strength with holdfins, so that the 4 GHz stages' larger hold source holds harder.
+Ba vss la I = 0.15m*(v(read,vss)*tanh(v(dap,dan)/0.05) + 1.6*holdfins/8*(1 - v(read,vss))*tanh(v(la,vss)/0.05)) - v(la,vss)/1k
 Ca la vss 10f
-Bb vss lb I = 0.15m*((1 - v(read,vss))*tanh(v(dbp,dbn)/0.05) + 1.6*v(read,vss)*tanh(v(lb,vss)/0.05)) - v(lb,vss)/1k
+Bb vss lb I = 0.15m*((1 - v(read,vss))*tanh(v(dbp,dbn)/0.05) + 1.6*holdfins/8*v(read,vss)*tanh(v(lb,vss)/0.05)) - v(lb,vss)/1k
 Cb lb vss 10f
 
 * Inserted buffers

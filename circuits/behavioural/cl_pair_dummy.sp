@@ -1,9 +1,10 @@
 * cl_pair_dummy: behavioural view
-.subckt cl_pair_dummy dap dan qap qan ckp ckn ncml vdd vss size=1
+.subckt cl_pair_dummy dap dan qap qan ckp ckn ncml vdd vss size=1 holdfins=8
 
 * Latch A reads while ckp is high
 Bread read vss V = 0.5 + 0.5*tanh(v(ckp,ckn)/0.04)
-Ba vss la I = 0.15m*(v(read,vss)*tanh(v(dap,dan)/0.05) + 1.6*(1 - v(read,vss))*tanh(v(la,vss)/0.05)) - v(la,vss)/1k
+* Scale the hold strength with holdfins, as in cl_pair.
+Ba vss la I = 0.15m*(v(read,vss)*tanh(v(dap,dan)/0.05) + 1.6*holdfins/8*(1 - v(read,vss))*tanh(v(la,vss)/0.05)) - v(la,vss)/1k
 Ca la vss 10f
 
 * Inserted buffer

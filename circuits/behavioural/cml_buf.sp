@@ -1,5 +1,5 @@
 * cml_buf: behavioural view
-.subckt cml_buf inp inn outp outn ncml vdd vss size=1
+.subckt cml_buf inp inn outp outn nbias pload vdd vss size=1 pairfins=16
 
 * Limit with one pole of about 8 ps
 Blim lim vss V = tanh(v(inp,inn)/0.05)

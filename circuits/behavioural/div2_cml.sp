@@ -1,5 +1,5 @@
 * div2_cml: behavioural view
-.subckt div2_cml ckp ckn ip in qp qn ncml vdd vss
+.subckt div2_cml ckp ckn ip in qp qn nbias pload vdd vss
 
 * Latch I reads the inverted Q while ckp is high, latch Q reads I while it is low
 Bread read vss V = 0.5 + 0.5*tanh(v(ckp,ckn)/0.04)

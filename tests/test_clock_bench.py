@@ -1,0 +1,447 @@
+"""Clock bench stimulus and measurements against known answers"""
+
+import numpy as np
+import pytest
+
+from wespa import clock_bench, corners, measure, pam4
+
+UI = clock_bench.UNIT_INTERVAL
+BIT = clock_bench.BIT
+PERIOD = clock_bench.PERIOD
+STEP = 0.25e-12
+
+
+def report(message):
+    print(f"[clock bench test] {message}", flush=True)
+
+
+def ramps(time, times, values, edge=10e-12):
+    """Return a waveform that steps between values through linear edges centred on times."""
+    points_t, points_v = [time[0]], [values[0]]
+    for when, before, after in zip(times, values[:-1], values[1:]):
+        points_t += [when - edge / 2, when + edge / 2]
+        points_v += [before, after]
+    points_t.append(time[-1])
+    points_v.append(values[-1])
+    return np.interp(time, points_t, points_v)
+
+
+def square(time, rising, falling, amplitude, edge=10e-12):
+    """Return a differential clock of the given amplitude through its rising and falling crossings."""
+    events = sorted([(t, 1.0) for t in rising] + [(t, -1.0) for t in falling])
+    first = -events[0][1]
+    return ramps(time, [t for t, _ in events], [first] + [v for _, v in events], edge) * amplitude
+
+
+# Stimulus
+
+@pytest.mark.parametrize("supply", [0.665, 0.7])
+def test_data_sits_about_the_preamp_common_mode(supply):
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 1])
+    start = 40e-12
+    times, positive, negative = clock_bench.data_points(bits, supply, start)
+    time = np.arange(0, 9 * UI, STEP)
+    p, n = np.interp(time, times, positive), np.interp(time, times, negative)
+    middle = start + (np.arange(bits.size) + 0.5) * UI
+    report(f"at {supply} V the sides read {np.round(np.interp(middle, time, p), 3)} V")
+    assert np.interp(middle, time, p) == pytest.approx(supply - 0.12 + 0.1 * (2 * bits - 1), abs=1e-9)
+    assert (p + n) / 2 == pytest.approx(supply - 0.12, abs=1e-9)
+
+
+def test_data_crosses_at_each_bit_boundary():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0])
+    start = 40e-12
+    times, positive, negative = clock_bench.data_points(bits, 0.7, start)
+    time = np.arange(0, 12 * UI, STEP)
+    differential = np.interp(time, times, positive) - np.interp(time, times, negative)
+    rising = measure.crossings(time, differential, rising=True)
+    falling = measure.crossings(time, differential, rising=False)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    expected_rising = start + changes[bits[changes] == 1] * UI
+    expected_falling = start + changes[bits[changes] == 0] * UI
+    assert rising == pytest.approx(expected_rising, abs=1e-14)
+    assert falling == pytest.approx(expected_falling, abs=1e-14)
+    # The edge takes DATA_EDGE from one level to the other
+    edge = clock_bench.DATA_EDGE
+    index = np.searchsorted(times, expected_rising[0])
+    assert times[index] - times[index - 1] == pytest.approx(edge, abs=1e-15)
+
+
+def test_patterns_are_prbs7_from_each_offset():
+    bits = pam4.prbs7(pam4.PERIOD)
+    for tag, offset in clock_bench.PATTERN_OFFSETS.items():
+        sent = clock_bench.pattern(tag, 200)
+        assert np.array_equal(sent[:pam4.PERIOD - offset], bits[offset:])
+        assert np.array_equal(sent[pam4.PERIOD:200], sent[:200 - pam4.PERIOD])
+
+
+def test_vernier_holds_then_steps():
+    vernier = clock_bench.Vernier(start=121e-12, step=1e-12, hold=2, periods=4)
+    expected = 121e-12 + np.array([0, 250, 500, 751, 1002, 1253, 1504]) * 1e-12
+    assert vernier.rising() == pytest.approx(expected, abs=1e-16)
+    assert vernier.stop() == pytest.approx(expected[-1] + 125e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.5e-12])
+def test_bench_clock_crosses_on_the_vernier(delay):
+    supply = 0.7
+    vernier = clock_bench.Vernier(start=121e-12, step=1e-12, hold=1, periods=3)
+    times, positive, negative = clock_bench.bench_points(vernier, supply, delay)
+    time = np.arange(0, vernier.stop(), STEP)
+    p, n = np.interp(time, times, positive), np.interp(time, times, negative)
+    rising = measure.crossings(time, p - n, rising=True)
+    falling = measure.crossings(time, p - n, rising=False)
+    planned = vernier.rising() + delay
+    assert rising == pytest.approx(planned[:-1], abs=1e-14)
+    assert falling == pytest.approx((planned[:-1] + planned[1:]) / 2, abs=1e-14)
+    assert p.max() == pytest.approx(supply) and p.min() == pytest.approx(0.55 * supply)
+    # ckp is low before the first rising crossing
+    assert p[0] == pytest.approx(0.55 * supply) and n[0] == pytest.approx(supply)
+
+
+# Measurements
+
+def test_grid_and_phases_of_known_edges():
+    time = np.arange(0, 1e-9, STEP)
+    ck8 = np.sin(2 * np.pi * (time - 12e-12) / clock_bench.CLOCK_PERIOD)
+    edges = clock_bench.grid(time, ck8)
+    assert edges == pytest.approx(12e-12 + np.arange(edges.size) * 125e-12, abs=0.01e-12)
+    times = np.array([19e-12, 265e-12, 400e-12])
+    assert clock_bench.phases(edges, times) == pytest.approx([7e-12, 3e-12, 13e-12], abs=0.01e-12)
+    assert clock_bench.phases(edges, times[1:], back=1) == pytest.approx([128e-12, 138e-12], abs=0.01e-12)
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.phases(edges, [5e-12])
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.phases(edges, [130e-12], back=1)
+
+
+@pytest.mark.parametrize("delay", [14e-12, 30e-12])
+def test_calibration_centres_the_vernier_on_the_flip(delay):
+    calibration = clock_bench.calibration_vernier()
+    time = np.arange(0, calibration.stop(), STEP)
+    waves = {"ck8": np.sin(2 * np.pi * (time - 12e-12) / clock_bench.CLOCK_PERIOD)}
+    grid = 12e-12 + np.arange(9) * clock_bench.CLOCK_PERIOD
+    for tag in clock_bench.COPIED:
+        rising = calibration.rising() + delay
+        waves[f"bench_{tag}"] = square(time, rising, rising + BIT, 0.3)
+        for index in range(2):
+            waves[f"{tag}_stream{index}"] = ramps(time, grid + 7.8e-12, [0.3, -0.3] * 5)
+    vernier = clock_bench.Vernier()
+    found, start = clock_bench.centred_start(time, waves, calibration, vernier)
+    assert found == pytest.approx(delay, abs=0.01e-12)
+    assert clock_bench.EARLIEST_START <= start < clock_bench.EARLIEST_START + BIT
+    # The middle of the stepped periods leads the data by the guessed flip
+    middle = start + vernier.step * vernier.periods / 2 + delay
+    lead = clock_bench.wrapped(middle - 19.8e-12, 0.0)
+    report(f"bench clock delay {delay * 1e12:.0f} ps: vernier starts at {start * 1e12:.2f} ps")
+    assert lead == pytest.approx(clock_bench.FLIP_GUESS, abs=0.01e-12)
+
+
+def test_grid_fails_on_a_missing_edge():
+    time = np.arange(0, 1e-9, STEP)
+    ck8 = np.sin(2 * np.pi * (time - 12e-12) / clock_bench.CLOCK_PERIOD)
+    ck8[(time > 380e-12) & (time < 520e-12)] = -1
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.grid(time, ck8)
+
+
+def test_transitions_fail_on_a_glitch():
+    time = np.arange(0, 1e-9, STEP)
+    stream = ramps(time, [200e-12, 450e-12], [-0.3, 0.3, -0.3])
+    assert clock_bench.transitions(time, stream) == pytest.approx([200e-12, 450e-12], abs=0.01e-12)
+    glitched = ramps(time, [200e-12, 210e-12, 220e-12], [-0.3, 0.3, -0.3, 0.3], edge=4e-12)
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.transitions(time, glitched)
+
+
+def stage_outputs(time, clock_rising, clock_falling, stream, decide):
+    """Return qe and qo of a behavioural 4 GHz stage that decides the stream at edge less decide."""
+    qe_times, qe_values, qo_values = [], [-0.3], [-0.3]
+    for first in clock_rising:
+        previous = clock_falling[clock_falling < first]
+        if not previous.size:
+            continue
+        qe_times.append(first + 40e-12)
+        qo_values.append(0.3 if np.interp(first - decide, time, stream) > 0 else -0.3)
+        qe_values.append(0.3 if np.interp(previous[-1] - decide, time, stream) > 0 else -0.3)
+    return ramps(time, qe_times, qe_values), ramps(time, qe_times, qo_values)
+
+
+def test_decisions_take_qo_at_rising_and_qe_at_falling_edges():
+    time = np.arange(0, 2e-9, STEP)
+    rising = 100e-12 + np.arange(7) * PERIOD
+    falling = rising + BIT
+    clock = square(time, rising, falling, 0.3)
+    # qo follows a stream that is high only before rising edges, qe one high only before falling ones
+    marks = np.concatenate([[t - 30e-12, t + 30e-12] for t in rising])
+    stream = ramps(time, marks, [-0.3, 0.3] * rising.size + [-0.3], edge=4e-12)
+    early, late = stage_outputs(time, rising, falling, stream, 0.0)
+    found = clock_bench.decisions(time, clock, early, late, 0.2e-9, 2e-9)
+    edges, bits = found[True]
+    assert edges == pytest.approx(rising[1:-1], abs=0.01e-12)
+    assert bits.all()
+    edges, bits = found[False]
+    assert edges == pytest.approx(falling[:-2], abs=0.01e-12)
+    assert not bits.any()
+
+
+def test_leads_of_known_edges():
+    time = np.arange(0, 2e-9, STEP)
+    crossings = np.array([300e-12, 550e-12, 800e-12, 1300e-12])
+    stream = ramps(time, crossings, [-0.3, 0.3, -0.3, 0.3, -0.3])
+    # Edges lead by +4 ps (new), -3 ps (old), +20 ps (new), then one far from any crossing
+    edges = np.array([304e-12, 547e-12, 820e-12, 1050e-12])
+    bits = np.array([True, True, True, False])
+    lead, new, wrong = clock_bench.leads(edges, bits, time, stream, crossings)
+    assert lead == pytest.approx([4e-12, -3e-12, 20e-12], abs=0.01e-12)
+    assert list(new) == [True, False, True]
+    assert wrong == 1
+    # The same decisions on the inverted stream are the other way round
+    lead, new, wrong = clock_bench.leads(edges, ~bits, time, -stream, crossings)
+    assert list(new) == [True, False, True]
+
+
+def test_flip_of_clean_and_fuzzy_decisions():
+    lead = np.array([-9, -5, -2, -0.5, 1.5, 3, 6, 8]) * 1e-12
+    new = lead > 0
+    turn = clock_bench.flip(lead, new)
+    assert (turn.old, turn.new) == pytest.approx((-0.5e-12, 1.5e-12), abs=1e-15)
+    assert turn.clean() and turn.middle() == pytest.approx(0.5e-12, abs=1e-15)
+    assert turn.takes_new() == turn.keeps_old() == pytest.approx(0.5e-12, abs=1e-15)
+    # An old decision at 2 ps past a new one at 1.5 ps makes a fuzzy flip that costs the window both
+    fuzzy = clock_bench.flip(np.append(lead, 2e-12), np.append(new, False))
+    assert not fuzzy.clean()
+    assert fuzzy.takes_new() == pytest.approx(2e-12, abs=1e-15)
+    assert fuzzy.keeps_old() == pytest.approx(1.5e-12, abs=1e-15)
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.flip(lead[:5], new[:5])
+
+
+def test_window_centre_and_signed_error():
+    starts = np.array([7.0, 7.2, 6.9]) * 1e-12
+    ends = starts + 125e-12
+    turn = clock_bench.Flip(old=0.5e-12, new=1.5e-12, count_old=5, count_new=5)
+    found = clock_bench.window(starts, ends, turn)
+    assert found.low == pytest.approx(8.2e-12, abs=1e-15)
+    assert found.high == pytest.approx(132.9e-12, abs=1e-15)
+    assert found.width() == pytest.approx(124.7e-12, abs=1e-15)
+    assert found.centre() == pytest.approx(70.55e-12, abs=1e-15)
+    # A late clock reads positive and an early one negative, within half a bit
+    phases = np.array([75.55, 65.55, 70.55 + 125 - 10]) * 1e-12
+    assert clock_bench.wrapped(phases, found.centre()) == pytest.approx([5e-12, -5e-12, -10e-12], abs=1e-15)
+    # A fuzzy flip costs the window its fuzz at both ends and leaves the centre at its middle
+    fuzzy = clock_bench.window(starts, ends, clock_bench.Flip(old=2e-12, new=1.5e-12, count_old=5, count_new=5))
+    assert (fuzzy.low, fuzzy.high) == pytest.approx((9.2e-12, 133.4e-12), abs=1e-15)
+    assert fuzzy.centre() == pytest.approx(71.3e-12, abs=1e-15)
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.window(starts, starts, turn)
+
+
+@pytest.mark.parametrize("values, expected", [([3.0, -7.0, 5.0], -7.0), ([-3.0, 7.0, -5.0], 7.0),
+                                              ([7.0, -3.0], 7.0), ([-3.0, 7.0], 7.0)])
+def test_worst_keeps_the_sign_of_the_largest(values, expected):
+    assert clock_bench.worst(values) == expected
+    assert clock_bench.worst(values[::-1]) == expected
+
+
+def test_swing_and_edge_of_a_known_trunk():
+    time = np.arange(0, 2e-9, STEP)
+    rising = 100e-12 + np.arange(7) * PERIOD
+    # A linear 20 ps edge spends 12 ps from 20% to 80%
+    differential = square(time, rising, rising + BIT, 0.3, edge=20e-12)
+    single = 0.55 + differential / 2
+    swing, edge = clock_bench.swing_and_edge(time, single, differential, 0.0)
+    assert swing == pytest.approx(0.3)
+    assert edge == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_stream_errors_count_wrong_bits_and_need_adjacent_streams():
+    sent = clock_bench.pattern("a", pam4.PERIOD)
+    count = 10
+    words = np.array([[sent[(20 + k + 8 * n) % pam4.PERIOD] for k in range(8)] for n in range(count)])
+    assert clock_bench.stream_errors(words, sent) == (0, 80)
+    flipped = words.copy()
+    flipped[3, 2] ^= 1
+    flipped[7, 6] ^= 1
+    assert clock_bench.stream_errors(flipped, sent) == (2, 80)
+    # Streams swapped in pairs still count no errors; a stream two bits away does not line up
+    assert clock_bench.stream_errors(words[:, [1, 0, 3, 2, 5, 4, 7, 6]], sent) == (0, 80)
+    skipped = np.array([[sent[(20 + k + (k == 7) + 8 * n) % pam4.PERIOD] for k in range(8)] for n in range(count)])
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.stream_errors(skipped, sent)
+    with pytest.raises(measure.MeasurementError):
+        clock_bench.stream_errors(words[:5], sent)
+
+
+def test_header_params_read_and_fail(tmp_path):
+    header = corners.prepare_run_folder(tmp_path, "ss")
+    found = clock_bench.header_params(header)
+    assert (found["rscale"], found["cscale"], found["wirescale"]) == (1.15, 1.15, 1.0)
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".param vdd=0.7\n.param rscale=1.0\n")
+    with pytest.raises(clock_bench.BenchError):
+        clock_bench.header_params(broken)
+
+
+# The whole measurement on a behavioural slice
+
+def behavioural_run(decide, clock_phase, duty=0.0):
+    """Return waveforms of a behavioural slice whose stages decide their input decide after
+    the data crossing would be needed, with the real 4 GHz clock at clock_phase after the
+    rising 8 GHz edge and its falling edges duty later than half a period."""
+    supply = 0.7
+    vernier = clock_bench.Vernier()
+    stop = vernier.stop()
+    time = np.arange(0, stop + 1e-12, STEP)
+    first = 12e-12
+    grid = first + np.arange(int(stop / clock_bench.CLOCK_PERIOD) + 2) * clock_bench.CLOCK_PERIOD
+    waves = {"ck8": np.sin(2 * np.pi * (time - first) / clock_bench.CLOCK_PERIOD)}
+    tcq = {"a": 7e-12, "b": 7.8e-12, "c": 7.8e-12}
+    for tag in clock_bench.SLICERS:
+        bits = clock_bench.pattern(tag, 2 * grid.size + 2)
+        for index in range(2):
+            values = 0.3 * (2.0 * bits[index::2][:grid.size + 1] - 1)
+            waves[f"{tag}_stream{index}"] = ramps(time, grid + tcq[tag], values)
+    real_rising = grid[::2] + clock_phase
+    waves["ck4"] = square(time, real_rising, real_rising + BIT + duty, 0.32)
+    waves["ck4p"] = 0.54 + waves["ck4"] / 2
+    for number, tag in enumerate(clock_bench.COPIED):
+        rising = vernier.rising() + 14e-12 + number * vernier.step / 2
+        falling = (rising[:-1] + rising[1:]) / 2
+        waves[f"bench_{tag}"] = square(time, rising, falling, 0.32)
+        waves[f"bench_{tag}p"] = 0.54 + waves[f"bench_{tag}"] / 2
+        for index in range(2):
+            # The stage takes the bit present decide before its edge
+            early, late = stage_outputs(time, rising, falling, waves[f"{tag}_stream{index}"], decide)
+            waves[f"{tag}copy{index}_qe"], waves[f"{tag}copy{index}_qo"] = early, late
+    clk2g_rising = 0.6e-9 + np.arange(12) * 500e-12
+    waves["clk2g"] = supply / 2 + square(time, clk2g_rising, clk2g_rising + 250e-12, supply / 2)
+    sent = clock_bench.pattern("a", pam4.PERIOD)
+    for k in range(8):
+        values = [sent[(30 + k + 8 * n) % pam4.PERIOD] * supply for n in range(-2, clk2g_rising.size)]
+        waves[f"a_d{k}"] = ramps(time, clk2g_rising[0] - 500e-12 + np.arange(len(values) - 1) * 500e-12 + 250e-12,
+                                 values)
+    # CMOS 1:2 inputs change 100 ps after each clk_2g edge: 150 ps of setup, 100 ps of hold
+    changes = np.sort(np.concatenate([clk2g_rising, clk2g_rising + 250e-12])) + 100e-12
+    for index in range(4):
+        waves[f"a_cmos{index}"] = ramps(time, changes, [supply * ((i + index) % 2) for i in range(changes.size + 1)])
+    return time, waves, supply, vernier
+
+
+@pytest.mark.parametrize("decide, clock_phase, duty", [(1e-12, 75e-12, 0.0), (-2e-12, 63e-12, 0.0),
+                                                       (1e-12, 75e-12, 6e-12)])
+def test_analysis_of_a_behavioural_slice(decide, clock_phase, duty):
+    time, waves, supply, vernier = behavioural_run(decide, clock_phase, duty)
+    figures = clock_bench.analyse(time, waves, supply, vernier)
+    # A stage that needs the bit decide before its edge flips at a lead of decide
+    centre = 7e-12 + decide + BIT / 2
+    report(f"decide {decide * 1e12:.0f} ps, clock at {clock_phase * 1e12:.0f} ps: centre "
+           f"{figures['centre_rising_ps']:.2f} ps, error {figures['centre_error_ps']:.2f} ps")
+    assert figures["centre_rising_ps"] == pytest.approx(centre * 1e12, abs=0.5)
+    assert figures["centre_falling_ps"] == pytest.approx(centre * 1e12, abs=0.5)
+    assert figures["window_ps"] == pytest.approx(125, abs=1.0)
+    assert figures["centre_error_rising_ps"] == pytest.approx((clock_phase - centre) * 1e12, abs=0.5)
+    assert figures["centre_error_falling_ps"] == pytest.approx((clock_phase + duty - centre) * 1e12, abs=0.5)
+    assert figures["centre_error_signed_ps"] == pytest.approx((clock_phase + duty - centre) * 1e12, abs=0.5)
+    assert figures["centre_error_ps"] == pytest.approx(abs(clock_phase + duty - centre) * 1e12, abs=0.5)
+    assert (figures["symbol_errors"], figures["bits_checked"]) == (0, 80)
+    assert figures["cmos_setup_ps"] == pytest.approx(150, abs=0.5)
+    assert figures["cmos_hold_ps"] == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("amplitude, edge", [(0.30, 10e-12), (0.32, 14e-12)])
+def test_analysis_fails_on_a_bench_clock_unlike_the_trunk(amplitude, edge):
+    time, waves, supply, vernier = behavioural_run(1e-12, 75e-12)
+    rising = measure.crossings(time, waves["bench_b"], rising=True)
+    falling = measure.crossings(time, waves["bench_b"], rising=False)
+    waves["bench_b"] = square(time, rising, falling, amplitude, edge=edge)
+    waves["bench_bp"] = 0.54 + waves["bench_b"] / 2
+    with pytest.raises(measure.MeasurementError, match="bench clock b"):
+        clock_bench.analyse(time, waves, supply, vernier)
+
+
+def test_analysis_fails_on_a_short_run():
+    time, waves, supply, vernier = behavioural_run(1e-12, 75e-12)
+    keep = time < vernier.stop() - 1e-9
+    with pytest.raises(Exception, match="stopped"):
+        clock_bench.analyse(time[keep], {name: wave[keep] for name, wave in waves.items()}, supply, vernier)
+
+
+def test_analysis_fails_when_a_copy_decides_wrong_far_from_any_crossing():
+    time, waves, supply, vernier = behavioural_run(1e-12, 75e-12)
+    # Force one stretch of one copy's qo wrong while its input holds still
+    stream = waves["b_stream0"]
+    clock = waves["bench_b"]
+    rising = measure.crossings(time, clock, rising=True)
+    crossings = clock_bench.transitions(time, stream)
+    for edge in rising[rising > 1e-9]:
+        if np.min(np.abs(crossings - edge)) > BIT / 2:
+            span = (time > edge + 20e-12) & (time < edge + 200e-12)
+            waves["bcopy0_qo"][span] = -0.3 if np.interp(edge, time, stream) > 0 else 0.3
+            break
+    with pytest.raises(measure.MeasurementError, match="no data crossing"):
+        clock_bench.analyse(time, waves, supply, vernier)
+
+
+# The deck
+
+def read_pwl(text, name):
+    """Return the times and values of one PWL source in a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    numbers = [float(word) for word in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_deck_sends_each_slicer_its_pattern_and_staggers_the_bench_clocks(tmp_path):
+    paths = clock_bench.includes()
+    parts = clock_bench.read_netlist(paths)
+    vernier = clock_bench.Vernier()
+    text, _ = clock_bench.clock_deck(tmp_path / "header.spice", paths, parts, 0.7, vernier)
+    middles = clock_bench.DATA_PLACE + (np.arange(60) + 0.5) * UI
+    for tag in clock_bench.SLICERS:
+        times, positive = read_pwl(text, f"Vdata{tag}p")
+        _, negative = read_pwl(text, f"Vdata{tag}n")
+        decided = np.interp(middles, times, positive) > np.interp(middles, times, negative)
+        assert np.array_equal(decided, clock_bench.pattern(tag, 60).astype(bool))
+    crossings = {}
+    for tag in clock_bench.COPIED:
+        times, positive = read_pwl(text, f"Vbench{tag}p")
+        _, negative = read_pwl(text, f"Vbench{tag}n")
+        grid = np.arange(0, vernier.stop(), STEP)
+        crossings[tag] = measure.crossings(grid, np.interp(grid, times, positive) - np.interp(grid, times, negative))
+    report(f"bench clocks b and c first rise at {crossings['b'][0] * 1e12:.2f} and {crossings['c'][0] * 1e12:.2f} ps")
+    assert crossings["b"] == pytest.approx(vernier.rising()[:-1], abs=1e-15)
+    assert crossings["c"] - crossings["b"] == pytest.approx(vernier.step / 2, abs=1e-15)
+
+
+def test_deck_keeps_the_measured_sampler_on_its_own_stages(tmp_path):
+    paths = clock_bench.includes()
+    parts = clock_bench.read_netlist(paths)
+    text, names = clock_bench.clock_deck(tmp_path / "header.spice", paths, parts, 0.7, clock_bench.Vernier())
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith("x")]
+    cml_stages = [words for words in lines if "demux12_cml" in words and "size=0.75" in words]
+    report(f"the deck holds {len(cml_stages)} 4 GHz stages")
+    assert len(cml_stages) == 10
+    on_trunk = [words for words in cml_stages if "ck4p" in words]
+    on_bench = [words for words in cml_stages if any(word.startswith("bench_") for word in words)]
+    assert len(on_trunk) == 6 and len(on_bench) == 4
+    # Each of the measured sampler's outputs reaches exactly one stage
+    for net in ("a_evenp", "a_oddp"):
+        assert sum(net in words for words in cml_stages) == 1
+    # The copies read the other slicers' samplers
+    assert {words[1] for words in on_bench} == {"b_evenp", "b_oddp", "c_evenp", "c_oddp"}
+    assert sum("demux12_cml" in words and "size=1" in words for words in lines) == 3
+    # One replica drives the trunk, and each bench clock has a third of it behind a third of the chain's last stage
+    replicas = [words for words in lines if "cq_replica" in words]
+    assert sum("ck4p" in words for words in replicas) == 1
+    assert len(replicas) == 3
+    stage, replica = parts.trunk_driver()
+    for tag in clock_bench.COPIED:
+        driver = next(words for words in lines if words[0] == f"xbench{tag}_stage")
+        assert driver[-len(stage.params) - 1] == stage.cell
+        size = next(param for param in stage.params if param.startswith("size=")).split("=")[1]
+        assert f"size={{{size}/3}}" in driver
+        assert driver[3:5] == [f"bench_{tag}_inp", f"bench_{tag}_inn"]
+        bench = next(words for words in lines if words[0] == f"xbench{tag}_replica")
+        assert bench[1:5] == [f"bench_{tag}_inp", f"bench_{tag}_inn", f"bench_{tag}p", f"bench_{tag}n"]
+    assert "a_stream0" in names and "bcopy1_qo" in names

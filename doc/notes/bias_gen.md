@@ -94,3 +94,16 @@ The tail dip moves all 1,500 fins at once, which no block of the slice does, so 
 | With 1 pF on `ncml` and a 45 uA amplifier tail the supply step took 5.9 ns to settle (bench run of that sizing, schematic). | The amplifier's transconductance was too small for the capacitance on `ncml`. | Lower the capacitor to 500 fF and raise the tail, at the cost of a larger kick. |
 | The `nbias` overshoot read 0.23% after an `iref` step with a 6 ns window. | `nbias` was still rising at the end of the window, so its final value was taken too early. | Wait 10 ns after the `iref` step. |
 | A `meas ... when` in the bench printed an extra `name = number` line that the deck runner took as a figure. | ngspice prints every `meas` result. | Find the last time outside the band with `vecmax` on the vector instead. |
+
+## Attempts at the unit at ss_low_rc
+
+At the crossing `ss_low_rc` this generator misses its unit by 7.0% (`integration/bias-old-ss_low_rc`, schematic), against the plan's 3%. Its amplifier's output is `ncml` itself, and at 0.386 V that leaves the PMOS pair and tail in triode (`saturation_margin_mv` reads -140 mV there and -124 mV at ss). The bench now prints `unit_error_pct`, `nbias_error_pct`, `saturation_margin_mv` and `unit_margin_mv`, and the generator stays in the slice as before. Four attempts were made, all on the schematic.
+
+| Attempt | What was tried | Result |
+|---|---|---|
+| 1 | Two-stage loops with an NMOS pair on taps at 0.7 VDD, the second stage driving `ncml` and a hold loop driving the cascode gate of the `iref` mirror | Overshoot of 42% to 50% after a supply step at ff and ff_high_rc, 30 degrees of phase margin. A resistor across the first stage's mirror and more capacitance on `ncml` mended it. |
+| 2 | The tap design, mended | Met 3% at every corner and crossing, but the `ncml` unit spread by 6.24% over 40 mismatch seeds at tt, against 4.64% for this generator. |
+| 3 | PMOS pairs comparing the replica drain and the mirror drain with one tap at 0.293 VDD, at 0.5 uA a fin | Met its bench everywhere: unit error at most 1.75%, `nbias` error at most 1.38%, saturation margin at least 26 mV, at least 68 degrees of phase margin, 0.215 mA at tt. |
+| 4 | Attempt 3 in the whole slice | The operating point of the code-latency deck at ss, which holds the clock path, one slicer and `bias_gen`, failed with every node at NaN after gmin stepping, source stepping and a transient operating point (`integration/opx`). The same deck converges with this generator and with ideal bias sources. Nodesets on every bias node, bleed resistors on its high-impedance nodes and a start-up path around the cascode did not make it converge. |
+
+The design of attempt 3 needs an operating point that a whole-slice deck can find before it can replace this one. The row `bias_unit_ss_low_rc` stands in `signoff/pending` with its figure.

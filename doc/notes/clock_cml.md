@@ -2,132 +2,116 @@
 
 ## Design
 
-The 8 GHz clock enters `ckbuf_cml`, which terminates it in 100 ohm and drives the 8 GHz trunk. The trunk clocks the three samplers and `div2_cml`. The divider's I output feeds a minimum `cml_buf` and a tapered chain of `cml_buf` at sizes 2, 4 and 6, which ends in `cq_replica`. I also feeds, inverted, a second minimum `cml_buf` and then `cml2cmos`, so that the converted 4 GHz clock rises when I falls and clk_2g samples near the centres of the CMOS 1:2 input bits. Every stage has resistor loads and its tail at `ncml`, and each resistor is sized so that the tail current times the load gives the 0.45 VDD swing. This first cut does not use the plan's PMOS loads on a fixed current for the chain.
+The 8 GHz clock enters `ckbuf_cml`, which terminates it in 100 ohm and drives the 8 GHz trunk to the three samplers and `div2_cml`. The divider's I output feeds a minimum `cml_buf` and a chain of three `cml_buf` stages that ends in `cq_replica`. I also feeds, inverted, a second minimum `cml_buf` and then `cml2cmos`, so that the converted 4 GHz clock rises when I falls and clk_2g samples the CMOS 1:2 inputs near the middle of each bit.
 
-`ckbuf_cml` has two 50 ohm legs to a centre tap, which a 1 pF capacitor holds to `vss`. The source therefore sets the input common mode. One CML stage follows, with a 150-fin tail and a 150-fin pair a side under 210 ohm loads. Its 1.5 mA is more than the swing needs, and it buys sharp trunk edges for the samplers.
+Every stage of these blocks has its tail on `nbias`, which is mirrored from `iref` and does not follow the resistors. Each load is a resistor beside a PMOS whose gate, `pload`, comes from `clock_load_bias`. The resistor carries about three quarters of the current at tt. The PMOS carries the rest and takes up the resistor spread, so the swing holds at every rscale and the stage delay follows C x Vswing / I rather than the resistors.
 
-`div2_cml` is two CML latches in a loop. Latch A reads the inverted Q while `ckp` is high and drives I, and latch B reads I while `ckp` is low and drives Q. Each latch has a 10-fin tail, a clock pair of 30 fins a side, a read pair of 20 fins a side, a hold pair of 30 fins a side and 3.15 kohm loads. The clock switches work in triode when on. The divider is deliberately slow. Its latches self-oscillate near 12 GHz, which keeps the divider dividing with a small clock and adds to the delay that the chain needs.
+The unit of every load is the `cml_buf` unit, a 3-fin tail, a 15.6 kohm resistor and a 2-fin PMOS a side. The divider's latches are three units each, `ckbuf_cml` is fifty units and `size` scales `cml_buf`.
 
-`cml_buf` scales with its parameter `size`. One unit is a 3-fin tail, a 16-fin pair a side and 10.5 kohm loads, and `size` multiplies the fins and divides the loads. The pair is large for its 30 uA, because its capacitance sets the stage delay that brings the chain to half an 8 GHz period.
-
-The chain ends at size 6 rather than 8 because I carries both minimum buffers. The second one slows I by 1.4 ps, and the lighter last stage speeds up the size-4 stage before it by more than it slows its own edge into `cq_replica`.
+`clock_load_bias` replicates one `cml_buf` unit with its input fully on. A PMOS-input amplifier compares a mix of the replica's low level and a copy of the `nbias` threshold with 0.296 VDD from a resistor divider. A second stage drives `pload` against a 2 pF capacitor that sets the loop's dominant pole. The loop holds the swing at 0.224 VDD plus 0.64 times the threshold voltage. The threshold part widens the swing at the slow corners and narrows it at the fast ones, where the device capacitance is highest, and so cancels most of the delay spread that a swing in proportion to VDD left. Every ratio in the leaf is a ratio of resistors, so rscale moves none of them.
 
 | Cell | FinFETs | Fins | Resistors | Capacitors |
 |---|---|---|---|---|
-| `ckbuf_cml` | 3 | 450 | 4 | 1, and 4 wire loads |
-| `div2_cml` | 14 | 340 | 4 | 10 wire loads |
-| `cml_buf` | 3 | 35 x `size` | 2 | 3 wire loads |
+| `ckbuf_cml` | 5 | 710 | 4 | 1, and 4 wire loads |
+| `div2_cml` | 18 | 362 | 4 | 10 wire loads |
+| `cml_buf` | 5 | (2 `pairfins` + 7) x `size` | 2 | 3 wire loads |
+| `clock_load_bias` | 14 | 160 | 7 | 1, and 10 wire loads |
 
-The five buffers of the clock path hold 15 FinFETs with 490 fins, so the three cells hold 32 FinFETs in the clock path.
+The five buffers of the clock path hold 25 FinFETs with 528 fins.
 
 ## Ports
 
-| Cell | Ports | Parameter |
+| Cell | Ports | Parameters |
 |---|---|---|
-| `ckbuf_cml` | `inp inn outp outn ncml vdd vss` | |
-| `div2_cml` | `ckp ckn ip in qp qn ncml vdd vss` | |
-| `cml_buf` | `inp inn outp outn ncml vdd vss` | `size`, default 1 |
+| `ckbuf_cml` | `inp inn outp outn nbias pload vdd vss` | |
+| `div2_cml` | `ckp ckn ip in qp qn nbias pload vdd vss` | |
+| `cml_buf` | `inp inn outp outn nbias pload vdd vss` | `size`, default 1, and `pairfins`, the input pair's fins a unit, default 16 |
+| `clock_load_bias` | `nbias pload vdd vss` | |
 
-Every input and output is CML, high at VDD and low at 0.45 VDD below it. `outp` of `ckbuf_cml` and `cml_buf` is high when `inp` is above `inn`. `ncml` comes from `bias_gen`.
+`clockpath` keeps its ports `ckinp ckinn ck8p ck8n ck4p ck4n clk2 clk2b ncml nbias vdd vss` and makes `pload` inside. Only `cq_replica` still takes `ncml`. Every CML output is high at VDD. `outp` of `ckbuf_cml` and `cml_buf` is high when `inp` is above `inn`.
 
 ## Operation
 
-I toggles after each rising edge of the 8 GHz clock, and Q toggles after each falling edge, so Q leads I by about a quarter of the 4 GHz period. The delay from the rising crossing of the trunk, through latch A, the minimum buffer and the chain, to the crossing at the chain's output is half an 8 GHz period at tt. About 16 ps of it is in latch A, 13 ps in each of the minimum buffer and the size-2 stage, 11.6 ps in the size-4 stage and 7.3 ps in the size-6 stage, which drives only `cq_replica`. `cq_replica` then adds 11.3 ps, against the sampler's clock-to-Q of 7.3 ps. On the other branch the second minimum buffer takes 7.5 ps and `cml2cmos` 15.8 ps. These are crossings in a copy of the bench at tt that writes every stage's output (`circuits-clockchain-stages-tt`, schematic).
+I toggles after each rising edge of the 8 GHz clock and Q after each falling edge. The delay from the rising trunk crossing to the chain's output crossing is half an 8 GHz period at tt. The table gives each stage's share, from a copy of the bench that writes every stage's output (`clockchain-stages-tt`).
 
-You must instantiate the chain as a minimum buffer and then sizes 2, 4 and 6, with the second minimum buffer on I inverted. A different count or taper moves the delay by about 13 ps a stage, and moving the last stage by one size moves it by about 0.5 to 0.9 ps.
+| Stage | Size | Input pair fins a side | Delay (ps) |
+|---|---|---|---|
+| divider latch A | 3 units | 20 read, 30 hold | 20.6 |
+| minimum buffer | 1 | 16 | 15.0 |
+| chain | 2 | 30 | 14.0 |
+| chain | 6 | 48 | 8.6 |
+| chain | 14 | 70 | 4.1 |
 
-The divider's operating point is balanced, with I and Q both at the crossing. It needs no kick. The loop leaves that point on the first clock edges and gives its first full toggle within the first two rising edges at every corner.
+The first three stages make the delay with large pairs on little current. The last two step up on small pairs, so that the chain drives `cq_replica` with edges under 15 ps. The second minimum buffer loads I as much as the first, and the pair fins were trimmed with it in place. You trim the delay by about 0.7 ps for each fin a unit of `pairfins` in the first chain stage (`dev/R-tt`, `dev/R2-tt`).
+
+The divider needs no kick. Its operating point is balanced and it toggles within two clock periods at every corner.
 
 ## Bench
 
-`benches/clockchain.sp` drives `ckbuf_cml` from two 50 ohm sources with 15 ps edges, which put 0.3 V peak to peak on each input around VDD - 0.15 V. The trunk carries its 6 fF wire estimate each side and the samplers' clock switches, which stand as 8.2 fF each side. That figure is the charge that three `demux12_cml` drew from each trunk side on an edge at tt, from the `cl_pair` netlist of the first lane. The chain drives a real `cq_replica` at size 5, whose 4 GHz trunk carries its 6 fF wire estimate and 18 fF each side for the clock pins of the six 4 GHz stages (3.0 fF each by the same measure). The second minimum buffer reads I inverted and drives a real `cml2cmos`, whose output carries 0.2 fF for the clock input of `div2_cmos`. The stand-ins model gates, so they do not follow `cscale`. `ncml` and `nbias` come from `bias_gen` fed with 20 uA.
+`benches/clockchain.sp` drives `clockpath` from two 50 ohm sources with 15 ps edges, which put 0.3 V peak to peak on each input around VDD - 0.15 V. `bias_gen` on a 20 uA reference feeds `ncml` and `nbias`. The trunks carry their wire estimates and stand-ins for the clock pins beyond the clock path. Three size-1 `demux12_cml` drew 3.2 fF a side each at this path's trunk swing (`sampler-load-tt`) and 3.46 fF at the first lane's swing (`circuits-loads-tt`), so the 8 GHz trunk carries the larger 10.4 fF a side. With three real samplers in place of the stand-in, the chain delay reads 0.28 ps less and the trunk edge 0.11 ps less at tt (`samplers-real/tt`). That run took 80 CPU seconds, so the bench keeps the stand-in. The 4 GHz trunk carries 18 fF a side for the six 4 GHz stages.
 
-Each block has its own zero-volt supply source. The deck runs 3 ns at a fixed 1 ps step and measures from 2 ns on, once the divider has settled. It then solves the operating point with the clock held at its crossing and reports the smallest margin of drain-source voltage over the model's saturation voltage. The clock pairs of the divider are left out of that check, because they are meant to work in triode. Last, it sweeps the source swing down until the divider stops. The divider passes when I toggles once in each of eight clock periods with at least 0.2 V of swing.
+The deck runs 3 ns at a fixed 1 ps step and measures from 2 ns on. It then solves the operating point at the clock crossing and with the clock held at each level, and reports the smallest Vds - Vdsat. Tails and the devices of `clock_load_bias` count at all three points and the signal pairs at the crossing, where they are meant to be saturated. The PMOS loads, the divider's clock pairs and the replica's input device are left out. Last, it sweeps the source swing down until the divider stops. Every node carries 1 Gohm to ground, as in the lane. Every run folder this note names lies in `build/runs/clockpath/`, except `circuits-loads-tt` in `build/runs/`.
 
-Run the bench with `python3 -m wespa.deck benches/clockchain.sp --corner tt`. It takes about 22 CPU seconds. The log in the run folder shows each step of the sweep.
+Run the bench with `build/venv/bin/python -m wespa.deck benches/clockchain.sp --corner tt`. It takes 33 to 46 CPU seconds a corner. `tests/test_clockchain.py` checks the delay, swing and edge figures on known waveforms, and checks each saturation expression and its coverage against the netlists.
 
 | Figure | Meaning |
 |---|---|
-| `chain_delay_ps` | rising trunk crossing to the next chain crossing, mean of two edges |
-| `clock4_delay_ps` | the same edges to the next crossing of the 4 GHz trunk after `cq_replica` |
-| `duty_error_ps` | high time of the chain output minus 125 ps |
-| `q_to_i_ps` | Q crossing to the next I crossing |
-| `divider_start_ps` | time at which I first reaches 0.15 V differential |
-| `i_swing_v`, `chain_swing_v`, `clock_swing_v` | single-ended peak to peak at I, the chain output and the trunk |
-| `clock_edge_ps` | trunk differential edge from 20% to 80% |
-| `ckbuf_supply_ma`, `divider_supply_ma`, `buffer_i_supply_ma`, `buffer_q_supply_ma`, `chain_supply_ma`, `replica_supply_ma`, `converter_supply_ma` | mean supply current of each block, the chain's three stages together |
-| `saturation_margin_v` | smallest drain-source voltage over saturation voltage, clock at its crossing |
-| `divider_min_source_swing_v` | smallest source swing at each input that still divides |
-| `divider_min_clock_swing_v` | single-ended trunk swing at that source swing |
-
-`buffer_q_supply_ma` keeps its name from when the second minimum buffer read Q. It is the current of the buffer that now reads I inverted.
+| `rscale`, `cscale` | passive scales of the run |
+| `chain_delay_ps` | rising trunk crossing to the next chain output crossing, mean of two edges |
+| `clock4_delay_ps` | the same edges to the next crossing of the 4 GHz trunk |
+| `trunk_swing_ratio`, `chain_swing_ratio`, `clock4_swing_ratio` | smallest single-ended swing over VDD of the 8 GHz trunk, the chain output and the 4 GHz trunk |
+| `trunk_edge_ps`, `chain_edge_ps`, `clock4_edge_ps` | slowest single-ended 20% to 80% edge of each |
+| `clock_swing_ratio`, `clock_edge_ps` | the worst of the three clocks |
+| `saturation_margin_mv` | smallest Vds - Vdsat over the devices above |
+| `replica_saturation_margin_mv` | the same over the tails and pairs of `cq_replica` |
+| `clockpath_supply_ma` | mean supply current of `clockpath` |
+| `divider_min_source_swing_v`, `divider_min_clock_swing_v` | smallest source swing that still divides, and the trunk swing there |
+| `i_swing_ratio`, `duty_error_ps`, `q_to_i_ps`, `divider_start_ps` | divider and chain details |
 
 ## Results
 
-All figures come from the schematic, in the bench runs `circuits-clockchain-tt`, `circuits-clockchain-ss` and `circuits-clockchain-ff`. The blocks were sized at tt only.
+All figures come from the schematic, one run a corner with the final netlists.
 
-| Figure | Target | tt | ss | ff |
-|---|---|---|---|---|
-| `chain_delay_ps` | 62.5 +/- 3 at tt | 61.60 | 68.25 | 55.11 |
-| `clock4_delay_ps` | | 72.94 | 81.65 | 64.66 |
-| `duty_error_ps` | | 0.09 | 0.03 | -0.04 |
-| `q_to_i_ps` | 62.5 | 64.86 | 65.07 | 64.88 |
-| `divider_start_ps` | | 152 | 260 | 108 |
-| `i_swing_v` | 0.45 VDD | 0.315 | 0.285 | 0.342 |
-| `chain_swing_v` | 0.45 VDD | 0.364 | 0.333 | 0.393 |
-| `clock_swing_v` | 0.45 VDD | 0.330 | 0.309 | 0.347 |
-| `clock_edge_ps` | | 7.9 | 8.8 | 7.1 |
-| `ckbuf_supply_ma` | 1.5 plan | 1.587 | 1.312 | 1.955 |
-| `divider_supply_ma` | 0.2 plan | 0.215 | 0.178 | 0.264 |
-| `buffer_i_supply_ma` | | 0.033 | 0.027 | 0.040 |
-| `buffer_q_supply_ma` | | 0.033 | 0.027 | 0.040 |
-| `chain_supply_ma` | | 0.392 | 0.327 | 0.481 |
-| `replica_supply_ma` | 1.8 plan | 1.837 | 1.489 | 2.288 |
-| `converter_supply_ma` | 0.08 plan | 0.081 | 0.066 | 0.095 |
-| `saturation_margin_v` | above 0 at ss | 0.115 | 0.070 | 0.143 |
-| `divider_min_source_swing_v` | | 0.03 | 0.05 | 0.02 |
-| `divider_min_clock_swing_v` | | 0.062 | 0.090 | 0.045 |
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | ss, wires 2x |
+|---|---|---|---|---|---|---|---|---|---|
+| run folder | | `clockchain-tt` | `clockchain-ss` | `clockchain-ff` | `clockchain-ss_cold` | `clockchain-ff_hot_low` | `clockchain-ss_low_rc` | `clockchain-ff_high_rc` | `clockchain-ss-wires2` |
+| `chain_delay_ps` | 62.5 at tt, tt +/- 5 | 62.36 | 61.91 | 63.19 | 60.97 | 59.83 | 60.99 | 63.66 | 64.40 |
+| `trunk_swing_ratio` | 0.47 | 0.524 | 0.538 | 0.507 | 0.571 | 0.489 | 0.508 | 0.512 | 0.536 |
+| `trunk_edge_ps` | 15 | 11.6 | 11.9 | 10.3 | 12.1 | 10.5 | 10.0 | 13.4 | 13.9 |
+| `chain_swing_ratio` | 0.47 | 0.555 | 0.583 | 0.533 | 0.593 | 0.529 | 0.580 | 0.531 | 0.582 |
+| `chain_edge_ps` | 15 | 10.9 | 12.9 | 9.1 | 9.3 | 13.2 | 11.2 | 11.6 | 13.2 |
+| `clock4_swing_ratio` | 0.47 | 0.452 | 0.414 | 0.466 | 0.458 | 0.419 | 0.349 | 0.474 | 0.414 |
+| `clock4_edge_ps` | 15 | 11.2 | 14.1 | 8.9 | 12.6 | 10.7 | 11.9 | 12.2 | 16.6 |
+| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 95.9 | 28.1 | 137.7 | 62.8 | 27.0 | 30.6 | 138.5 | 28.1 |
+| `replica_saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 33.5 | -16.8 | 70.0 | 16.6 | 11.7 | -85.6 | 149.5 | -16.8 |
+| `clock4_delay_ps` | | 72.76 | 74.03 | 72.13 | 72.21 | 69.39 | 70.40 | 75.01 | 78.01 |
+| `clockpath_supply_ma` | | 4.588 | 4.227 | 5.060 | 4.187 | 4.850 | 4.637 | 4.496 | 4.245 |
+| `divider_min_source_swing_v` | | 0.02 | 0.05 | 0.01 | 0.02 | 0.05 | 0.05 | 0.01 | 0.05 |
+| `duty_error_ps` | | 0.01 | -0.01 | -0.04 | -0.04 | -0.02 | 0.00 | -0.02 | 0.12 |
+| `q_to_i_ps` | | 65.87 | 65.85 | 65.74 | 65.48 | 66.16 | 65.67 | 65.90 | 65.62 |
 
-The five buffers draw 0.46 mA at tt against the plan's 0.5 mA, and the divider 0.22 mA against 0.2 mA. The clock blocks in this bench, replica and converter included, draw 4.18 mA at tt.
+The chain delay spreads from 2.53 ps below its tt value at ff_hot_low to 1.30 ps above it at ff_high_rc, inside the timing budget's +/-5 ps. Doubled wires at ss add 2.49 ps to it. The 8 GHz trunk and the chain output meet the clock rule at every corner and crossing, and every saturated device of these blocks keeps more than 20 mV. The bench's `clock_swing_ratio` still fails, because the 4 GHz trunk from `cq_replica` swings below 0.47 VDD everywhere but at ff_high_rc.
 
-## Moving clk_2g to I inverted
-
-In the first lane the second minimum buffer read Q inverted, which left the CMOS 1:2 input 48 ps of hold at ss. It now reads I inverted, as the plan asks, and the chain is trimmed for the load that this adds to I. Each step below is a run of this bench at tt with the real replica and converter loads, schematic.
-
-| Run | Second buffer | Chain sizes | `chain_delay_ps` | `clock4_delay_ps` | `chain_supply_ma` |
-|---|---|---|---|---|---|
-| `circuits-clockchain-qload-tt` | Q | 2, 4, 8 | 61.87 | 73.10 | 0.457 |
-| `circuits-clockchain-iload-tt` | I inverted | 2, 4, 8 | 63.23 | 74.46 | 0.457 |
-| `circuits-scratch-taper247-tt` | I inverted | 2, 4, 7 | 62.38 | 73.64 | 0.424 |
-| `circuits-clockchain-tt` | I inverted | 2, 4, 6 | 61.60 | 72.94 | 0.392 |
-| `circuits-scratch-taper245-tt` | I inverted | 2, 4, 5 | 60.96 | 72.40 | 0.359 |
-
-The second load on I adds 1.36 ps to the 4 GHz edge. Sizes 2, 4 and 6 take back 1.52 ps of it, which leaves the edge 0.16 ps earlier than before. The other tapers tried (2, 4, 9; 2, 3, 8; 2, 5, 8; 3, 4, 8, in the runs `circuits-scratch-taper249-tt` and so on) all made the chain slower. The trim holds at the other corners, where the 4 GHz edge moved from 81.64 to 81.65 ps at ss and from 64.66 to 64.66 ps at ff (`circuits-clockchain-qload-ss` and `circuits-clockchain-qload-ff` against the runs of the results table). It also saves 65 uA at tt.
-
-The bench as it stood before this change, with 2 fF and 0.5 fF capacitors in place of the replica and the converter, gave a `chain_delay_ps` of 61.97 ps at tt (`circuits-before-clockchain-tt`).
+The clock path drew 4.185 mA at tt before this change, in the same bench with the netlists as committed (`clockchain-before-tt`), and draws 4.588 mA now. The 0.403 mA more is mostly the chain's last two stages. Both figures include `cq_replica`, `cml2cmos` and `div2_cmos`, whose netlists did not change.
 
 ## Limits
 
-The chain delay follows the resistor spread. It moves by 6.6 ps to ss and by 6.5 ps to ff, inside the plan's 10 ps for this term but not by much. The PMOS loads on a fixed current that the plan asks for are not built.
+`cq_replica` sets the 4 GHz trunk swing with its own resistors on `ncml`, and its read tail falls 86 mV into triode at ss_low_rc at the clock crossing. With the clock path as committed, the same check gave -77 mV at ss_low_rc, -21 mV at ss and 24 mV at tt (`before-ss_low_rc`, `before-ss`, `before-tt`). At the clock crossing the chain's output now sits 19 mV lower than before at ss_low_rc and 6 to 13 mV higher at ss and tt (`chaincommon-ss_low_rc`, `chaincommon-ss`, `chaincommon-tt`).
 
-With both minimum buffers on I, I swings 7 mV less than before and only 0.285 V at ss, and Q is loaded by the divider alone. The Q to I delay therefore reads 64.9 ps rather than 62.4 ps at tt.
+The lane's clock source swings from VDD - 0.6 V to VDD open circuit, which puts the `ckbuf_cml` inputs around VDD - 0.3 V, 0.15 V below this bench's. There the `ckbuf_cml` tail is 72 mV into triode at ss and at ss_low_rc, while the trunk still swings 0.51 VDD (`lanelevels/ss`, `lanelevels/ss_low_rc`).
 
-The switched pairs of every stage run in triode at the ends of the swing, because their gate sits the full swing above their drain and that exceeds the threshold. The saturation check holds at the clock crossing. At ss the tails keep at least 0.24 V through the transient against a saturation voltage of 0.17 V (the first lane's `clockchain-ss` netlist, schematic).
+The operating point of decks that hold this clock path is fragile under ngspice. The bench needs `.option rshunt=1e9`. The code latency deck of the block simulations failed to converge at tt with this clock path and at ff and ss_cold with either clock path, and the timing deck failed at ss_cold with either (`otherdecks`).
 
-The tails sit near 0.3 V, above the 0.2 V at which `bias_gen` sets the unit, so they carry 6 to 9% more than the unit and the swings read a few percent high. The chain's swing also counts about 15 mV of overshoot on each side from the pair's gate-drain coupling.
-
-No mismatch is simulated, so the duty error and the quadrature are ideal here. Offsets of the divider and the minimum buffers will move both.
-
-The sampler load is still the first lane's 8.2 fF a side. A size-1 `demux12_cml` draws 3.5 fF a side by the same measure today (`circuits-loads-tt`), so three would draw about 10.4 fF. The divider's first toggle grows from the simulator's own imbalance around a symmetric operating point, so `divider_start_ps` moves by tens of picoseconds whenever the netlist changes.
-
-Only the tt, ss and ff corners were run. The slow process at -40 C has not been run.
+No mismatch is simulated, so the duty error and the quadrature are ideal here.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
-| At the plan's currents, with 90 uA buffer units and a 0.5 mA divider, the chain delay was 20 ps (bench run of that sizing, schematic). | Each stage driving a stage of twice its size took about 4 ps on ASAP7, and the divider latch about 7 ps. | Cut the buffer unit to 30 uA with a large pair, so each stage takes about 13 ps. |
-| The 0.5 mA divider stopped dividing below a 0.28 V clock and ran free near 20 GHz at 0.19 V (sweep of that sizing, schematic). | Its latches were fast enough to oscillate as a ring whenever a small clock left both of them partly reading. | Give each latch 100 uA and a hold pair 1.5 times its read pair, which lowers the self-oscillation to about 12 GHz. |
-| A working divider read as failing in the first sweep. | The sweep counted zero crossings of I up to the last time point of the run, where a toggle was counted twice. | Count crossings through +/-0.1 V only, in a window that ends 55 ps before the run. |
-| Every intermediate `meas` printed a `name = number` line, which the deck runner takes as a figure. | ngspice prints each `meas` result. | Redirect the intermediate measures to `/dev/null`. A measure that misses its event still prints an error and stops the run. |
-| Moving the second minimum buffer to I inverted made the 4 GHz edge 1.36 ps late (`circuits-clockchain-iload-tt`). | The buffer's 16-fin pair loads I as much as the chain's first buffer does. | End the chain at size 6, as in the table above. |
+| With PMOS loads alone, the chain output fell in 37 ps and rose in 12 ps, and the trunk swung 0.45 VDD (`dev/a1-tt`). | At this supply a PMOS carrying the tail current across a 0.5 VDD drop saturates near the low level, so the falling edge settles slowly. | Put a resistor beside each PMOS. A diode-connected PMOS beside it was tried first and left 24 ps falls (`dev/a3-tt`). |
+| The first swing amplifier, a PMOS pair at half of VDD driving `pload` directly, had its tail 29 mV in triode at tt (`dev/a2-tt`). | A PMOS pair at half of VDD leaves its tail too little of the supply. | Compare scaled-down levels near 0.2 V and add a second stage that drives `pload`. |
+| The next amplifier regulated the swing to 0.455 VDD at ss against 0.5 VDD (scratch runs of the leaf, not kept). | Its first stage's output device sat in triode at ss, and its second stage, loaded by a PMOS diode, added no gain. | Match the densities of the first stage's mirror and the second stage, and load the second stage with a current source. |
+| The operating point failed at ff, and with `pload` bled at tt with VDD at 0.735 V (`dev/s1-ff`, `dev/v-tt-0.735`). | Newton iterations ended in NaN. The cause was not isolated, and small changes to the impedance of `pload` or to the divider decided whether they did. | Give `pload` 300 kohm to vss and every node of the bench 1 Gohm, as the lane does. |
+| With the swing in proportion to VDD, the chain delay ran from 65.2 ps at ss_cold to 80.5 ps at ff_high_rc (`dev/s1-*`). | At ff the gate capacitance is 9% above tt and VDD is highest, so C x Vswing / I rose on both counts (`dev/op-ff-`). | Mix the `nbias` threshold into the swing, which cut the range to 9.4 ps (`dev/b1-*`), and add the resistors of the first row, which cut it to 4.4 ps (`dev/r1-*`). |
+| The chain output fell in 16.3 ps at ff_hot_low with a last stage of size 10 (`dev/H-ff_hot_low`), and in 15.9 ps with size 16 (`dev/bench4-ff_hot_low`). | Its input, the size-4 stage on 12-fin pairs, was slow, and a larger last stage loaded it more. | Make the third stage size 6 on 8-fin pairs (`dev/R2-*`). |
+| `ckbuf_cml` and the last chain stage kept only 20.3 mV at ss_low_rc (`dev/bench2-ss_low_rc`). | The 150-fin input pair needed 0.47 V of gate drive at ss, and the last stage's 4-fin pairs ran dense. | Widen the `ckbuf_cml` pair to 180 fins and the last stage to 5 fins a unit, which gives 30.6 mV. |

@@ -4,37 +4,40 @@
 
 The sampler and the 4 GHz CML 1:2 stages use the coupled latch with an inserted buffer from "A 20 Gb/s 1:4 DEMUX Without Inductors and Low-Power Divide-by-2 Circuit in 0.13 um CMOS Technology" (Section II.C, Figs. 7 to 9). `cl_pair` holds two CML latches on opposite clock phases. They share one read source and one hold source, each steered by its own clock pair. While `ckp` is above `ckn`, I_read flows in latch A's read pair and I_hold in latch B's cross-coupled pair. On the other phase the two sources swap latches. Each latch drives its own buffer, whose output is the CML level that the next stage reads.
 
-I_read is 120 uA at size 1. The parameter `holdfins` sets the hold source in fins at size 1. The sampler keeps the default of 8, so its I_hold is 80 uA and a holding latch keeps 0.21 V of its 0.315 V read swing. The 4 GHz stages take 12, so that I_hold equals I_read and a holding latch keeps the full swing. Their clock comes from `cq_replica`, whose low level at ss leaves the off read switch enough gate drive to leak about a tenth of a hold source of 8 fins into the holding latch at 105 C. The larger hold source outruns that leak.
+I_read is 120 uA at size 1. The parameter `holdfins` sets the hold source in fins at size 1. The sampler keeps the default of 8, so its I_hold is 80 uA and a holding latch keeps 0.21 V of its 0.315 V read swing. The 4 GHz stages take 12, so that I_hold equals I_read. Under the 4 GHz clock at 105 C their off read switch leaks about a tenth of a hold source of 8 fins into the holding latch, and the larger hold source outruns that leak.
 
-Each latch is a stack of load resistor, read or hold pair, clock switch and shared tail. The read pair runs at 7.5 uA a fin, which keeps its common source inside the 0.15 to 0.27 V window at ss. The clock switches are `nmos_lvt` and the hold pairs have 12 fins, for the reasons given under failures met. The hold switches have one fin for each fin of the hold tail, so they drop about 0.1 V at either hold current.
+Each latch is a stack of load resistor, read or hold pair, clock switch and shared tail, with every tail at `ncml`. `ncml` holds I x R at a fixed fraction of VDD, so at `ss_low_rc` each tail carries 1.35 times its current at ss and needs about 0.19 V of Vdsat. The stacks are sized for that density rather than moved to PMOS loads, which keeps the ports, the bias and the resistor tracking that `cq_replica` relies on. The read switches have 24 fins at 5 uA a fin, the read pairs and hold pairs 32 fins a side, and the hold switches two fins for each fin of the hold tail. Together they lift the common sources until every tail keeps 20 mV above saturation at `ss_low_rc`. The clock switches are `nmos_lvt` and the hold pairs are large, for the reasons given under failures met.
 
-`cl_pair_dummy` is latch A with its buffer and a dummy latch B without one. The dummy reads latch A's own input on the other phase. The shared sources and their common nodes therefore swing as in a full pair.
-
-`cq_replica` is one latch held in read mode, with its read switch at `vdd` and an idle hold pair whose switch is held off, followed by its buffer. Its input is the 4 GHz chain and its output is the 4 GHz clock of the six CML 1:2 stages. The buffer is built at twice the latch's scale, because it drives the whole 4 GHz clock trunk while the latch drives only the buffer.
-
-`demux12_cml` holds three stages and no devices, and passes `size` and `holdfins` to all three. X1 samples `d` in both latches. The even path runs X1.A, X2.B and X3.A, and the odd path runs X1.B and X2.A, so both outputs change one clock-to-Q after the rising `ckp` edge. X2.A is the odd slave.
+The inserted buffers carry two thirds of I_read on loads 1.5 times the latch's, so they keep the 0.45 VDD swing. That current still drives the next stage's 32-fin read pair well inside a bit, and it pays for the larger replica.
 
 | Device at size 1 | Flavour | Fins | Role |
 |---|---|---|---|
 | `Nreadtail` | `nmos_slvt` | 12 | I_read |
-| `Nreadclocka`, `Nreadclockb` | `nmos_lvt` | 16 each | read switches in triode |
+| `Nreadclocka`, `Nreadclockb` | `nmos_lvt` | 24 each | read switches in triode |
 | `Nholdtail` | `nmos_slvt` | `holdfins` | I_hold |
-| `Nholdclocka`, `Nholdclockb` | `nmos_lvt` | `holdfins` each | hold switches in triode |
-| read pairs | `nmos_slvt` | 8 a side | latch inputs |
-| hold pairs | `nmos_slvt` | 12 a side | cross-coupled pairs |
-| buffer tails and pairs | `nmos_slvt` | 12 and 8 a side | inserted buffers |
-| latch and buffer loads | resistor | 2.625 kohm | 0.45 VDD at 12 tail fins |
+| `Nholdclocka`, `Nholdclockb` | `nmos_lvt` | 2 x `holdfins` each | hold switches in triode |
+| read pairs | `nmos_slvt` | 32 a side | latch inputs |
+| hold pairs | `nmos_slvt` | 32 a side | cross-coupled pairs |
+| buffer tails and pairs | `nmos_slvt` | 8, and 8 a side | inserted buffers |
+| latch loads | resistor | 2.625 kohm | 0.45 VDD at 12 tail fins |
+| buffer loads | resistor | 3.9375 kohm | 0.45 VDD at 8 tail fins |
 
-`size` multiplies every fin count and divides every resistor. The replica's buffer has 24 tail fins, 16 pair fins a side and 1.3125 kohm loads at size 1.
+`size` multiplies every fin count and divides every resistor.
+
+`cl_pair_dummy` is latch A with its buffer and a dummy latch B without one. The dummy reads latch A's own input on the other phase. The shared sources and their common nodes therefore swing as in a full pair.
+
+`cq_replica` is a latch held in read mode followed by the driver of the 4 GHz trunk. Its read switch sits at `vdd` and has 192 fins a unit, which costs no clock load. Its latch has the latch's tail, a read pair of 24 fins a side, 0.5 VDD of swing and an idle hold pair of 24 fins a side behind a switch held off. The read pair keeps the tail in saturation with the clock chain's common mode at 0.71 VDD, where it sits at `ss_low_rc`, and presents three times the first lane's load to the chain's last stage. The driver runs at 56/12 of I_read with a pair of 64 fins a side and loads for 0.53 VDD. The trunk carries the clock pins of six 4 GHz stages, and its edge settles as the driver's load resistor times that charge, so the driver's current is set by the 15 ps edge at ss. The idle hold pair then sets the delay to the sampler's clock-to-Q.
+
+`demux12_cml` holds three stages and no devices, and passes `size` and `holdfins` to all three. X1 samples `d` in both latches. The even path runs X1.A, X2.B and X3.A, and the odd path runs X1.B and X2.A, so both outputs change one clock-to-Q after the rising `ckp` edge. X2.A is the odd slave.
 
 | Cell | FinFETs | Fins at size 1, `holdfins` 8 | Resistors | Wire loads |
 |---|---|---|---|---|
-| `cl_pair` | 20 | 204 | 8 | 16 |
-| `cl_pair_dummy` | 17 | 176 | 6 | 13 |
-| `cq_replica` | 10 | 132 | 4 | 8 |
-| `demux12_cml` | 57 | 584 | 22 | 45 |
+| `cl_pair` | 20 | 404 | 8 | 16 |
+| `cl_pair_dummy` | 17 | 380 | 6 | 13 |
+| `cq_replica` | 10 | 500 | 4 | 8 |
+| `demux12_cml` | 57 | 1188 | 22 | 45 |
 
-Each step of `holdfins` adds three fins to `cl_pair` and to `cl_pair_dummy` at size 1.
+Each step of `holdfins` adds five fins to `cl_pair` and to `cl_pair_dummy` at size 1.
 
 ## Ports
 
@@ -45,77 +48,81 @@ Each step of `holdfins` adds three fins to `cl_pair` and to `cl_pair_dummy` at s
 | `cq_replica` | `inp inn outp outn ncml vdd vss` | `size`, default 1 |
 | `demux12_cml` | `dp dn ckp ckn qep qen qop qon ncml vdd vss` | `size`, default 1, and `holdfins`, default 8 |
 
-`qep` and `qop` are positive when the sampled bit was positive.
+`qep` and `qop` are positive when the sampled bit was positive. The behavioural views of `cl_pair` and `cl_pair_dummy` take `holdfins` as well and scale their hold strength with it.
 
 ## Operation
 
-You use `demux12_cml` at size 1 with the default `holdfins` as the sampler, at size 0.75 with `holdfins=12` for each 4 GHz stage, and `cq_replica` at size 5. `slicer` instantiates them so. After a rising `ckp` edge, `qe` carries the bit sampled at the falling edge before it and `qo` the bit sampled at that rising edge.
+You use `demux12_cml` at size 1 with the default `holdfins` as the sampler, at size 0.75 with `holdfins=12` for each 4 GHz stage, and `cq_replica` at size 5. `slicer` and `clockpath` instantiate them so. After a rising `ckp` edge, `qe` carries the bit sampled at the falling edge before it and `qo` the bit sampled at that rising edge.
 
-By their fins a sampler `cl_pair` takes 0.44 mA and its `cl_pair_dummy` 0.32 mA. A 4 GHz stage's `cl_pair` takes 0.36 mA and its `cl_pair_dummy` 0.27 mA, so the larger hold source adds 0.09 mA to each 4 GHz stage and about 0.5 mA to the six of them. The bench reads 0.08 mA more a stage at tt and 0.06 mA at ss. The size 1 buffers carry as much current as I_read, which keeps every fin count whole at size 0.75. The replica draws 1.84 mA at tt, because a smaller one is slower, as the failures show.
+By their fins a sampler takes 1.0 mA, a 4 GHz stage 0.84 mA and the replica 3.4 mA at tt. The three slicers' coupled latches and the replica then take 11.4 mA, and the bench reads 11.98 mA, because every tail now sits in saturation and carries its full current.
 
-The clock pins of a sampler present 3.5 fF a side and those of a 4 GHz stage 3.0 fF, from the charge they draw on a 15 ps edge (scratch run `circuits-loads-tt`, schematic). The 4 GHz stage presented 2.6 fF before its hold switches grew. A `cml2cmos` input presents 0.14 fF and a `demux12_cmos` input about 1 fF (ac runs in the same folder).
+The clock pins of a sampler draw 3.9 fF a side and those of a 4 GHz stage 3.8 fF, from the charge they draw on an edge in the bench at tt. The larger switches raise them from 3.4 fF and 3.0 fF.
 
-The hold loop gain at balance, the transconductance of one hold device over the conductance at its latch node, is 1.60 at tt and 1.28 at ss in the sampler and 1.91 at tt and 1.52 at ss in a 4 GHz stage (operating points in `circuits-holdop-tt` and `circuits-holdop-ss`, schematic). The 4 GHz stage had the sampler's figures before the repair (`circuits-before-holdop-tt`, `circuits-before-holdop-ss`).
-
-The 4 GHz stages took their data without error with the 4 GHz clock anywhere from 55 ps before to 69 ps after the falling 8 GHz crossing, in a phase sweep of the bench at tt with an ideal 4 GHz clock in place of the replica (scratch runs from the schematic, before the hold repair). The centring phase is therefore 7 ps after the falling crossing, close to the sampler's clock-to-Q. That sweep has not been repeated with the larger hold source.
+The larger pairs load the latch nodes, so the sampler's clock-to-Q is now 16.4 ps at tt where it was 7.2 ps. The replica follows it, and the clock chain is trimmed around the replica's delay, which is 15.4 ps at tt on its real load where it was 11.4 ps.
 
 ## Bench
 
-`benches/demux12_cml.sp` drives a sampler with 16 Gb/s PRBS7 through 300 ohm a side at VDD - 0.12 V, with an 8 GHz clock through 100 ohm a side. Its two outputs feed two 4 GHz stages built as in `slicer`, and each of their four outputs drives a `cml2cmos`. Each converter output carries 1 fF for the `demux12_cmos` input it drives in the slice. The 4 GHz source stands for the chain and switches on the falling 8 GHz crossings into `cq_replica`, which clocks both stages. Capacitors stand for the two other samplers (3.4 fF a side each), the four other 4 GHz stages (3.0 fF a side each) and the 6 fF trunks. `bias_gen` biases every tail from a 20 uA reference.
+`benches/demux12_cml.sp` clocks one slicer's sampler and both its 4 GHz stages from a real `clockpath`. The 8 GHz clock comes from the lane's source, 0.6 Vpp a side open circuit behind 50 ohm with 15 ps edges, into `ckbuf_cml`. The data is 16 Gb/s PRBS7 into a real `preamp`, driven as the CTLE drives it through 300 ohm a side at 0.5 V, with its threshold at zero through 1 kohm a side. The preamp drives the sampler, whose outputs feed the two 4 GHz stages, and each stage output drives a `cml2cmos` with 1 fF for the `demux12_cmos` input behind it. The trunks carry their 6 fF wire estimates and clk_2g its 4 fF. `bias_gen` biases every tail from a 20 uA reference.
 
-One 10.2 ns transient at a 1 ps step carries +/-100 mV differential for bits 0 to 79 and +/-15 mV after. The deck checks bits 4 to 155 at the centre of each 250 ps output bit. It counts as missed every crossing that it expects and does not find. The read-pair sources and the saturation margins come from an operating point with the data at its common mode.
+The upper and lower slicers stand as capacitors on the trunks, 7.8 fF a side on the 8 GHz trunk for two samplers and 15 fF a side on the 4 GHz trunk for four 4 GHz stages. These are the charges that the live blocks draw on an edge at tt, and the bench prints the live blocks' charge at every corner so that you can compare.
 
-The held level is read on the odd slave (X2.A) of both 4 GHz stages. For each 4 GHz period the deck takes the latch's differential level from the falling 4 GHz crossing, where the latch starts to hold, to 10 ps before the next rising crossing, where its read switch starts to conduct. It signs the level by the bit that the latch should hold and keeps the smallest value over both stages and all checked bits, so a latch that loses its bit reads below zero. A 4 GHz period without a falling crossing counts as a missed event, and a run in which no hold window is found stops with an error. `tests/test_held_level.py` runs this part of the deck on made-up waveforms with known answers.
+The divider starts with I high from an initial condition, and the bench finds which state follows from the 4 GHz clock itself. The data holds its common mode for the first 12 bits, then carries +/-100 mV differential at the preamp input for bits 0 to 79 and +/-20 mV, the specification's smallest eye, after. One 10.95 ns transient at a 1 ps step checks bits 4 to 155 at the centre of each 250 ps output bit. It counts as missed every crossing that it expects and does not find.
 
-Run it with `python3 -m wespa.deck benches/demux12_cml.sp --corner tt`. It reports each step as it goes and takes about 1.5 CPU minutes.
+The saturation check comes last. The live sampler and stages reach their trunks through 0 V sense sources and 1 mohm links. The bench opens the links, clocks the blocks from static sources at the trunk levels that the transient measured, sets the clock path's supply to zero and solves one operating point for each clock phase with the data at its common mode. A copy of `cq_replica` with both inputs at the chain's measured common mode gives the replica's figure. A reading latch's read pair and a holding latch's hold pair count in their own phase only. The clock switches and the replica's held-on read switch work in triode and are left out, as is the replica's idle hold pair, which carries no current.
+
+The held level is read on the odd slave (X2.A) of both 4 GHz stages, from the falling 4 GHz crossing, where the latch starts to hold, to 10 ps before the next rising crossing. It is signed by the bit that the latch should hold, so a latch that loses its bit reads below zero.
+
+| Figure | Meaning |
+|---|---|
+| `errors_large`, `errors_small` | wrong bits at +/-100 mV and at +/-20 mV |
+| `bits_checked` | bits checked at each amplitude |
+| `events_missed` | expected crossings not found |
+| `held_level_v` | smallest level an odd slave of a 4 GHz stage keeps while it holds, signed by its bit |
+| `tcq_8g_ps` | rising 8 GHz crossing to the sampler outputs' crossing |
+| `cq_replica_ps` | chain output crossing to the 4 GHz trunk crossing, both edges |
+| `replica_tracking_ps` | `cq_replica_ps` less `tcq_8g_ps` |
+| `tcq_4g_ps` | rising 4 GHz crossing to the 4 GHz outputs' crossing |
+| `clock4_swing_v`, `clock4_swing_vdd` | smaller single-ended peak to peak of the two 4 GHz trunk sides, in volts and in VDD |
+| `clock4_edge_ps` | worst 20% to 80% edge of the differential 4 GHz trunk |
+| `clock8_swing_vdd`, `clock8_edge_ps` | the same for the 8 GHz trunk |
+| `sampler_clock_ff`, `stage_clock_ff` | clock charge a side of one sampler and one 4 GHz stage, over the single-ended swing |
+| `preamp_delay_ps`, `sampling_offset_ps` | preamp delay, and the rising 8 GHz crossing less the centre of the even bit at the sampler |
+| `min_vds_margin_mv`, `stage_margin_mv`, `replica_margin_mv` | smallest Vds - Vdsat of the saturated devices in the sampler, a 4 GHz stage and the replica |
+| `stage_hold_margin_mv` | the same over the hold tails and hold pairs of a 4 GHz stage |
+| `saturation_margin_mv` | the smallest of the three |
+| `supply_sampler_ma`, `supply_stage_ma`, `supply_replica_ma` | sampler, one 4 GHz stage, replica |
+| `supply_latches_ma` | three slicers' coupled latches and the replica |
+
+Run it with `build/venv/bin/python -m wespa.deck benches/demux12_cml.sp --corner tt`, or with `--corner ss_low_rc` and the other crossings. It reports each step as it goes and takes 3.5 to 4 CPU minutes. `tests/test_held_level.py` and `tests/test_demux_bench.py` run the held-level, replica timing, trunk and saturation steps of the deck on made-up waveforms and pinned operating points with known answers.
 
 ## Results
 
-All figures come from the schematic. The runs `circuits-demux-tt` and `circuits-demux-ss` are this bench on the cells as they are. `circuits-before-demuxheld-tt` and `circuits-before-demuxheld-ss` are this bench on the cells before the hold repair, with the four other 4 GHz stages at 2.5 fF a side as they were then. The cells were sized at tt only.
-
-| Figure | Meaning | tt before | tt | ss before | ss |
-|---|---|---|---|---|---|
-| `errors_large` | wrong bits at +/-100 mV | 0 | 0 | 8 | 0 |
-| `errors_small` | wrong bits at +/-15 mV | 0 | 0 | 10 | 0 |
-| `bits_checked` | bits checked at each amplitude | 76 | 76 | 76 | 76 |
-| `events_missed` | expected crossings not found | 0 | 0 | 48 | 0 |
-| `held_level_v` | smallest level an odd slave of a 4 GHz stage keeps while it holds, signed by its bit | 0.184 | 0.263 | -0.204 | 0.186 |
-| `tcq_8g_ps` | rising 8 GHz crossing to the sampler outputs' crossing | 7.18 | 7.26 | 7.81 | 7.87 |
-| `cq_replica_ps` | replica input to output crossing, real load | 9.89 | 10.39 | 11.59 | 12.20 |
-| `tcq_4g_ps` | rising 4 GHz crossing to the 4 GHz outputs' crossing | 7.54 | 9.41 | 5.93 | 9.96 |
-| `read_source_v` | read-pair source at balance, preamp common mode | 0.271 | 0.271 | 0.244 | 0.244 |
-| `read_source_cml_v` | read-pair source at balance, CML common mode | 0.231 | 0.231 | 0.215 | 0.215 |
-| `min_vds_margin_mv` | smallest Vds - Vdsat of the saturated devices in the sampler | 28.1 | 28.1 | -11.0 | -11.0 |
-| `stage_hold_margin_mv` | smallest Vds - Vdsat of the hold tails and hold pairs of a 4 GHz stage, balance | 82.7 | 38.9 | 26.8 | -3.5 |
-| `supply_sampler_ma` | sampler | 1.23 | 1.23 | 1.00 | 1.00 |
-| `supply_stage_ma` | one 4 GHz stage | 0.92 | 1.01 | 0.75 | 0.81 |
-| `supply_replica_ma` | `cq_replica` | 1.84 | 1.84 | 1.49 | 1.50 |
-
-The ss values of `tcq_4g_ps` before the repair come from stages that lose bits and describe no correct operation. The 4 GHz clock-to-Q grows by about 1.9 ps at tt, because a reading latch now starts from the full held swing rather than from two thirds of it.
-
-At ff the bench keeps every bit with a held level of 0.298 V, a `stage_hold_margin_mv` of 82.0 mV and 1.25 mA a 4 GHz stage (`circuits-demux-ff`).
-
-The lane with every repair of this change carried all 127 symbols without error at ss (`circuits-lane-ss`), where the first lane made 34 symbol errors on the odd outputs of the 4 GHz stages, and at tt (`circuits-lane-tt`). It drew 18.31 mA at tt and 14.99 mA at ss, against 17.9 mA and 14.7 mA in the first lane (`lane-tt`, `lane-ss`). The larger hold sources account for about 0.5 mA of that at tt, less the 65 uA that the shorter clock chain saves.
-
-The bench as it stood before this change, with 0.5 fF capacitors in place of the converters and no held-level figure, gave the same errors in the runs `circuits-before-demux-tt` and `circuits-before-demux-ss`, and a `tcq_4g_ps` of 8.16 ps at tt, since its stand-ins were heavier than the real converter inputs.
+RESULTS
 
 ## Failures met
 
-- The slave latch of the sampler followed its input while holding, and half the bits came out wrong. An off `nmos_slvt` read switch leaked about 10 uA into the holding latch's read pair, a full-swing input steered all of it, and the 6-fin hold pair had a loop gain near 1.2. The clock switches became `nmos_lvt` and the hold pairs 12 fins.
-- With 12-fin hold pairs and `nmos_slvt` switches a holding latch still lost its bit at 105 C, where the leak grows. The `nmos_lvt` switches fixed it.
-- `cq_replica` at size 4 with a buffer of the latch's own scale took 13 ps against a 7.4 ps clock-to-Q, in scratch runs at tt. It drives 21 fF a side, and its latch starts from a full swing while a sampler latch starts each read from the reduced hold swing. The buffer went to twice the latch's scale and the size to 5.
-- With `bias_gen` in place of the diode reference the read tail kept only 15 mV above saturation, in an earlier run of this bench at tt. The unit is set at a 0.2 V drain, which raised every current by about 7% and the switch drop with it. The read switches went from 12 to 16 fins.
-- At ss the 4 GHz stages lost 8 of 76 bits at +/-100 mV and 10 at +/-15 mV (`circuits-before-demux-ss`). The replica's clock swings only 0.27 V there, so the off `nmos_lvt` read switch keeps about 0.21 V of gate drive and leaks about a tenth of the hold source at 105 C. Each time the master read the opposite bit, the held level of the odd slave fell to about 0.06 V (waveforms of a scratch copy of the bench at ss), and in some holds it crossed zero (`held_level_v` of -0.204 V in `circuits-before-demuxheld-ss`). The hold source of the 4 GHz stages now carries as much as the read source, with the hold switches grown to match, which kept every bit at ss with a held level of 0.186 V (`circuits-demux-ss`).
-- A scratch operating point that read the hold tail's current as `@n...[id]` stopped with "no such parameter". The BSIM-CMG instance parameter is `ids`.
+| Failure | Cause | Fix |
+|---|---|---|
+| The slave latch of the sampler followed its input while holding, and half the bits came out wrong. | An off `nmos_slvt` read switch leaked about 10 uA into the holding latch's read pair, a full-swing input steered all of it, and the 6-fin hold pair had a loop gain near 1.2. | The clock switches became `nmos_lvt` and the hold pairs larger. |
+| At ss the 4 GHz stages lost 8 of 76 bits at +/-100 mV (`circuits-before-demux-ss`). | The replica's clock swung only 0.27 V, so the off read switch leaked about a tenth of an 8-fin hold source at 105 C and the odd slave's held level crossed zero. | The hold source of the 4 GHz stages carries as much as the read source (`holdfins=12`). |
+| At `ss_low_rc` the read tails sat 32 to 47 mV and the 4 GHz hold tails 37 mV inside triode at balance, and the read tails kept 7.7 mV at `ss_cold` (scratch operating points of the cells at a static clock, `latch/explore/op-base-ss_low_rc` and `-ss_cold`). | `ncml` gives every tail 1.35 times its ss current at `ss_low_rc`, which needs about 0.19 V of Vdsat, while 16-fin read switches, 1-fin-a-fin hold switches and 8-fin read pairs left the tails about 0.15 V. | 24-fin read switches, two hold-switch fins for each tail fin and 32-fin read and hold pairs. The same scan showed that larger pairs alone level off near 16 mV. |
+| The sampler's clock-to-Q doubled to 15.1 ps at tt (`latch/cand1-tt`, a draft of this bench on the committed clock path) and the replica's trunk edge reached 19.9 ps at ss (`latch/cand1-ss`). | The larger pairs load every latch node, and the replica's latch drove a large buffer pair on top. | The replica no longer copies the latch's node load. Its driver is sized for the trunk and its idle hold pair for the delay. |
+| The replica's trunk swung 0.286 V at ss (`latch/cand1-ss`). | A dense buffer pair is not fully steered by the latch's 0.45 VDD, and a swing chosen at 0.5 VDD leaves no room. | A 64-fin pair at 4.4 uA a fin, 0.5 VDD of latch swing and loads for 0.53 VDD. |
+| The replica's buffer tail kept 9.5 mV at `ss_low_rc` (`latch/cand3-ss_low_rc`, as above). | A 0.55 VDD latch swing pulled the latch's common mode, and with it the buffer's common source, too low. | Latch swing back to 0.5 VDD with the larger buffer pair. |
+| With 12-fin inserted buffers the latches and replica drew 0.93 mA more than before at tt (`latch/cand1-tt` against `latch/draft4h-tt`). | The tails now sit in saturation and carry their full current, and the trunk needs a strong driver. | Inserted buffers at 8 fins on 1.5 times the load, which saves about 1.5 mA across the three slicers. |
+| The bench's operating point did not converge, every node ending at NaN after gmin and source stepping. | The divider, the chain and every latch sat at balance together. | The divider starts from an initial condition with I high, the data starts at +100 mV, and the saturation check solves with the clock path's supply at zero. |
+| Latches read at balance in a transient window before the data left it by 314 mV. | Any numerical imbalance regenerates in each hold and is not cleared by the next read. | The saturation check uses operating points, not a transient window. |
+| The divider of the new clock path never started after a supply ramp, and a `.nodeset` on its outputs did not latch it. | A symmetric ramp gives the divider no imbalance to grow from, and the operating point returns to balance after a nodeset. | An `.ic` on I, which holds through the first operating point and then releases. |
+| `echo "rscale = $&rscale"` printed an error, which the deck runner counts as a failure. | A `.param` is not a vector in the control block. | `.csparam` copies each parameter that the control block reads. |
+| The replica's copy kept 4.2 mV at `ss_low_rc` (`latch/first-final-ss_low_rc`). | The new clock chain sits at 0.713 VDD there, below the 0.75 VDD for which the 16-fin read pair was sized. | A 24-fin read pair and a 192-fin read switch, which hold 35 mV at 0.713 VDD. |
+| Real instances of the upper and lower slicers' samplers and 4 GHz stages took 7 CPU minutes a corner. | About 370 FinFETs more, switching their clocks at every step. | Capacitors with the live blocks' measured clock charge. |
 
 ## Limits
 
-The larger hold source lowers the hold node of a 4 GHz stage at balance, so at ss its hold tails sit 3.5 mV inside triode at balance (`stage_hold_margin_mv`), where they kept 26.8 mV before. A latch that holds a bit lifts its hold node well above balance, so this costs nothing in the bench's transient. The headroom rule of the plan asks for 20 mV there, which the later headroom repair must restore together with the read tails below.
+The replica's trunk edge is 14.3 ps at ss against its 15 ps limit, and with wires doubled at ss it exceeds the limit (see the results). The edge settles as the driver's load resistor times the six stages' clock charge, and more driver current gave little, because the larger pair slows the replica's own latch.
 
-The read-source window leaves the switch and the tail together only 0.15 V at ss. The tails need 0.17 V of Vdsat there, so the read tails of the stages that read CML sit slightly in triode at ss.
+The upper and lower slicers are capacitors on the trunks, sized from the live blocks' charge at tt, and their samplers and 4 GHz stages were not simulated as instances at any corner. The saturation check clocks the live blocks from static sources at the trunk levels of the same run, with the clock path unpowered, because an operating point with the real clock path at balance does not converge.
 
-`cq_replica` still delivers a 0.27 V clock with 21 ps edges at ss, because its read tail enters triode and its large buffer pair leaks at 105 C. The larger hold source makes the 4 GHz stages tolerate it, but the plan's 0.47 VDD clock swing is not met.
+The clock phase is set once by `clockdelay`, so that the 8 GHz clock rises at the centre of the even bits at the sampler at tt. No phase sweep of the 4 GHz clock has been run on these cells, and no mismatch has been simulated in this bench.
 
-The replica is 3.1 ps slower than the sampler's clock-to-Q at tt (`circuits-demux-tt`), where it was 2.7 ps slower before the larger hold switches loaded the 4 GHz trunk. That is just outside the 3 ps that the timing budget allows it. At ss the difference is 4.3 ps.
-
-No mismatch has been simulated in this bench, and the crossings of the plan have not been run.
+The results come from the clock path, preamp, converters and `bias_gen` as they stood in the tree at the time of the runs. The checksums of every circuit file a run read are in `circuits.md5` in its run folder.

@@ -4,9 +4,9 @@
 
 `offset_dac` is the 8-bit threshold DAC that feeds the threshold pair of each slicer's preamp. It is a current-steering DAC into its own pair of load resistors to `vdd`, so none of its current flows in the preamp's loads. The output is (code - 127.5) LSB, and code 255 gives the most positive threshold.
 
-Each bit has a current cell of `nmos_slvt` fins at `ncml` and a differential NMOS switch pair. A high code bit steers the cell's current into `Rloadn` and so raises `outp - outn`. The switch into `outp` takes its gate from a minimum inverter inside the block. The switches see rail-to-rail gates, so they are fully on or fully off.
+Each bit has a current cell of `nmos_slvt` fins at `ncml` and a differential NMOS switch pair. A high code bit steers the cell's current into `Rloadn` and so raises `outp - outn`. The switch into `outp` takes its gate from a minimum inverter inside the block. The switches see rail-to-rail gates, so they are fully on or fully off, and the on switch runs in triode.
 
-A binary chain needs cells far smaller than the 10 uA of one fin at `ncml`. The unit cell is therefore four single fins in series, which sink about 2.5 uA, or 4 LSB. Bits 2 to 7 reuse that stack of four with 1 to 32 fins per device, so their weights are exact multiples of the unit. Bits 0 and 1 are stacks of sixteen and eight single fins. Stacks of four, eight and sixteen scale with their height to within 1%. A single fin does not, because it sinks 1.95 times a two-high stack rather than 2, so the chain uses no single-fin cell.
+A binary chain needs cells far smaller than the 10 uA of one fin at `ncml`. The unit cell is therefore four single fins in series, which sink about 2.5 uA, or 4 LSB. Bits 2 to 7 reuse that stack of four with 1 to 32 fins per device, so their weights are exact multiples of the unit. Bits 0 and 1 are stacks of sixteen and eight single fins. In each stack the top fin is saturated and the fins below it run in triode as parts of one long device.
 
 Each switch carries one fin per unit, so every tail sees the same drain voltage whichever way it steers. The switches of bits 0 and 1 are one fin each, and their smaller drop shifts those bits by far less than 0.1 LSB.
 
@@ -21,7 +21,7 @@ Each switch carries one fin per unit, so every tail sees the same drain voltage 
 | 6 | 4 in series, 16 fins each | 16 | 64 |
 | 7 | 4 in series, 32 fins each | 32 | 128 |
 
-With all cells drawing a total current I into loads of R, the output spans 2 I R from code 0 to code 255 and its common mode is VDD - I R / 2. The loads are 2.46 kohm, which puts I R at 0.4 V and the common mode at 0.5 V at tt. `ncml` holds I R against the resistor spread, so the span and the common mode track the loads.
+With all cells drawing a total current I into loads of R, the output spans 2 I R from code 0 to code 255. At the end codes one output sits at `vdd`, so the common mode there is VDD - I R / 2 and the span is four times the common mode's distance from `vdd`. A span of 640 mV at 0.665 V therefore holds the common mode at or below 0.505 V. The loads are 1.92 kohm, which put I R near 0.34 V and the common mode near 0.53 V at tt, and the span stays above 640 mV at every corner. `ncml` holds I R against the resistor spread, so the span and the common mode track the loads.
 
 The block holds 80 FinFETs, two resistors and the wire loads of every net it drives.
 
@@ -30,48 +30,61 @@ The block holds 80 FinFETs, two resistors and the wire loads of every net it dri
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | code0 ... code7 | in | CMOS, static | threshold code, code0 the LSB |
-| outp, outn | out | common mode about 0.5 V | differential threshold voltage to the preamp |
+| outp, outn | out | common mode within 30 mV of the CTLE's | differential threshold voltage to the preamp |
 | ncml | in | bias | tail gate voltage from `bias_gen` |
 | vdd, vss | supply | | |
 
 ## Bench
 
-`benches/offset_dac.sp` makes `ncml` with `bias_gen` from a 20 uA reference. It drives each code bit through 2 kohm and loads the outputs with the threshold pair of a real `preamp`, whose signal inputs sit at 0.5 V behind 300 ohm a side as the CTLE output does. The reference, `bias_gen` and the preamp have a supply of their own, so `supply_ma` counts the DAC alone. The bench sweeps all 256 codes with one operating point each. DNL is the worst step over all 256 codes, and INL is measured from the line through codes 0 and 255. A transient then steps the code from 0 to 255, to 127 and to 128, and reports the longest time the output takes to stay within half an LSB of its swept level. Run it with
+`benches/offset_dac.sp` makes `ncml` with `bias_gen` from a 20 uA reference. It drives each code bit through 2 kohm and loads the outputs with the threshold pair of a real `preamp`. The preamp's signal inputs take the real CTLE output, behind `rx_term` and a transmitter that holds zero differential at 0.6 VDD behind 50 ohm a side, so the CTLE sets the input common mode as it does in the slice. The reference, `bias_gen`, the front end and the preamp have a supply of their own, so `supply_ma` counts the DAC alone.
 
-```
-python3 -m wespa.deck benches/offset_dac.sp --corner tt
-```
+The bench sweeps all 256 codes with one operating point each. At each code it takes the output, its common mode, the current, and Vds - Vdsat of the top fin of every cell's stack. A transient then steps the code from 0 to 255, to 127 and to 128, and reports the longest time the output takes to stay within half an LSB of its swept level.
 
-It takes about 85 s of one thread.
+| Figure | Meaning |
+|---|---|
+| `dac_span_mv`, `dac_lsb_mv` | code 255 less code 0, and that over 255, the rows at tt, ss and ff |
+| `dac_dnl_lsb`, `dac_inl_lsb` | worst step error, and worst error from the line through codes 0 and 255 |
+| `out_cm_min_v`, `out_cm_max_v` | output common mode over the codes |
+| `dac_cm_offset_mv` | largest distance of the output common mode from the CTLE's over the codes |
+| `saturation_margin_mv` | smallest top-fin margin over the codes whose output lies within ±250 mV, the thresholds the slice must reach |
+| `saturation_margin_end_codes_mv` | the same over the other codes |
+| `tail_vd_min_v`, `supply_ma`, `dac_settle_ns` | lowest cell drain, current and settling |
+| `ctle_cm_v`, `rscale`, `cscale` | the CTLE's output common mode and the run's passive scales |
+
+Run it with `build/venv/bin/python -m wespa.deck benches/offset_dac.sp --corner ss_low_rc`. It reports the sweep in steps of 64 codes and takes about 3 CPU minutes.
 
 ## Results
 
-These figures come from the schematic, in the runs `circuits-offset_dac-tt`, `circuits-offset_dac-ss` and `circuits-offset_dac-ff` of the bench above. The columns marked before are the bench with its diode reference and 0.5 fF preamp estimates, in the runs `circuits-before-offset_dac-tt` and `circuits-before-offset_dac-ss`.
+These figures come from the schematic, in the runs `build/runs/preamp/final2/offset_dac-<corner>` of the bench above.
 
-| Figure | Target | tt before | tt | ss before | ss | ff |
-|---|---|---|---|---|---|---|
-| dac_span_mv | at least 640 | 797.5 | 865.2 | 898.1 | 843.1 | 876.0 |
-| dac_lsb_mv | at most 4 | 3.13 | 3.39 | 3.52 | 3.31 | 3.44 |
-| dac_dnl_lsb | within 0.5 | 0.04 | 0.04 | 0.16 | 0.09 | 0.06 |
-| dac_inl_lsb | within 1 | 0.51 | 0.74 | 3.27 | 1.66 | 0.53 |
-| out_cm_min_v | 0.47 at tt | 0.497 | 0.478 | 0.423 | 0.445 | 0.511 |
-| out_cm_max_v | 0.53 at tt | 0.501 | 0.484 | 0.440 | 0.454 | 0.516 |
-| supply_ma | 0.2 | 0.165 | 0.180 | 0.171 | 0.156 | 0.214 |
-| tail_vd_min_v | | 0.283 | 0.249 | 0.194 | 0.222 | 0.281 |
-| dac_settle_ns | at most 2 | 0.24 | 0.16 | 0.26 | 0.17 | 0.15 |
+RESULTS_TABLE
 
-The signed-off rows are `dac_span_mv` and `dac_lsb_mv`, which hold at every corner. `bias_gen` holds I R against the resistor spread, so the span and the common mode now track the loads. The diode reference let I R rise 15% at ss, which pulled the lower output to about 0.2 V, where the tails left saturation and INL reached 3.3 LSB. With `bias_gen` the common mode falls about 20 mV at tt, because one fin at a 0.2 V drain sinks 10 uA rather than the diode's 9.3 uA. The spans agree within 10 mV with the earlier schematic run in which `ncml` was set as `bias_gen` defines it.
+The span and the step meet their rows at every corner and crossing. The common mode lies within 30 mV of the CTLE's everywhere but ss_low_rc. Every top fin keeps more than 20 mV of saturation margin over the codes within ±250 mV. At ss_low_rc the top fins of the end codes beyond about ±280 mV leave saturation, which is where the INL there comes from.
 
-The INL at ss, 1.66 LSB, still misses its target of 1 LSB. The tails' drains follow the lower output down to 0.22 V there. The common mode there sits 26 to 35 mV below the CTLE's 0.480 V (`circuits-ctle-ss`), where the plan allows 30 mV, and the later headroom repair must raise it.
+The previous loads of 2.46 kohm spanned 843 mV at ss with the common mode 26 to 35 mV below the CTLE's, in the runs `circuits-offset_dac-*`.
+
+## Common mode against the CTLE
+
+The CTLE's output common mode sits near 0.77 VDD at tt, ss and ff, but at 0.79 VDD at ss_low_rc and 0.80 VDD at ss_cold, while the DAC's span, and with it the distance of its common mode from `vdd`, follows the stacks' current. At 0.665 V a span of 640 mV keeps the DAC's common mode at or below 0.505 V, so within 30 mV of the CTLE only while the CTLE stays below about 0.535 V. At ss_cold that leaves a span window of 640 to about 658 mV, which the 1.92 kohm loads meet. At ss_low_rc the stacks carry relatively more current than the unit fin, because a single fin at the unit's high density is velocity-limited and a stack of four is not, so the span there is 716 mV and the common mode falls 44 mV below the CTLE's.
+
+| Attempt | Result |
+|---|---|
+| Loads lowered from 2.46 to 1.9 and then 1.92 kohm | within 30 mV at every corner but ss_low_rc, with the span at least 649 mV |
+| Cells fed from a replica stack through a PMOS mirror from one `ncml` fin, so that every stack mirrors a stack | span over VDD spread from 1.005 to 1.124 over the corners, wider than the 0.967 to 1.067 of cells at `ncml`, because the mirror's own drain-voltage errors change with the corner (scratch runs `dacr-*` in `build/runs/preamp/scratch`) |
+| Loads of 1.77 kohm | ss_low_rc within 30 mV at 0.495 V, but the span falls to 600 mV at ss_cold and 602 mV at ff_hot_low (scratch runs `dac177-*`) |
+
+The shortfall at ss_low_rc stays open. Two ways would close it: a CTLE whose common mode at ss_low_rc returns to near 0.77 VDD, or a loop in the DAC that holds a replica of its common mode at a fixed fraction of VDD, as `bias_gen` holds I x R.
 
 ## Failures met
 
-**INL too large with a two-high unit.** The first unit cell was two single fins in series, which gave 0.84 LSB of INL at tt and 3.1 LSB at ss. The switch into the lower output runs in triode, so the tail's drain follows that output from 0.27 V to 0.40 V, and a two-high stack changes its current by 2.2% per 0.1 V. The unit is now four fins high, which changes by 1.3% per 0.1 V, and INL at tt fell to 0.51 LSB.
+**INL too large with a two-high unit.** The first unit cell was two single fins in series, which gave 0.84 LSB of INL at tt and 3.1 LSB at ss. The switch into the lower output runs in triode, so the tail's drain follows that output, and a two-high stack changes its current by 2.2% per 0.1 V. The unit is now four fins high, which changes by 1.3% per 0.1 V.
 
 **Comparisons read as redirects.** In the bench's `.control` block ngspice took `<` and `>` as output redirects and printed an ambiguous-redirect error. The bench uses `lt` and `gt` instead.
 
 **Results lost between operating points.** Each `op` opens a new plot, and neither `let const.name` nor `$&name[index]` is accepted. The bench keeps its result vectors in a plot of its own, copies each figure into a scalar and passes it through a shell variable before it returns to that plot.
 
+**Device names built from loop variables.** `@n.xdac.ntail{$bit}_1[vdssat]` is not expanded inside a device reference, and ngspice reported no such device. The eight top-fin margins are written out one line each.
+
 ## Open points
 
-Device mismatch breaks the linearity. A schematic run of the bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. A current-steering cell at `ncml` changes its current by about 1% for each 1 mV of offset, so bit 7 alone would need thousands of fins to hold that carry within 0.5 LSB. Meeting the DNL over mismatch therefore needs a different weighting, such as a resistor ladder, whose ideal resistors carry no mismatch, or a calibrated carry.
+Device mismatch breaks the linearity. A schematic run of the earlier bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. The segmentation that the plan asks for, six unary MSBs of 63 cells of 4 units with 2 binary LSBs, is not built yet.
