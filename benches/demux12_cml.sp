@@ -96,7 +96,7 @@ Cdemuxoddeven cmosoddeven 0 {1f*cscale}
 Cdemuxoddodd cmosoddodd 0 {1f*cscale}
 
 * Stand in for the upper and lower slicers on the trunks
-* Real instances of their samplers and 4 GHz stages took the run past 7 CPU minutes, so
+* Real instances of their samplers and 4 GHz stages took the run to 5 CPU minutes, so
 * each trunk side carries the clock charge that the live blocks draw on an edge at tt,
 * 3.9 fF for each of two samplers and 3.76 fF for each of four 4 GHz stages. They model
 * FinFET gates and carry no cscale. The bench prints the live blocks' charge at every

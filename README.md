@@ -61,6 +61,9 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make lane CORNER=ss` | Runs the whole lane at one corner (tt by default) and prints symbol errors after the demux, eye height and width, supply current, the model's eye and its error, and the codes |
 | `make model CORNER=ss` | Runs the block simulations and the model, and prints the eyes at 1e-12 and by peak distortion |
 | `make budget CORNER=ss` | Prints the peak-distortion voltage budget and the timing budget line by line, each figure marked model, schematic or specification |
+| `make clock CORNER=ss` | Runs the clock bench, which measures the 4 GHz clock against the centre of the 1:2 data on the whole clock path |
+| `make crossings` | Runs each block's shortest bench and the clock bench at the four crossings and writes `doc/crossings.md` |
+| `make wires2x` | Runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wire loads and writes the moves to `doc/wires2x.md` |
 | `make logic` | Runs the logic bench: cocotb cases around the model and the Icarus reset test |
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |

@@ -54,11 +54,11 @@ Each step of `holdfins` adds five fins to `cl_pair` and to `cl_pair_dummy` at si
 
 You use `demux12_cml` at size 1 with the default `holdfins` as the sampler, at size 0.75 with `holdfins=12` for each 4 GHz stage, and `cq_replica` at size 5. `slicer` and `clockpath` instantiate them so. After a rising `ckp` edge, `qe` carries the bit sampled at the falling edge before it and `qo` the bit sampled at that rising edge.
 
-By their fins a sampler takes 1.0 mA, a 4 GHz stage 0.84 mA and the replica 3.4 mA at tt. The three slicers' coupled latches and the replica then take 11.4 mA, and the bench reads 11.98 mA, because every tail now sits in saturation and carries its full current.
+By their fins a sampler takes 1.0 mA, a 4 GHz stage 0.84 mA and the replica 3.4 mA at tt, 11.4 mA for the three slicers' latches and the replica. The bench reads about 5% more, because every tail now sits in saturation and carries its full current.
 
-The clock pins of a sampler draw 3.9 fF a side and those of a 4 GHz stage 3.8 fF, from the charge they draw on an edge in the bench at tt. The larger switches raise them from 3.4 fF and 3.0 fF.
+The larger switches raise the clock charge of a sampler from 3.4 fF a side and that of a 4 GHz stage from 3.0 fF (`latch/draft4h-tt`) to the values in the results.
 
-The larger pairs load the latch nodes, so the sampler's clock-to-Q is now 16.4 ps at tt where it was 7.2 ps. The replica follows it, and the clock chain is trimmed around the replica's delay, which is 15.4 ps at tt on its real load where it was 11.4 ps.
+The larger pairs load the latch nodes, so the sampler's clock-to-Q at tt has grown from 7.2 ps (`latch/draft4h-tt`) to the value in the results. The replica follows it. The clock chain is trimmed around the replica's delay, which the results give before and after.
 
 ## Bench
 
@@ -66,7 +66,7 @@ The larger pairs load the latch nodes, so the sampler's clock-to-Q is now 16.4 p
 
 The upper and lower slicers stand as capacitors on the trunks, 7.8 fF a side on the 8 GHz trunk for two samplers and 15 fF a side on the 4 GHz trunk for four 4 GHz stages. These are the charges that the live blocks draw on an edge at tt, and the bench prints the live blocks' charge at every corner so that you can compare.
 
-The divider starts with I high from an initial condition, and the bench finds which state follows from the 4 GHz clock itself. The data holds its common mode for the first 12 bits, then carries +/-100 mV differential at the preamp input for bits 0 to 79 and +/-20 mV, the specification's smallest eye, after. One 10.95 ns transient at a 1 ps step checks bits 4 to 155 at the centre of each 250 ps output bit. It counts as missed every crossing that it expects and does not find.
+The divider starts with I high from an initial condition, and the bench finds which state follows from the 4 GHz clock itself. The data holds +100 mV for the first 12 bits, so that no latch starts at balance, then carries +/-100 mV differential at the preamp input for bits 0 to 79 and +/-20 mV, the specification's smallest eye, after. One 10.95 ns transient at a 1 ps step checks bits 4 to 155 at the centre of each 250 ps output bit. It counts as missed every crossing that it expects and does not find.
 
 The saturation check comes last. The live sampler and stages reach their trunks through 0 V sense sources and 1 mohm links. The bench opens the links, clocks the blocks from static sources at the trunk levels that the transient measured, sets the clock path's supply to zero and solves one operating point for each clock phase with the data at its common mode. A copy of `cq_replica` with both inputs at the chain's measured common mode gives the replica's figure. A reading latch's read pair and a holding latch's hold pair count in their own phase only. The clock switches and the replica's held-on read switch work in triode and are left out, as is the replica's idle hold pair, which carries no current.
 
@@ -91,13 +91,46 @@ The held level is read on the odd slave (X2.A) of both 4 GHz stages, from the fa
 | `stage_hold_margin_mv` | the same over the hold tails and hold pairs of a 4 GHz stage |
 | `saturation_margin_mv` | the smallest of the three |
 | `supply_sampler_ma`, `supply_stage_ma`, `supply_replica_ma` | sampler, one 4 GHz stage, replica |
-| `supply_latches_ma` | three slicers' coupled latches and the replica |
+| `supply_latches_ma` | three times the live slicer's sampler and 4 GHz stages, and the replica |
+| `supply_clockpath_ma` | the whole clock path, the replica included |
+| `divider_state` | 0, or 2 when the divider started so that the 4 GHz clock rises two bit times later |
+| `read_source_v`, `read_source_cml_v` | read-pair source at balance, at the preamp's and at the CML common mode |
+| `rscale`, `cscale` | passive scales of the run |
 
-Run it with `build/venv/bin/python -m wespa.deck benches/demux12_cml.sp --corner tt`, or with `--corner ss_low_rc` and the other crossings. It reports each step as it goes and takes 3.5 to 4 CPU minutes. `tests/test_held_level.py` and `tests/test_demux_bench.py` run the held-level, replica timing, trunk and saturation steps of the deck on made-up waveforms and pinned operating points with known answers.
+Run it with `build/venv/bin/python -m wespa.deck benches/demux12_cml.sp --corner tt`, or with `--corner ss_low_rc` and the other crossings. It reports each step as it goes and takes 3.5 to 5.5 CPU minutes. `tests/test_held_level.py` and `tests/test_demux_bench.py` run the held-level, replica timing, trunk and saturation steps of the deck on made-up waveforms and pinned operating points with known answers.
 
 ## Results
 
-RESULTS
+All figures come from the schematic. The runs `latch/final-tt`, `latch/final-ss`, `latch/final-ff`, `latch/final-ss_cold`, `latch/final-ff_hot_low`, `latch/final-ss_low_rc`, `latch/final-ff_high_rc` and `latch/final-ss-wires2x` are this bench at each corner and crossing and at ss with every wire load doubled. All eight read the same circuit files, whose checksums each run folder keeps in `circuits.md5`. The limits are those of the plan's headroom rule and timing budget, and the current's limit is the 11.57 mA before this change plus the 0.9 mA that the three slicers' latches and the replica may add.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | ss, wires doubled |
+|---|---|---|---|---|---|---|---|---|---|
+| `errors_large` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `errors_small` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `bits_checked` |  | 76 | 76 | 76 | 76 | 76 | 76 | 76 | 76 |
+| `events_missed` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `held_level_v` | above 0 | 0.278 | 0.254 | 0.296 | 0.269 | 0.245 | 0.243 | 0.295 | 0.254 |
+| `tcq_8g_ps` |  | 16.4 | 18.7 | 14.1 | 17.2 | 15.3 | 14.9 | 18.0 | 19.6 |
+| `cq_replica_ps` |  | 15.0 | 17.0 | 13.5 | 16.3 | 14.0 | 14.3 | 16.1 | 17.8 |
+| `replica_tracking_ps` | +/-3 at tt, ss, ff | -1.4 | -1.7 | -0.6 | -0.9 | -1.2 | -0.5 | -2.0 | -1.8 |
+| `tcq_4g_ps` |  | 18.7 | 21.7 | 16.0 | 19.8 | 17.4 | 16.9 | 20.8 | 23.2 |
+| `clock4_swing_vdd` | at least 0.47 | 0.551 | 0.529 | 0.564 | 0.554 | 0.528 | 0.491 | 0.575 | 0.529 |
+| `clock4_edge_ps` | at most 15 | 10.9 | 13.7 | 8.7 | 11.3 | 11.2 | 11.8 | 11.4 | 14.7 |
+| `clock8_swing_vdd` |  | 0.518 | 0.523 | 0.502 | 0.533 | 0.498 | 0.510 | 0.501 | 0.520 |
+| `clock8_edge_ps` |  | 10.2 | 11.4 | 9.6 | 10.8 | 10.0 | 11.2 | 9.8 | 13.4 |
+| `sampler_clock_ff` |  | 3.9 | 3.7 | 4.3 | 3.4 | 4.5 | 3.9 | 3.9 | 3.7 |
+| `stage_clock_ff` |  | 3.8 | 3.5 | 4.1 | 3.2 | 4.3 | 3.7 | 3.8 | 3.5 |
+| `sampling_offset_ps` |  | -0.1 | -1.6 | 1.4 | -0.5 | 0.5 | 1.6 | -1.7 | -1.6 |
+| `min_vds_margin_mv` |  | 100.2 | 62.0 | 121.8 | 74.2 | 56.9 | 31.8 | 114.6 | 62.0 |
+| `stage_margin_mv` |  | 103.2 | 64.0 | 141.3 | 76.3 | 88.7 | 30.5 | 153.0 | 64.0 |
+| `stage_hold_margin_mv` |  | 109.9 | 68.1 | 148.7 | 81.7 | 89.2 | 33.6 | 153.7 | 68.1 |
+| `replica_margin_mv` |  | 93.4 | 56.4 | 129.5 | 68.2 | 81.8 | 30.8 | 146.3 | 56.4 |
+| `saturation_margin_mv` | at least 20 at ss_low_rc, ss_cold | 93.4 | 56.4 | 121.8 | 68.2 | 56.9 | 30.5 | 114.6 | 56.4 |
+| `supply_latches_ma` | at most 12.47 at tt | 12.04 | 9.92 | 14.86 | 9.85 | 13.49 | 12.46 | 11.09 | 9.92 |
+
+Before this change the same bench read 11.57 mA for the three slicers' latches and the replica at tt, on the cells as they were and the committed clock path (`latch/draft4h-tt`). They now take 0.46 mA more, all of it in the replica, so the slice would rise from 18.31 mA to about 18.77 mA if nothing else changed. No lane has been run since.
+
+On its real load the replica took 11.36 ps at tt before (`latch/draft4h-tt`) and takes 15.01 ps now. The first lane's bench, with an ideal 4 GHz source, read 10.39 ps (`latch/baseline-tt`).
 
 ## Failures met
 
@@ -115,14 +148,14 @@ RESULTS
 | The divider of the new clock path never started after a supply ramp, and a `.nodeset` on its outputs did not latch it. | A symmetric ramp gives the divider no imbalance to grow from, and the operating point returns to balance after a nodeset. | An `.ic` on I, which holds through the first operating point and then releases. |
 | `echo "rscale = $&rscale"` printed an error, which the deck runner counts as a failure. | A `.param` is not a vector in the control block. | `.csparam` copies each parameter that the control block reads. |
 | The replica's copy kept 4.2 mV at `ss_low_rc` (`latch/first-final-ss_low_rc`). | The new clock chain sits at 0.713 VDD there, below the 0.75 VDD for which the 16-fin read pair was sized. | A 24-fin read pair and a 192-fin read switch, which hold 35 mV at 0.713 VDD. |
-| Real instances of the upper and lower slicers' samplers and 4 GHz stages took 7 CPU minutes a corner. | About 370 FinFETs more, switching their clocks at every step. | Capacitors with the live blocks' measured clock charge. |
+| Real instances of the upper and lower slicers' samplers and 4 GHz stages took the bench to 5 CPU minutes at tt (`latch/draft2-tt`). | About 370 FinFETs more, switching their clocks at every step. | Capacitors with the live blocks' measured clock charge. |
 
 ## Limits
 
-The replica's trunk edge is 14.3 ps at ss against its 15 ps limit, and with wires doubled at ss it exceeds the limit (see the results). The edge settles as the driver's load resistor times the six stages' clock charge, and more driver current gave little, because the larger pair slows the replica's own latch.
+The replica's trunk edge sits within about 1.5 ps of its limit at ss, and closer with wires doubled. The edge settles as the driver's load resistor times the six stages' clock charge, and more driver current gave little, because the larger pair slows the replica's own latch.
 
 The upper and lower slicers are capacitors on the trunks, sized from the live blocks' charge at tt, and their samplers and 4 GHz stages were not simulated as instances at any corner. The saturation check clocks the live blocks from static sources at the trunk levels of the same run, with the clock path unpowered, because an operating point with the real clock path at balance does not converge.
 
 The clock phase is set once by `clockdelay`, so that the 8 GHz clock rises at the centre of the even bits at the sampler at tt. No phase sweep of the 4 GHz clock has been run on these cells, and no mismatch has been simulated in this bench.
 
-The results come from the clock path, preamp, converters and `bias_gen` as they stood in the tree at the time of the runs. The checksums of every circuit file a run read are in `circuits.md5` in its run folder.
+The results come from the clock path, preamp, converters and `bias_gen` as they stood at the time of the runs, and those blocks were still changing.

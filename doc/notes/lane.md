@@ -27,6 +27,12 @@ The lane now runs four steps at its corner: the block simulations, the model bui
 
 The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converges at ff, while at tt it then fails. The lane therefore tries the logic's codes first, and when ngspice reports no operating point it holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.
 
+## The threshold deck found no operating point at ff
+
+With the circuits of the headroom repairs, the block simulation that balances each preamp against its DAC stopped at ff at code 255 in two lane runs (`integration/lane2-ff` and the sign-off run of the clean clone), after gmin stepping, source stepping and the transient operating point failed. The same deck, copied and run alone in `integration/thry`, converged at every code, and so did code 255 alone and the codes 224 to 255 in turn. The deck now reparses the circuit before each code, which was not enough. The cause is not found yet, and the ff lane stops there.
+
+The lane at tt, at ss and at ss with doubled wires found no operating point at the logic's codes either, and ran from codes 127 as at ff before.
+
 ## Capture registers found no operating point
 
 The kit's extracted DFFHQNx1 failed every operating-point method in ngspice, and with a 1 Gohm shunt on every node one register took 71 s for 2 ns. The extracted netlist holds RC meshes of a few milliohms and attofarads, on which the trapezoidal rule rings and the time step collapses. Gear integration brought one register to 5 s, but 24 registers still took over 5 minutes for 2 ns.
