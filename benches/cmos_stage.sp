@@ -174,9 +174,11 @@ echo "cscale = $&cscale"
 echo "wirescale = $&wirescale"
 
 * Write PRBS7 into the sampler's input
-* The pattern is x^7 + x^6 + 1 from all ones. Bit j takes over at 101.25 ps + (j - 1) x 125 ps
-* with a 15 ps edge. That is the middle of the source clock's low phase, whose rising crossings
-* fall at 7.5 ps + k x 125 ps.
+* The pattern is x^7 + x^6 + 1 from all ones. Both sides sit high through the operating point,
+* as the lane's transmitter holds zero differential, because an operating point with the
+* sampler's input steered failed at ss, -40 C. Bit j takes over at 101.25 ps + j x 125 ps with
+* a 15 ps edge, in the middle of the source clock's low phase, whose rising crossings fall at
+* 7.5 ps + k x 125 ps.
 echo "cmos_stage: writing the PRBS7 pattern"
 let period = 125e-12
 let halfedge = 7.5e-12
@@ -192,31 +194,35 @@ end
 let sourcewave = @vdatap[pwl]
 let high = sourcewave[1]
 let low = 0.55*high
-let wavep = vector(4*nbits)
-let waven = vector(4*nbits)
-let wavep[1] = low + (high - low)*prbs[0]
-let waven[1] = high - (high - low)*prbs[0]
-let j = 1
+let wavep = vector(4*nbits + 4)
+let waven = vector(4*nbits + 4)
+let wavep[1] = high
+let waven[1] = high
+let beforep = high
+let beforen = high
+let j = 0
 let p = 2
 while j < nbits
-  let before = low + (high - low)*prbs[j-1]
-  let after = low + (high - low)*prbs[j]
-  let centre = firstchange + (j-1)*period
+  let afterp = low + (high - low)*prbs[j]
+  let aftern = high + low - afterp
+  let centre = firstchange + j*period
   let wavep[p] = centre - halfedge
-  let wavep[p+1] = before
+  let wavep[p+1] = beforep
   let wavep[p+2] = centre + halfedge
-  let wavep[p+3] = after
+  let wavep[p+3] = afterp
   let waven[p] = centre - halfedge
-  let waven[p+1] = high + low - before
+  let waven[p+1] = beforen
   let waven[p+2] = centre + halfedge
-  let waven[p+3] = high + low - after
+  let waven[p+3] = aftern
+  let beforep = afterp
+  let beforen = aftern
   let p = p + 4
   let j = j + 1
 end
 let wavep[p] = stop
-let wavep[p+1] = wavep[p-1]
+let wavep[p+1] = beforep
 let waven[p] = stop
-let waven[p+1] = waven[p-1]
+let waven[p+1] = beforen
 alter @vdatap[pwl] = wavep
 alter @vdatan[pwl] = waven
 

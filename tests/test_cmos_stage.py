@@ -92,16 +92,17 @@ def test_pattern_is_prbs7_at_sampler_levels(tmp_path):
     time, positive, negative = table[:, 0] * 1e12, table[:, 1], table[:, 3]
     high, low = SUPPLY, 0.55 * SUPPLY
     bits = prbs7(76)
-    middles = np.array([50.0] + [101.25 + (j - 1) * 125 + 62.5 for j in range(1, 76)])
+    starts = 101.25 + 125 * np.arange(76)
     report(f"first bits {''.join(map(str, bits[:16]))}, levels {high} and {low} V")
-    assert np.interp(middles, time, positive) == pytest.approx(low + (high - low) * bits, abs=1e-6)
-    assert np.interp(middles, time, negative) == pytest.approx(high - (high - low) * bits, abs=1e-6)
-    changes = [j for j in range(1, 76) if bits[j] != bits[j - 1]]
-    centres = np.array([101.25 + (j - 1) * 125 for j in changes])
-    report(f"{len(changes)} changes, first at {centres[0]} ps")
-    assert np.interp(centres, time, positive) == pytest.approx((high + low) / 2, abs=1e-6)
-    assert np.interp(centres - 7.5, time, positive) == pytest.approx(low + (high - low) * bits[np.array(changes) - 1], abs=1e-6)
-    assert np.interp(centres + 7.5, time, positive) == pytest.approx(low + (high - low) * bits[changes], abs=1e-6)
+    assert np.interp([0.0, 50.0, 93.0], time, positive) == pytest.approx([high] * 3, abs=1e-6)
+    assert np.interp([0.0, 50.0, 93.0], time, negative) == pytest.approx([high] * 3, abs=1e-6)
+    assert np.interp(starts + 62.5, time, positive) == pytest.approx(low + (high - low) * bits, abs=1e-6)
+    assert np.interp(starts + 62.5, time, negative) == pytest.approx(high - (high - low) * bits, abs=1e-6)
+    changes = np.array([j for j in range(1, 76) if bits[j] != bits[j - 1]])
+    report(f"{len(changes)} changes after the first bit, first at {starts[changes[0]]} ps")
+    assert np.interp(starts[changes], time, positive) == pytest.approx((high + low) / 2, abs=1e-6)
+    assert np.interp(starts[changes] - 7.5, time, positive) == pytest.approx(low + (high - low) * bits[changes - 1], abs=1e-6)
+    assert np.interp(starts[changes] + 7.5, time, positive) == pytest.approx(low + (high - low) * bits[changes], abs=1e-6)
 
 
 def test_pattern_repeats_every_127_bits():
