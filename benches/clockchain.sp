@@ -1,4 +1,14 @@
 clockchain: clock path from the 8 GHz receiver to the 4 GHz trunk and clk_2g
+
+* Include the levels and the leaves inside them that the bench does not list as its cells
+.include $ROOT/circuits/clockpath.sp
+.include $ROOT/circuits/clock_load_bias.sp
+.include $ROOT/circuits/ckbuf_cml.sp
+.include $ROOT/circuits/div2_cml.sp
+.include $ROOT/circuits/cml_buf.sp
+.include $ROOT/circuits/cq_replica.sp
+.include $ROOT/circuits/cml2cmos.sp
+.include $ROOT/circuits/div2_cmos.sp
 .param swing=0.3
 .csparam rscale={rscale}
 .csparam cscale={cscale}

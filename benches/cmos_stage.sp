@@ -1,4 +1,15 @@
 cmos_stage: CML to CMOS conversion and CMOS 1:2 on the real clock path
+
+* Include the levels and the leaves inside them that the bench does not list as its cells
+.include $ROOT/circuits/clockpath.sp
+.include $ROOT/circuits/demux12_cml.sp
+.include $ROOT/circuits/clock_load_bias.sp
+.include $ROOT/circuits/ckbuf_cml.sp
+.include $ROOT/circuits/div2_cml.sp
+.include $ROOT/circuits/cml_buf.sp
+.include $ROOT/circuits/cq_replica.sp
+.include $ROOT/circuits/div2_cmos.sp
+.include $ROOT/circuits/cl_pair.sp
 .csparam rscale={rscale}
 .csparam cscale={cscale}
 .csparam wirescale={wirescale}

@@ -1,5 +1,16 @@
 * demux12_cml bench: sampler and 4 GHz stages on the real clock path
 
+* Include the levels and the leaves inside them that the bench does not list as its cells
+.include $ROOT/circuits/clockpath.sp
+.include $ROOT/circuits/demux12_cml.sp
+.include $ROOT/circuits/clock_load_bias.sp
+.include $ROOT/circuits/ckbuf_cml.sp
+.include $ROOT/circuits/div2_cml.sp
+.include $ROOT/circuits/cml_buf.sp
+.include $ROOT/circuits/div2_cmos.sp
+.include $ROOT/circuits/cl_pair.sp
+.include $ROOT/circuits/cl_pair_dummy.sp
+
 * Set the timing and the levels
 * The data holds +100 mV for the first 12 bits, while the clock path starts.
 * clockdelay puts the rising 8 GHz trunk crossing at the centre of each even bit at the

@@ -122,7 +122,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - clk_2g came from the inverted Q phase of the divider, which left the CMOS 1:2 input 48 ps of hold at ss against the planned 60 ps.
      - serious
      - clk_2g comes from the inverted I phase through its own minimum buffer, and the chain is trimmed by the delay of the second load on I.
-     - The lane prints ``cmos_setup_ps`` and ``cmos_hold_ps`` at every corner. The clock bench is not built yet.
+     - The lane prints ``cmos_setup_ps`` and ``cmos_hold_ps`` at every corner, and so does the clock bench on the whole clock path with its real loads.
    * - 17
      - The preamp's input offset has a sigma of 19 mV, and the DAC's binary mid-scale carry under the middle slicer has up to 3.3 LSB of DNL over mismatch seeds, which moves the searched midpoint by 5.2 mV of the 8 mV row.
      - serious

@@ -239,7 +239,8 @@ def threshold_deck(header, includes, supply, common_mode, codes, every_code=True
     """Return a deck with the DAC at all 256 codes, then a balance sweep of the preamp at each given code.
 
     One source sets the code through its bits. Each code takes an operating point of
-    its own, because a .dc sweep of the code lost the bias loop on a carry. Each balance
+    its own from a reparsed circuit, because a .dc sweep of the code lost the bias loop
+    on a carry. Each balance
     sweep spans BALANCE_WINDOW either side of the DAC's own output and is written to
     prefix and the code. Without every_code the deck runs the balance sweeps alone.
     """
@@ -257,10 +258,13 @@ def threshold_deck(header, includes, supply, common_mode, codes, every_code=True
               "xpreamp inp inn thp thn outp outn ncml vdd 0 preamp",
               "Csamplerp outp 0 {1f*cscale}", "Csamplern outn 0 {1f*cscale}",
               "* Plain Newton never converges on the DAC's long stacks, so go straight to gmin stepping",
-              ".option noopiter", ".control"]
+              ".option noopiter",
+              "* Give every node 1 Gohm to ground, as the lane does. Without it gmin stepping at ff",
+              "* ran bias_gen to NaN at code 89.",
+              ".option rshunt=1e9", ".control"]
     if every_code:
         lines += ["echo \"thresholds: DAC at every code\"", "let code = 0",
-                  f"while code < {THRESHOLD_CODES}", "  alter vcode dc = code", "  op",
+                  f"while code < {THRESHOLD_CODES}", "  reset", "  alter vcode dc = code", "  op",
                   "  let output = v(thp) - v(thn)", "  echo \"dac_$&code = $&output\"", "  destroy all",
                   "  let code = code + 1", "end"]
     for code in codes:

@@ -47,11 +47,24 @@ def figures(text):
     return found
 
 
+def own_includes(lines):
+    """Return the files that a deck's own .include lines name."""
+    return {pathlib.Path(line.split()[1]).resolve() for line in lines
+            if line.lower().startswith(".include") and len(line.split()) > 1}
+
+
 def wrap_deck(body_path, header, cells):
-    """Return a deck with the header and the cells put in after its title."""
-    lines = pathlib.Path(body_path).read_text().splitlines()
+    """Return a deck with the header and the cells put in after its title.
+
+    The deck's $ROOT becomes the project's root, as under signoff, and a cell file
+    that the deck includes itself is left out of the added includes.
+    """
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), pathlib.Path(body_path).read_text())
+    lines = text.splitlines()
     title, body = lines[0], lines[1:]
-    includes = [f".include {header}"] + [f".include {cell}" for cell in cells]
+    own = own_includes(body)
+    added = [cell for cell in cells if pathlib.Path(cell).resolve() not in own]
+    includes = [f".include {header}"] + [f".include {cell}" for cell in added]
     return "\n".join([title] + includes + body) + "\n"
 
 

@@ -114,13 +114,16 @@ def operating_point_failed(log):
 def run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent):
     """Run the lane's transient at the logic's codes and return the names of its vectors.
 
-    Newton finds no operating point at some codes: at ff with a lower threshold code of
-    92 the CML divider solves to its balanced point and no stepping method converges.
-    The lane then holds every threshold code at START_CODE through the operating point
-    and steps to the logic's codes at CODE_STEP, 0.8 ns before the first symbol.
+    Newton finds no operating point at some of the logic's codes: at ff with a lower
+    threshold code of 92 the CML divider solves to its balanced point and no stepping
+    method converges, and at tt and ss each failed attempt cost about ten minutes. The
+    lane therefore first holds every threshold code at START_CODE through the operating
+    point and steps to the logic's codes at CODE_STEP, 0.8 ns before the first symbol,
+    as the logic writes its codes into a running slice. Only when ngspice finds no
+    operating point there does it run from the logic's codes themselves.
     """
     kit = kit_cells(folder)
-    for start in (None, [START_CODE] * 3):
+    for start in ([START_CODE] * 3, None):
         text, names = lane_deck(header, netlist_includes(behavioural), kit, code, thresholds, phase, stop, sent,
                                 start_thresholds=start)
         (folder / "lane.sp").write_text(text)
@@ -130,9 +133,9 @@ def run_transient(folder, header, behavioural, code, thresholds, phase, stop, se
         try:
             deck.run_ngspice("lane.sp", folder)
         except deck.SimulationError:
-            if start is not None or not operating_point_failed(folder / "lane.log"):
+            if start is None or not operating_point_failed(folder / "lane.log"):
                 raise
-            say("ngspice found no operating point at the logic's codes")
+            say(f"ngspice found no operating point from codes {START_CODE}")
             continue
         say(f"ngspice took {time.time() - wall:.0f} s")
         return names

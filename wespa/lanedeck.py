@@ -20,6 +20,11 @@ KIT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
 CODE_STEP = 0.2e-9
 START_CODE = 127
 
+# Bound the transient's time step at 2 ps. Against 1 ps, over the first 4 ns at tt the
+# CTLE output moved by at most 0.9 mV and the 8 GHz crossings by 0.04 ps, for 30% less
+# CPU time, and three quarters of the 1 ps run's points sat at the bound.
+MAXIMUM_STEP = 2e-12
+
 
 def code_bits(value, width):
     """Return the bits of a code, LSB first."""
@@ -174,6 +179,6 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels,
     lines += ["* Give every node 1 Gohm to ground, so that the capture registers, unpowered at the",
               "* operating point, leave no node floating. It draws under 1 nA a node.",
               ".option rshunt=1e9"]
-    lines += [".control", f"tran 1p {stop:.4e} 0 1p",
+    lines += [".control", f"tran {MAXIMUM_STEP:.0e} {stop:.4e} 0 {MAXIMUM_STEP:.0e}",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names

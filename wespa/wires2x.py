@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import pathlib
 import subprocess
 import sys
@@ -34,7 +35,7 @@ def command(bench, corner, wirescale, folder):
     """Return the command line of one bench at one wire scale."""
     if bench == "lane":
         return [PYTHON, "-m", "wespa.lane", "--corner", corner, "--folder", str(folder),
-                "--wirescale", str(wirescale)]
+                "--wirescale", str(wirescale), "--plot", str(folder / "eye.png")]
     if bench == "clock":
         return [PYTHON, "-m", "wespa.clock_bench", "--corner", corner, "--folder", str(folder),
                 "--wirescale", str(wirescale)]
@@ -53,8 +54,18 @@ def run(bench, corner, wirescale, top):
         raise deck.SimulationError(f"the {bench} bench at wires x{wirescale:g} exited with "
                                    f"{result.returncode}, see {folder / 'output.log'}")
     found = deck.figures(result.stdout)
+    (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
     print(f"the {bench} bench at wires x{wirescale:g} finished with {len(found)} figures", flush=True)
     return found
+
+
+def kept(bench, corner, wirescale, top):
+    """Return the figures of an earlier run that finished, or None."""
+    path = top / f"{bench}-{corner}-wires{wirescale:g}x" / "figures.json"
+    if not path.exists():
+        return None
+    print(f"keeping the {bench} bench at wires x{wirescale:g} from {path.parent}", flush=True)
+    return json.loads(path.read_text())
 
 
 def table(figures, corner, top):
@@ -79,14 +90,27 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=6, help="runs side by side, one ngspice thread each")
     parser.add_argument("--folder", default=str(ROOT / "build" / "runs" / "wires2x"))
     parser.add_argument("--write", help="write the Markdown comparison here")
+    parser.add_argument("--benches", default="lane,clock,latch", help="benches to run now")
+    parser.add_argument("--keep", action="store_true", help="keep the figures of runs that finished before")
     args = parser.parse_args(argv)
     top = pathlib.Path(args.folder).resolve()
-    jobs = [(bench, scale) for bench in ("lane", "clock", "latch") for scale in (1.0, 2.0)]
     figures = {}
+    jobs = []
+    for bench in ("lane", "clock", "latch"):
+        for scale in (1.0, 2.0):
+            earlier = kept(bench, args.corner, scale, top) if args.keep else None
+            if earlier is not None:
+                figures[(bench, scale)] = earlier
+            elif bench in args.benches.split(","):
+                jobs.append((bench, scale))
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(run, bench, args.corner, scale, top): (bench, scale) for bench, scale in jobs}
         for future in concurrent.futures.as_completed(futures):
             figures[futures[future]] = future.result()
+    missing = [f"{bench} x{scale:g}" for bench, _, _ in MARGINS for scale in (1.0, 2.0) if (bench, scale) not in figures]
+    if missing:
+        print(f"no table written: no figures yet for {', '.join(sorted(set(missing)))}")
+        return 0
     text = table(figures, args.corner, top)
     print(text)
     if args.write:

@@ -46,7 +46,7 @@ The lane figures come from the schematic, that is pre-layout ngspice on the ASAP
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,560 FinFETs, plus the 24 capture registers on their own supply. Each lane took 1,486 to 1,911 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 244 to 331 s and the 13.4 ns transient the rest. At ff ngspice finds no operating point at the logic's codes, so the lane there runs a second time from threshold codes of 127 that step to the logic's before the first symbol, as `doc/notes/lane.md` explains, and the time of the failed attempt is part of its 1,911 s. The logic's bring-up on the model takes 42,176 to 49,984 clk_2g cycles and about 15 CPU seconds in Icarus.
+The slice holds 1,560 FinFETs, plus the 24 capture registers on their own supply. Each lane took 1,486 to 1,911 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 244 to 331 s and the 13.4 ns transient the rest. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 42,176 to 49,984 clk_2g cycles and about 15 CPU seconds in Icarus.
 
 The repairs of the first lane cost 0.4 mA at tt: the 4 GHz coupled latches hold with as much current as they read, which keeps every bit at ss, and clk_2g comes from the inverted I phase of the divider, which centres the CMOS handoff. The first lane drew 17.9 mA (0.392 pJ/bit) at tt and made 34 symbol errors at ss.
 

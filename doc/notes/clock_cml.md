@@ -42,6 +42,8 @@ I toggles after each rising edge of the 8 GHz clock and Q after each falling edg
 | chain | 6 | 48 | 8.6 |
 | chain | 14 | 70 | 4.1 |
 
+The table comes from the chain with a last stage of 14 units of 5 fins. That stage is now 17 units of 4 fins, which took 0.58 ps off the chain delay at tt (`clockchain-tt`).
+
 The first three stages make the delay with large pairs on little current. The last two step up on small pairs, so that the chain drives `cq_replica` with edges under 15 ps. The second minimum buffer loads I as much as the first, and the pair fins were trimmed with it in place. You trim the delay by about 0.7 ps for each fin a unit of `pairfins` in the first chain stage (`dev/R-tt`, `dev/R2-tt`).
 
 The divider needs no kick. Its operating point is balanced and it toggles within two clock periods at every corner.
@@ -70,29 +72,28 @@ Run the bench with `build/venv/bin/python -m wespa.deck benches/clockchain.sp --
 
 ## Results
 
-All figures come from the schematic, one run a corner with the final netlists.
+All figures come from the schematic, one run of `benches/clockchain.sp` a corner with the netlists as committed.
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | ss, wires 2x |
 |---|---|---|---|---|---|---|---|---|---|
 | run folder | | `clockchain-tt` | `clockchain-ss` | `clockchain-ff` | `clockchain-ss_cold` | `clockchain-ff_hot_low` | `clockchain-ss_low_rc` | `clockchain-ff_high_rc` | `clockchain-ss-wires2` |
-| `chain_delay_ps` | 62.5 at tt, tt +/- 5 | 62.36 | 61.91 | 63.19 | 60.97 | 59.83 | 60.99 | 63.66 | 64.40 |
-| `trunk_swing_ratio` | 0.47 | 0.524 | 0.538 | 0.507 | 0.571 | 0.489 | 0.508 | 0.512 | 0.536 |
-| `trunk_edge_ps` | 15 | 11.6 | 11.9 | 10.3 | 12.1 | 10.5 | 10.0 | 13.4 | 13.9 |
-| `chain_swing_ratio` | 0.47 | 0.555 | 0.583 | 0.533 | 0.593 | 0.529 | 0.580 | 0.531 | 0.582 |
-| `chain_edge_ps` | 15 | 10.9 | 12.9 | 9.1 | 9.3 | 13.2 | 11.2 | 11.6 | 13.2 |
-| `clock4_swing_ratio` | 0.47 | 0.452 | 0.414 | 0.466 | 0.458 | 0.419 | 0.349 | 0.474 | 0.414 |
-| `clock4_edge_ps` | 15 | 11.2 | 14.1 | 8.9 | 12.6 | 10.7 | 11.9 | 12.2 | 16.6 |
-| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 95.9 | 28.1 | 137.7 | 62.8 | 27.0 | 30.6 | 138.5 | 28.1 |
-| `replica_saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 33.5 | -16.8 | 70.0 | 16.6 | 11.7 | -85.6 | 149.5 | -16.8 |
-| `clock4_delay_ps` | | 72.76 | 74.03 | 72.13 | 72.21 | 69.39 | 70.40 | 75.01 | 78.01 |
-| `clockpath_supply_ma` | | 4.588 | 4.227 | 5.060 | 4.187 | 4.850 | 4.637 | 4.496 | 4.245 |
-| `divider_min_source_swing_v` | | 0.02 | 0.05 | 0.01 | 0.02 | 0.05 | 0.05 | 0.01 | 0.05 |
-| `duty_error_ps` | | 0.01 | -0.01 | -0.04 | -0.04 | -0.02 | 0.00 | -0.02 | 0.12 |
-| `q_to_i_ps` | | 65.87 | 65.85 | 65.74 | 65.48 | 66.16 | 65.67 | 65.90 | 65.62 |
+| `chain_delay_ps` | 62.5 at tt, tt +/- 5 | 62.85 | 64.48 | 62.40 | 62.47 | 59.93 | 62.12 | 64.01 | 67.01 |
+| `trunk_swing_ratio` | 0.47 | 0.524 | 0.536 | 0.509 | 0.570 | 0.490 | 0.507 | 0.512 | 0.534 |
+| `trunk_edge_ps` | 15 | 11.6 | 12.2 | 10.3 | 12.1 | 10.4 | 10.1 | 13.4 | 14.3 |
+| `chain_swing_ratio` | 0.47 | 0.546 | 0.566 | 0.526 | 0.580 | 0.524 | 0.567 | 0.522 | 0.565 |
+| `chain_edge_ps` | 15 | 12.0 | 13.9 | 10.4 | 10.3 | 14.0 | 12.9 | 12.9 | 14.3 |
+| `clock4_swing_ratio` | 0.47 | 0.552 | 0.529 | 0.566 | 0.555 | 0.528 | 0.491 | 0.577 | 0.529 |
+| `clock4_edge_ps` | 15 | 10.4 | 13.2 | 8.4 | 10.8 | 10.9 | 11.7 | 10.9 | 14.1 |
+| `clock_swing_ratio` | 0.47 | 0.524 | 0.529 | 0.509 | 0.555 | 0.490 | 0.491 | 0.512 | 0.529 |
+| `clock_edge_ps` | 15 | 12.0 | 13.9 | 10.4 | 12.1 | 14.0 | 12.9 | 13.4 | 14.3 |
+| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 96.0 | 31.0 | 139.0 | 67.2 | 27.6 | 25.1 | 138.7 | 31.0 |
+| `replica_saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 91.1 | 53.5 | 128.2 | 64.2 | 74.9 | 29.6 | 96.7 | 53.5 |
+| `clock4_delay_ps` |  | 77.19 | 80.85 | 75.20 | 78.10 | 73.30 | 75.88 | 79.37 | 84.21 |
+| `clockpath_supply_ma` |  | 6.396 | 5.628 | 7.347 | 5.614 | 6.919 | 6.463 | 6.152 | 5.646 |
+| `duty_error_ps` |  | 0.00 | -0.06 | -0.05 | -0.04 | -0.03 | -0.03 | -0.04 | 0.03 |
+| `q_to_i_ps` |  | 65.75 | 65.89 | 65.69 | 65.37 | 66.02 | 65.64 | 65.92 | 65.76 |
 
-The chain delay spreads from 2.53 ps below its tt value at ff_hot_low to 1.30 ps above it at ff_high_rc, inside the timing budget's +/-5 ps. Doubled wires at ss add 2.49 ps to it. The 8 GHz trunk and the chain output meet the clock rule at every corner and crossing, and every saturated device of these blocks keeps more than 20 mV. The bench's `clock_swing_ratio` still fails, because the 4 GHz trunk from `cq_replica` swings below 0.47 VDD everywhere but at ff_high_rc.
-
-The clock path drew 4.185 mA at tt before this change, in the same bench with the netlists as committed (`clockchain-before-tt`), and draws 4.588 mA now. The 0.403 mA more is mostly the chain's last two stages. Both figures include `cq_replica`, `cml2cmos` and `div2_cmos`, whose netlists did not change.
+The chain delay spreads from 2.92 ps below its tt value at ff_hot_low to 1.63 ps above it at ss, inside the timing budget's +/-5 ps, and doubled wires at ss add 4.16 ps. Every clock that drives a coupled latch or the divider swings at least 0.490 VDD with edges of 14.3 ps or less at every corner and crossing, and every saturated device of these blocks and of `cq_replica` keeps at least 25.1 mV. The clock path with `cq_replica`, `cml2cmos` and `div2_cmos` draws 6.396 mA at tt.
 
 ## Limits
 
@@ -115,3 +116,4 @@ No mismatch is simulated, so the duty error and the quadrature are ideal here.
 | With the swing in proportion to VDD, the chain delay ran from 65.2 ps at ss_cold to 80.5 ps at ff_high_rc (`dev/s1-*`). | At ff the gate capacitance is 9% above tt and VDD is highest, so C x Vswing / I rose on both counts (`dev/op-ff-`). | Mix the `nbias` threshold into the swing, which cut the range to 9.4 ps (`dev/b1-*`), and add the resistors of the first row, which cut it to 4.4 ps (`dev/r1-*`). |
 | The chain output fell in 16.3 ps at ff_hot_low with a last stage of size 10 (`dev/H-ff_hot_low`), and in 15.9 ps with size 16 (`dev/bench4-ff_hot_low`). | Its input, the size-4 stage on 12-fin pairs, was slow, and a larger last stage loaded it more. | Make the third stage size 6 on 8-fin pairs (`dev/R2-*`). |
 | `ckbuf_cml` and the last chain stage kept only 20.3 mV at ss_low_rc (`dev/bench2-ss_low_rc`). | The 150-fin input pair needed 0.47 V of gate drive at ss, and the last stage's 4-fin pairs ran dense. | Widen the `ckbuf_cml` pair to 180 fins and the last stage to 5 fins a unit, which gives 30.6 mV. |
+| The chain output rose in 15.3 ps at ss, 15.9 ps at ff_high_rc and 15.7 ps at ff_hot_low (`cc-ss`, `crossings/clockchain-ff_high_rc`, `crossings/clockchain-ff_hot_low`). | The rebuilt `cq_replica` loads the chain with 24-fin read pairs a unit, three times the first lane's load, and the last stage's own 5-fin pairs added to it. | Make the last stage 17 units of 4 fins, which gives 13.9 ps at ss and 12.9 ps at ff_high_rc and keeps 25.1 mV of saturation margin at ss_low_rc (`clockchain-ss_low_rc`). 17 units of 5 fins gave 15.1 ps at ss, and 16 units behind a third stage of 7 gave 14.9 ps (`ccvar/a-*`, `ccvar/b-*`, `ccvar/c-*`). |

@@ -25,13 +25,15 @@ The lane now runs four steps at its corner: the block simulations, the model bui
 
 ## No operating point at ff
 
-The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converges at ff, while at tt it then fails. The lane therefore tries the logic's codes first, and when ngspice reports no operating point it holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.
+The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converged at ff, while at tt on the circuits of that time it failed. The lane therefore holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.
 
 ## The threshold deck found no operating point at ff
 
-With the circuits of the headroom repairs, the block simulation that balances each preamp against its DAC stopped at ff at code 255 in two lane runs (`integration/lane2-ff` and the sign-off run of the clean clone), after gmin stepping, source stepping and the transient operating point failed. The same deck, copied and run alone in `integration/thry`, converged at every code, and so did code 255 alone and the codes 224 to 255 in turn. The deck now reparses the circuit before each code, which was not enough. The cause is not found yet, and the ff lane stops there.
+With the circuits of the headroom repairs, the block simulation that balances each preamp against its DAC stopped at ff in two lane runs (`integration/lane2-ff` and the sign-off run of the clean clone). The error that the log printed last came from the balance sweeps, but the operating point that failed was the DAC's at code 89, where gmin stepping, source stepping and the transient operating point all ran bias_gen to NaN. A run of that code alone (`thr-ff/c89_*`) failed in the same way from a freshly parsed circuit, and converged with plain Newton or with a 1 Gohm shunt on every node. The threshold deck now gives every node 1 Gohm to ground, as the lane does, and the whole deck at ff converged at every code in 87 CPU s (`thr-ff2`).
 
-The lane at tt, at ss and at ss with doubled wires found no operating point at the logic's codes either, and ran from codes 127 as at ff before.
+## The lane starts from threshold codes of 127
+
+The lanes at tt, at ss and at ss with doubled wires of the same sign-off run also found no operating point at the logic's codes, and each failed attempt took about ten minutes before the lane ran from codes 127 as at ff. The lane now starts from codes 127 stepping to the logic's at every corner, and runs from the logic's codes only when ngspice finds no operating point from 127.
 
 ## Capture registers found no operating point
 
