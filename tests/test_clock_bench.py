@@ -79,7 +79,15 @@ def test_vernier_holds_then_steps():
     vernier = clock_bench.Vernier(start=121e-12, step=1e-12, hold=2, periods=4)
     expected = 121e-12 + np.array([0, 250, 500, 751, 1002, 1253, 1504]) * 1e-12
     assert vernier.rising() == pytest.approx(expected, abs=1e-16)
-    assert vernier.stop() == pytest.approx(expected[-1] + 125e-12, abs=1e-15)
+    assert vernier.stop() == pytest.approx(expected[-1] + 162.5e-12, abs=1e-15)
+
+
+def test_vernier_middle_counts_both_clocks():
+    # Leads of 0 to 11 ps and 0.5 to 11.5 ps centre on 5.75 ps
+    vernier = clock_bench.Vernier(start=121e-12, step=1e-12, hold=1, periods=11, stagger=0.5e-12)
+    assert vernier.middle() == pytest.approx(5.75e-12, abs=1e-16)
+    # Four steps of 8 ps and a lag of 2 ps centre on 17 ps
+    assert clock_bench.calibration_vernier().middle() == pytest.approx(17e-12, abs=1e-16)
 
 
 @pytest.mark.parametrize("delay", [0.0, 0.5e-12])
@@ -92,7 +100,7 @@ def test_bench_clock_crosses_on_the_vernier(delay):
     rising = measure.crossings(time, p - n, rising=True)
     falling = measure.crossings(time, p - n, rising=False)
     planned = vernier.rising() + delay
-    assert rising == pytest.approx(planned[:-1], abs=1e-14)
+    assert rising == pytest.approx(planned, abs=1e-14)
     assert falling == pytest.approx((planned[:-1] + planned[1:]) / 2, abs=1e-14)
     assert p.max() == pytest.approx(supply) and p.min() == pytest.approx(0.55 * supply)
     # ckp is low before the first rising crossing
@@ -113,28 +121,6 @@ def test_grid_and_phases_of_known_edges():
         clock_bench.phases(edges, [5e-12])
     with pytest.raises(measure.MeasurementError):
         clock_bench.phases(edges, [130e-12], back=1)
-
-
-@pytest.mark.parametrize("delay", [14e-12, 30e-12])
-def test_calibration_centres_the_vernier_on_the_flip(delay):
-    calibration = clock_bench.calibration_vernier()
-    time = np.arange(0, calibration.stop(), STEP)
-    waves = {"ck8": np.sin(2 * np.pi * (time - 12e-12) / clock_bench.CLOCK_PERIOD)}
-    grid = 12e-12 + np.arange(9) * clock_bench.CLOCK_PERIOD
-    for tag in clock_bench.COPIED:
-        rising = calibration.rising() + delay
-        waves[f"bench_{tag}"] = square(time, rising, rising + BIT, 0.3)
-        for index in range(2):
-            waves[f"{tag}_stream{index}"] = ramps(time, grid + 7.8e-12, [0.3, -0.3] * 5)
-    vernier = clock_bench.Vernier()
-    found, start = clock_bench.centred_start(time, waves, calibration, vernier)
-    assert found == pytest.approx(delay, abs=0.01e-12)
-    assert clock_bench.EARLIEST_START <= start < clock_bench.EARLIEST_START + BIT
-    # The middle of the stepped periods leads the data by the guessed flip
-    middle = start + vernier.step * vernier.periods / 2 + delay
-    lead = clock_bench.wrapped(middle - 19.8e-12, 0.0)
-    report(f"bench clock delay {delay * 1e12:.0f} ps: vernier starts at {start * 1e12:.2f} ps")
-    assert lead == pytest.approx(clock_bench.FLIP_GUESS, abs=0.01e-12)
 
 
 def test_grid_fails_on_a_missing_edge():
@@ -178,10 +164,11 @@ def test_decisions_take_qo_at_rising_and_qe_at_falling_edges():
     early, late = stage_outputs(time, rising, falling, stream, 0.0)
     found = clock_bench.decisions(time, clock, early, late, 0.2e-9, 2e-9)
     edges, bits = found[True]
-    assert edges == pytest.approx(rising[1:-1], abs=0.01e-12)
+    # The last rising crossing counts, because its outputs are read before the end
+    assert edges == pytest.approx(rising[1:], abs=0.01e-12)
     assert bits.all()
     edges, bits = found[False]
-    assert edges == pytest.approx(falling[:-2], abs=0.01e-12)
+    assert edges == pytest.approx(falling[:-1], abs=0.01e-12)
     assert not bits.any()
 
 
@@ -215,6 +202,19 @@ def test_flip_of_clean_and_fuzzy_decisions():
     assert fuzzy.keeps_old() == pytest.approx(1.5e-12, abs=1e-15)
     with pytest.raises(measure.MeasurementError):
         clock_bench.flip(lead[:5], new[:5])
+
+
+def test_coarse_flip_pools_both_directions():
+    rising = (np.array([-6.0, -2.0, 2.0, 6.0]) * 1e-12, np.array([False, False, True, True]))
+    falling = (np.array([-4.0, 0.0, 4.0]) * 1e-12, np.array([False, False, True]))
+    assert clock_bench.coarse_flip({True: rising, False: falling}) == pytest.approx(1e-12, abs=1e-16)
+    # A falling flip later than the rising one leaves the middle of the overlap
+    falling = (np.array([-4.0, 3.0, 4.0]) * 1e-12, np.array([False, False, True]))
+    assert clock_bench.coarse_flip({True: rising, False: falling}) == pytest.approx(2.5e-12, abs=1e-16)
+    for flags in (True, False):
+        every = (rising[0], np.full(4, flags))
+        with pytest.raises(measure.MeasurementError, match="after" if flags else "before"):
+            clock_bench.coarse_flip({True: every, False: (falling[0], np.full(3, flags))})
 
 
 def test_window_centre_and_signed_error():
@@ -257,20 +257,28 @@ def test_swing_and_edge_of_a_known_trunk():
 
 def test_stream_errors_count_wrong_bits_and_need_adjacent_streams():
     sent = clock_bench.pattern("a", pam4.PERIOD)
-    count = 10
-    words = np.array([[sent[(20 + k + 8 * n) % pam4.PERIOD] for k in range(8)] for n in range(count)])
+
+    def words_from(first, count, skip=()):
+        return np.array([[sent[(first + k + (k in skip) + 8 * n) % pam4.PERIOD] for k in range(8)]
+                         for n in range(count)])
+
+    words = words_from(20, 10)
     assert clock_bench.stream_errors(words, sent) == (0, 80)
     flipped = words.copy()
     flipped[3, 2] ^= 1
     flipped[7, 6] ^= 1
     assert clock_bench.stream_errors(flipped, sent) == (2, 80)
-    # Streams swapped in pairs still count no errors; a stream two bits away does not line up
+    # Streams in any order count no errors, and four words are enough
     assert clock_bench.stream_errors(words[:, [1, 0, 3, 2, 5, 4, 7, 6]], sent) == (0, 80)
-    skipped = np.array([[sent[(20 + k + (k == 7) + 8 * n) % pam4.PERIOD] for k in range(8)] for n in range(count)])
-    with pytest.raises(measure.MeasurementError):
-        clock_bench.stream_errors(skipped, sent)
-    with pytest.raises(measure.MeasurementError):
-        clock_bench.stream_errors(words[:5], sent)
+    assert clock_bench.stream_errors(words[:, ::-1], sent) == (0, 80)
+    for first in (0, 60, 126):
+        report(f"four words from bit {first}: {clock_bench.stream_errors(words_from(first, 4), sent)}")
+        assert clock_bench.stream_errors(words_from(first, 4), sent) == (0, 32)
+    # A stream one bit away from the others does not line up
+    with pytest.raises(measure.MeasurementError, match="matches none of eight adjacent bits"):
+        clock_bench.stream_errors(words_from(20, 10, skip=(7,)), sent)
+    with pytest.raises(measure.MeasurementError, match="only 3 words"):
+        clock_bench.stream_errors(words[:3], sent)
 
 
 def test_header_params_read_and_fail(tmp_path):
@@ -285,28 +293,42 @@ def test_header_params_read_and_fail(tmp_path):
 
 # The whole measurement on a behavioural slice
 
-def behavioural_run(decide, clock_phase, duty=0.0):
+FIRST_EDGE = 12e-12
+CLOCK_TO_Q = {"a": 7e-12, "b": 7.8e-12, "c": 7.8e-12}
+BENCH_DELAY = 14e-12
+
+
+def centred_vernier(decide, bench_delay=BENCH_DELAY):
+    """Return the vernier whose stepped leads centre on a flip at decide, as a perfect calibration would place it."""
+    crossing = FIRST_EDGE + CLOCK_TO_Q["b"]
+    middle = clock_bench.Vernier().middle()
+    start = (crossing + decide - bench_delay - middle - clock_bench.EARLIEST_START) % BIT + clock_bench.EARLIEST_START
+    return clock_bench.Vernier(start=start)
+
+
+def behavioural_run(decide, clock_phase, duty=0.0, vernier=None, bench_delay=BENCH_DELAY):
     """Return waveforms of a behavioural slice whose stages decide their input decide after
     the data crossing would be needed, with the real 4 GHz clock at clock_phase after the
-    rising 8 GHz edge and its falling edges duty later than half a period."""
+    rising 8 GHz edge and its falling edges duty later than half a period.
+
+    The bench clocks follow vernier, by default one centred on the flip, bench_delay after
+    their sources."""
     supply = 0.7
-    vernier = clock_bench.Vernier()
+    vernier = vernier or centred_vernier(decide, bench_delay)
     stop = vernier.stop()
     time = np.arange(0, stop + 1e-12, STEP)
-    first = 12e-12
-    grid = first + np.arange(int(stop / clock_bench.CLOCK_PERIOD) + 2) * clock_bench.CLOCK_PERIOD
-    waves = {"ck8": np.sin(2 * np.pi * (time - first) / clock_bench.CLOCK_PERIOD)}
-    tcq = {"a": 7e-12, "b": 7.8e-12, "c": 7.8e-12}
+    grid = FIRST_EDGE + np.arange(int(stop / clock_bench.CLOCK_PERIOD) + 2) * clock_bench.CLOCK_PERIOD
+    waves = {"ck8": np.sin(2 * np.pi * (time - FIRST_EDGE) / clock_bench.CLOCK_PERIOD)}
     for tag in clock_bench.SLICERS:
         bits = clock_bench.pattern(tag, 2 * grid.size + 2)
         for index in range(2):
             values = 0.3 * (2.0 * bits[index::2][:grid.size + 1] - 1)
-            waves[f"{tag}_stream{index}"] = ramps(time, grid + tcq[tag], values)
+            waves[f"{tag}_stream{index}"] = ramps(time, grid + CLOCK_TO_Q[tag], values)
     real_rising = grid[::2] + clock_phase
     waves["ck4"] = square(time, real_rising, real_rising + BIT + duty, 0.32)
     waves["ck4p"] = 0.54 + waves["ck4"] / 2
     for number, tag in enumerate(clock_bench.COPIED):
-        rising = vernier.rising() + 14e-12 + number * vernier.step / 2
+        rising = vernier.rising() + bench_delay + number * vernier.stagger
         falling = (rising[:-1] + rising[1:]) / 2
         waves[f"bench_{tag}"] = square(time, rising, falling, 0.32)
         waves[f"bench_{tag}p"] = 0.54 + waves[f"bench_{tag}"] / 2
@@ -328,8 +350,43 @@ def behavioural_run(decide, clock_phase, duty=0.0):
     return time, waves, supply, vernier
 
 
+@pytest.mark.parametrize("decide, bench_delay", [(6e-12, 14e-12), (-3e-12, 30e-12), (1e-12, 22e-12)])
+def test_calibration_finds_the_flip_and_centres_the_vernier_on_it(decide, bench_delay):
+    calibration = clock_bench.calibration_vernier()
+    # Place the sweep so that its leads run from 15 ps before the flip
+    lead = FIRST_EDGE + CLOCK_TO_Q["b"] + decide - 15e-12 - bench_delay
+    calibration.start = (lead - clock_bench.EARLIEST_START) % BIT + clock_bench.EARLIEST_START
+    time, waves, _, _ = behavioural_run(decide, 75e-12, vernier=calibration, bench_delay=bench_delay)
+    vernier = clock_bench.Vernier()
+    delay, turn, start = clock_bench.centred_start(time, waves, calibration, vernier)
+    report(f"flip {decide * 1e12:.0f} ps, bench delay {bench_delay * 1e12:.0f} ps: calibration finds "
+           f"{delay * 1e12:.2f} ps and a flip at {turn * 1e12:.2f} ps, vernier starts at {start * 1e12:.2f} ps")
+    assert delay == pytest.approx(bench_delay, abs=0.01e-12)
+    assert turn == pytest.approx(decide, abs=2e-12)
+    assert clock_bench.EARLIEST_START <= start < clock_bench.EARLIEST_START + BIT
+    # The middle of both bench clocks' stepped leads sits on the flip found
+    middle = start + vernier.middle() + delay
+    assert clock_bench.wrapped(middle - FIRST_EDGE - CLOCK_TO_Q["b"], 0.0) == pytest.approx(turn, abs=0.01e-12)
+    # and the whole measurement on that vernier brackets the flip
+    time, waves, supply, vernier = behavioural_run(decide, 75e-12, vernier=clock_bench.Vernier(start=start),
+                                                   bench_delay=bench_delay)
+    figures = clock_bench.analyse(time, waves, supply, vernier)
+    assert figures["centre_rising_ps"] == pytest.approx((7e-12 + decide + BIT / 2) * 1e12, abs=0.5)
+
+
+def test_calibration_fails_when_its_sweep_misses_the_flip():
+    calibration = clock_bench.calibration_vernier()
+    decide = 1e-12
+    # Leads run from 2 ps after the flip to 36 ps after it
+    lead = FIRST_EDGE + CLOCK_TO_Q["b"] + decide + 2e-12 - BENCH_DELAY
+    calibration.start = (lead - clock_bench.EARLIEST_START) % BIT + clock_bench.EARLIEST_START
+    time, waves, _, _ = behavioural_run(decide, 75e-12, vernier=calibration)
+    with pytest.raises(measure.MeasurementError, match="after the flip"):
+        clock_bench.centred_start(time, waves, calibration, clock_bench.Vernier())
+
+
 @pytest.mark.parametrize("decide, clock_phase, duty", [(1e-12, 75e-12, 0.0), (-2e-12, 63e-12, 0.0),
-                                                       (1e-12, 75e-12, 6e-12)])
+                                                       (1e-12, 75e-12, 6e-12), (7e-12, 70e-12, 0.0)])
 def test_analysis_of_a_behavioural_slice(decide, clock_phase, duty):
     time, waves, supply, vernier = behavioural_run(decide, clock_phase, duty)
     figures = clock_bench.analyse(time, waves, supply, vernier)
@@ -344,7 +401,11 @@ def test_analysis_of_a_behavioural_slice(decide, clock_phase, duty):
     assert figures["centre_error_falling_ps"] == pytest.approx((clock_phase + duty - centre) * 1e12, abs=0.5)
     assert figures["centre_error_signed_ps"] == pytest.approx((clock_phase + duty - centre) * 1e12, abs=0.5)
     assert figures["centre_error_ps"] == pytest.approx(abs(clock_phase + duty - centre) * 1e12, abs=0.5)
-    assert (figures["symbol_errors"], figures["bits_checked"]) == (0, 80)
+    # Every clk_2g rising edge after WORDS_AFTER and before the end captures one word of eight bits
+    captures = 0.6e-9 + np.arange(12) * 500e-12
+    words = np.count_nonzero((captures > clock_bench.WORDS_AFTER) & (captures < vernier.stop()))
+    assert words >= clock_bench.LEAST_WORDS
+    assert (figures["symbol_errors"], figures["bits_checked"]) == (0, 8 * words)
     assert figures["cmos_setup_ps"] == pytest.approx(150, abs=0.5)
     assert figures["cmos_hold_ps"] == pytest.approx(100, abs=0.5)
 
@@ -385,33 +446,96 @@ def test_analysis_fails_when_a_copy_decides_wrong_far_from_any_crossing():
 
 # The deck
 
-def read_pwl(text, name):
-    """Return the times and values of one PWL source in a deck."""
+def source_wave(line, time):
+    """Return the waveform of one behavioural source line of a deck at the given times."""
+    expression = line.split(" V = ", 1)[1]
+    return eval(expression, {"__builtins__": {}}, {"tanh": np.tanh, "time": np.asarray(time)})
+
+
+def read_source(text, name, time):
+    """Return one source of a deck, found by name, at the given times."""
     line = next(line for line in text.splitlines() if line.startswith(name + " "))
-    numbers = [float(word) for word in line[line.index("PWL(") + 4:line.rindex(")")].split()]
-    return np.array(numbers[0::2]), np.array(numbers[1::2])
+    return source_wave(line, time)
 
 
-def test_deck_sends_each_slicer_its_pattern_and_staggers_the_bench_clocks(tmp_path):
+def test_smooth_source_keeps_each_ramps_middle_and_edge():
+    # One rise of 0.3 V over 20 ps centred on 100 ps, then a fall of 0.1 V over 10 ps centred on 300 ps
+    times = np.array([0.0, 90e-12, 110e-12, 295e-12, 305e-12])
+    values = np.array([0.4, 0.4, 0.7, 0.7, 0.6])
+    line = clock_bench.smooth_source("Btest", "node", times, values)
+    assert line.startswith("Btest node 0 V = ")
+    time = np.arange(0, 500e-12, 0.01e-12)
+    wave = source_wave(line, time)
+    assert wave[0] == pytest.approx(0.4, abs=1e-6) and wave[-1] == pytest.approx(0.6, abs=1e-6)
+    assert np.interp(100e-12, time, wave) == pytest.approx(0.55, abs=1e-6)
+    # 20% to 80% of the rise takes 0.6 of the linear ramp's 20 ps, as for the ramp itself
+    low = measure.crossings(time, wave, rising=True, level=0.4 + 0.2 * 0.3)
+    high = measure.crossings(time, wave, rising=True, level=0.4 + 0.8 * 0.3)
+    assert high[0] - low[0] == pytest.approx(12e-12, abs=0.02e-12)
+    assert low[0] == pytest.approx(94e-12, abs=0.02e-12)
+    fall = measure.crossings(time, wave, rising=False, level=0.65)
+    assert fall == pytest.approx([300e-12], abs=0.02e-12)
+
+
+@pytest.mark.parametrize("calibration", [False, True])
+def test_deck_sends_each_slicer_its_pattern_and_staggers_the_bench_clocks(tmp_path, calibration):
     paths = clock_bench.includes()
     parts = clock_bench.read_netlist(paths)
-    vernier = clock_bench.Vernier()
-    text, _ = clock_bench.clock_deck(tmp_path / "header.spice", paths, parts, 0.7, vernier)
-    middles = clock_bench.DATA_PLACE + (np.arange(60) + 0.5) * UI
+    vernier = clock_bench.calibration_vernier() if calibration else clock_bench.Vernier()
+    text, _ = clock_bench.clock_deck(tmp_path / "header.spice", paths, parts, 0.7, vernier, calibration=calibration)
+    count = int((vernier.stop() - clock_bench.DATA_PLACE) / UI)
+    middles = clock_bench.DATA_PLACE + (np.arange(count) + 0.5) * UI
     for tag in clock_bench.SLICERS:
-        times, positive = read_pwl(text, f"Vdata{tag}p")
-        _, negative = read_pwl(text, f"Vdata{tag}n")
-        decided = np.interp(middles, times, positive) > np.interp(middles, times, negative)
-        assert np.array_equal(decided, clock_bench.pattern(tag, 60).astype(bool))
+        positive = read_source(text, f"Bdata{tag}p", middles)
+        negative = read_source(text, f"Bdata{tag}n", middles)
+        assert np.array_equal(positive > negative, clock_bench.pattern(tag, count).astype(bool))
+        assert (positive + negative) / 2 == pytest.approx(0.7 - 0.12, abs=1e-5)
     crossings = {}
+    grid = np.arange(0, vernier.stop(), STEP)
     for tag in clock_bench.COPIED:
-        times, positive = read_pwl(text, f"Vbench{tag}p")
-        _, negative = read_pwl(text, f"Vbench{tag}n")
-        grid = np.arange(0, vernier.stop(), STEP)
-        crossings[tag] = measure.crossings(grid, np.interp(grid, times, positive) - np.interp(grid, times, negative))
+        differential = read_source(text, f"Bbench{tag}p", grid) - read_source(text, f"Bbench{tag}n", grid)
+        crossings[tag] = measure.crossings(grid, differential)
     report(f"bench clocks b and c first rise at {crossings['b'][0] * 1e12:.2f} and {crossings['c'][0] * 1e12:.2f} ps")
-    assert crossings["b"] == pytest.approx(vernier.rising()[:-1], abs=1e-15)
-    assert crossings["c"] - crossings["b"] == pytest.approx(vernier.step / 2, abs=1e-15)
+    assert crossings["b"] == pytest.approx(vernier.rising(), abs=0.01e-12)
+    # c lags b by half the measurement's step and by a quarter of the calibration's
+    lag = vernier.step / 4 if calibration else vernier.step / 2
+    assert crossings["c"] - crossings["b"] == pytest.approx(lag, abs=0.01e-12)
+
+
+def test_steps_of_the_two_verniers():
+    assert clock_bench.Vernier().step == pytest.approx(1e-12, abs=1e-18)
+    assert clock_bench.calibration_vernier().step == pytest.approx(8e-12, abs=1e-18)
+    # Each run ends once the outputs after its last rising crossing are read
+    for vernier in (clock_bench.Vernier(start=150e-12), clock_bench.calibration_vernier()):
+        assert vernier.stop() - vernier.rising()[-1] == pytest.approx(0.65 * PERIOD, abs=1e-18)
+
+
+def test_saved_nodes_are_those_the_probes_read():
+    probes = ["v(ck8p)-v(ck8n)", "v(ck4p)", "v(bench_bp)-v(bench_bn)", "v(ck8p)"]
+    assert clock_bench.saved_nodes(probes) == ["ck8p", "ck8n", "ck4p", "bench_bp", "bench_bn"]
+
+
+def test_calibration_deck_leaves_out_what_bears_not_on_the_copies(tmp_path):
+    paths = clock_bench.includes()
+    parts = clock_bench.read_netlist(paths)
+    text, names = clock_bench.clock_deck(tmp_path / "header.spice", paths, parts, 0.7,
+                                         clock_bench.calibration_vernier(), calibration=True)
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith("x")]
+    stages = [words for words in lines if "demux12_cml" in words and "size=0.75" in words]
+    # b's and c's stages on the trunk and the copies' on the bench clocks, and no CMOS 1:2
+    assert sorted(words[0] for words in stages if "ck4p" in words) == ["xb_demuxeven", "xb_demuxodd",
+                                                                        "xc_demuxeven", "xc_demuxodd"]
+    assert len([words for words in stages if any(word.startswith("bench_") for word in words)]) == 4
+    assert sum("demux12_cml" in words and "size=1" in words for words in lines) == 3
+    assert not any("demux12_cmos" in words for words in lines)
+    converters = [words[0] for words in lines if "cml2cmos" in words]
+    assert sorted(converters) == sorted(["xclock_convert"] + [f"x{tag}copy_conv{k}" for tag in "bc" for k in range(4)])
+    # The run shunts every node, saves the nodes it writes and bounds its step at 2 ps
+    assert ".option rshunt=1e9" in text.splitlines()
+    control = text[text.index(".control"):]
+    assert f"save {' '.join(clock_bench.saved_nodes(clock_bench.calibration_probes(parts).values()))}" in control
+    assert "tran 2p " in control and control.split("tran 2p ")[1].split()[2] == "2p"
+    assert "bcopy0_qo" in names and "b_stream1" in names and "a_stream0" not in names
 
 
 def test_deck_keeps_the_measured_sampler_on_its_own_stages(tmp_path):

@@ -5,10 +5,12 @@ import collections
 import dataclasses
 import os
 import pathlib
+import re
 import resource
 import sys
 
 import numpy as np
+from scipy import optimize
 
 from wespa import corners, deck, measure, netlist, pam4
 from wespa.lane import handoff_margins
@@ -41,22 +43,36 @@ BENCH_SCALE = 3
 BENCH_SOURCE = "7.875k"
 
 # Vernier of the bench clocks
-# A short calibration run finds the bench clocks' delay and the data's phase, and the
-# vernier then spans 10 ps of lead either side of where the copies' decisions flip.
-VERNIER_START = 121e-12
+# The calibration sweeps 8 ps a period over 38 ps of lead to find the flip coarsely, and
+# the measurement then steps 1 ps a period over 10 ps about it. The second bench clock lags
+# the first by a quarter of the calibration's step and by half the measurement's, so that
+# the leads of both clocks and both edges interleave. The calibration's start puts the flip
+# found at tt near the middle of its sweep.
 VERNIER_STEP = 1e-12
-VERNIER_HOLD = 2
-VERNIER_PERIODS = 20
-CALIBRATION_PERIODS = 3
+VERNIER_HOLD = 1
+VERNIER_PERIODS = 10
+CALIBRATION_START = 117e-12
+CALIBRATION_STEP = 8e-12
+CALIBRATION_HOLD = 1
+CALIBRATION_PERIODS = 4
 CALIBRATION_AFTER = 0.3e-9
-FLIP_GUESS = 1e-12
 EARLIEST_START = 100e-12
 
+# Bound both transients' time step at 2 ps
+# Against 1 ps on the same vernier at tt, the centre error moved by 0.03 ps and no edge or
+# flip by more than 0.06 ps, and the transient took a third less CPU time.
+MAXIMUM_STEP = 2e-12
+
 # Settling and reading
-DECISIONS_AFTER = 0.45e-9
-EDGES_AFTER = 1.0e-9
+# The trunk settles by its third edge, at 0.47 ns. The shortest measurement, 3.02 ns long,
+# holds four rising clk_2g edges after WORDS_AFTER, and the first word before 1 ns can
+# still be wrong.
+DECISIONS_AFTER = 0.34e-9
+EDGES_AFTER = 0.5e-9
 WORDS_AFTER = 1.0e-9
+LEAST_WORDS = 4
 READ_FRACTION = 0.6
+STOP_FRACTION = 0.65
 LEADS_EACH_SIDE = 3
 FLIP_RESOLUTION = 2e-12
 BENCH_SWING_TOLERANCE = 0.05
@@ -71,25 +87,31 @@ class BenchError(RuntimeError):
 
 @dataclasses.dataclass
 class Vernier:
-    """A bench clock that holds its phase for a few periods and then steps it each period.
+    """Bench clocks that hold their phase for a few periods and then step it each period.
 
-    start is the first rising crossing of the source, step the phase added each period
-    after hold periods, and periods the number of stepped periods.
+    start is the first rising crossing of the first clock's source, step the phase added
+    each period after hold periods, periods the number of stepped periods, and stagger the
+    second clock's lag behind the first.
     """
 
-    start: float = VERNIER_START
+    start: float = EARLIEST_START
     step: float = VERNIER_STEP
     hold: int = VERNIER_HOLD
     periods: int = VERNIER_PERIODS
+    stagger: float = VERNIER_STEP / 2
 
     def rising(self):
-        """Return the source's rising crossings."""
+        """Return the first source's rising crossings."""
         k = np.arange(self.hold + self.periods + 1)
         return self.start + k * PERIOD + self.step * np.maximum(0, k - self.hold)
 
     def stop(self):
-        """Return the end of the run: half a period after the last rising crossing."""
-        return float(self.rising()[-1]) + PERIOD / 2
+        """Return the end of the run, once the stage outputs after the last rising crossing are read."""
+        return float(self.rising()[-1]) + STOP_FRACTION * PERIOD
+
+    def middle(self):
+        """Return the lead that the stepped crossings of both clocks centre on, less the first one's."""
+        return (self.step * self.periods + self.stagger) / 2
 
 
 @dataclasses.dataclass
@@ -333,8 +355,12 @@ def read_netlist(paths):
 
 # Stimulus
 
+# A linear ramp spends 0.6 of its time from 20% to 80%, a tanh step 2 atanh(0.6) widths
+RAMP_TO_TANH = 0.6 / (2 * np.arctanh(0.6))
+
+
 def data_points(bits, supply, start, swing=DATA_SWING, edge=DATA_EDGE):
-    """Return the PWL points of the two sides of NRZ data, one bit a UI from start.
+    """Return the piecewise-linear points of the two sides of NRZ data, one bit a UI from start.
 
     Bit i changes from bit i-1 in an edge centred on start + i UI, and the sides sit
     swing above and below the preamp's output common mode, positive for a one.
@@ -351,9 +377,18 @@ def data_points(bits, supply, start, swing=DATA_SWING, edge=DATA_EDGE):
     return times, common + swing * values, common - swing * values
 
 
-def pwl(name, node, times, values):
-    text = " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values))
-    return f"{name} {node} 0 PWL({text})"
+def smooth_source(name, node, times, values):
+    """Return a behavioural source that follows piecewise-linear points through smooth steps.
+
+    Each ramp between two points becomes a hyperbolic tangent step with the same middle
+    and the same 20% to 80% time. A PWL source would stop the time step at every corner.
+    """
+    terms = [f"{values[0]:.5f}"]
+    for (t0, v0), (t1, v1) in zip(zip(times[:-1], values[:-1]), zip(times[1:], values[1:])):
+        if v1 != v0:
+            width = (t1 - t0) * RAMP_TO_TANH
+            terms.append(f"{(v1 - v0) / 2:+.5f}*(1+tanh((time-{(t0 + t1) / 2:.5e})/{width:.4e}))")
+    return f"{name} {node} 0 V = " + " ".join(terms)
 
 
 def pattern(tag, count):
@@ -363,10 +398,10 @@ def pattern(tag, count):
 
 
 def bench_points(vernier, supply, delay=0.0, edge=EDGE):
-    """Return the PWL points of the two sides of a bench clock on a vernier, delayed by delay.
+    """Return the piecewise-linear points of the two sides of a bench clock on a vernier, delayed by delay.
 
-    ckp rises through the middle of its edge at each vernier crossing and falls halfway
-    to the next one.
+    ckp rises through the middle of its edge at each vernier crossing, falls halfway to
+    the next one, and stays high after the last.
     """
     rising = vernier.rising() + delay
     high, low = BENCH_HIGH * supply, BENCH_LOW * supply
@@ -375,7 +410,8 @@ def bench_points(vernier, supply, delay=0.0, edge=EDGE):
         falling = (first + second) / 2
         times += [first - edge / 2, first + edge / 2, falling - edge / 2, falling + edge / 2]
         levels += [0.0, 1.0, 1.0, 0.0]
-    levels = np.array(levels)
+    times += [rising[-1] - edge / 2, rising[-1] + edge / 2]
+    levels = np.array(levels + [0.0, 1.0])
     return np.array(times), low + (high - low) * levels, high - (high - low) * levels
 
 
@@ -405,23 +441,49 @@ def probe_table(parts):
     return table
 
 
-def calibration_probes():
-    """Return the vectors that the calibration run writes, by name."""
+def calibration_probes(parts):
+    """Return the vectors that the calibration run writes, by name: the 8 GHz trunk, the
+    bench clocks, the copies' inputs and their outputs."""
     table = {"ck8": "v(ck8p)-v(ck8n)"}
     for tag in COPIED:
         table[f"bench_{tag}"] = f"v(bench_{tag}p)-v(bench_{tag}n)"
+    table.update({name: value for name, value in probe_table(parts).items()
+                  if name.startswith(tuple(f"{tag}_stream" for tag in COPIED) + tuple(f"{tag}copy" for tag in COPIED))})
     return table
+
+
+def saved_nodes(probes):
+    """Return the nodes that the probes read, in order and once each."""
+    nodes = []
+    for expression in probes:
+        for node in re.findall(r"v\(([^)]+)\)", expression):
+            if node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def kept_instances(parts, tag, calibration):
+    """Return the slicer instances that a deck holds for one slicer.
+
+    The calibration deck keeps slicer a's sampler alone, as a load on the 8 GHz trunk, and
+    slicer b's and c's samplers with their 4 GHz stages, which load the copies' inputs.
+    """
+    if not calibration:
+        return parts.kept()
+    if tag == MEASURED:
+        return [parts.sampler()]
+    return [parts.sampler()] + parts.stages()
 
 
 def clock_deck(header, paths, parts, supply, vernier, calibration=False):
     """Return the bench deck and the names of the vectors that it writes.
 
-    The calibration deck keeps only the clock path, the samplers, the bench clocks and
-    the copies, which is all that the bench clocks' delay and the copies' data need.
+    The calibration deck leaves out slicer a's 4 GHz stages and every converter and CMOS
+    1:2 stage of the three slicers, none of which bears on the bench clocks or the copies.
     """
     stop = vernier.stop()
     title = "wespa clock bench calibration" if calibration else "wespa clock bench"
-    lines = [title, f".include {header}"] + [f".include {path}" for path in paths]
+    lines = [title, "* Generated by wespa/clock_bench.py", f".include {header}"] + [f".include {path}" for path in paths]
     lines += ["* Supply and reference", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]
     lines += clock_source(0.0)
 
@@ -439,14 +501,14 @@ def clock_deck(header, paths, parts, supply, vernier, calibration=False):
     for tag in SLICERS:
         times, high, low = data_points(pattern(tag, count), supply, DATA_PLACE)
         lines += [f"* Slicer {tag}: data as its preamp drives it, then its sampler and stages",
-                  pwl(f"Vdata{tag}p", f"{tag}_sourcep", times, high),
-                  pwl(f"Vdata{tag}n", f"{tag}_sourcen", times, low),
+                  smooth_source(f"Bdata{tag}p", f"{tag}_sourcep", times, high),
+                  smooth_source(f"Bdata{tag}n", f"{tag}_sourcen", times, low),
                   f"Rdata{tag}p {tag}_sourcep {tag}_{positive} {{{DATA_SOURCE}*rscale}}",
                   f"Rdata{tag}n {tag}_sourcen {tag}_{negative} {{{DATA_SOURCE}*rscale}}",
                   f"Cwdata{tag}p {tag}_{positive} 0 {{0.15f*cscale*wirescale}}",
                   f"Cwdata{tag}n {tag}_{negative} 0 {{0.15f*cscale*wirescale}}"]
         mapping = parts.port_map(tag)
-        for item in [parts.sampler()] if calibration else parts.kept():
+        for item in kept_instances(parts, tag, calibration):
             lines.append(instance_line(f"x{tag}_{item.name[1:]}", renamed(item.nets, mapping, tag), item.cell,
                                        item.params))
 
@@ -454,13 +516,12 @@ def clock_deck(header, paths, parts, supply, vernier, calibration=False):
     converters = parts.converters(stages)
     wire = parts.bench_wire()
     for index, tag in enumerate(COPIED):
-        delay = index * vernier.step / 2
-        times, high, low = bench_points(vernier, supply, delay)
+        times, high, low = bench_points(vernier, supply, index * vernier.stagger)
         lines += [f"* Copy of slicer {tag}'s 4 GHz stages on a bench clock",
                   "* The chain stage, the replica and the wire are a third of the trunk's, and the two stages a",
                   "* third of its load, so the bench clock swings and edges like the trunk at every corner.",
-                  pwl(f"Vbench{tag}p", f"bench_{tag}_sourcep", times, high),
-                  pwl(f"Vbench{tag}n", f"bench_{tag}_sourcen", times, low),
+                  smooth_source(f"Bbench{tag}p", f"bench_{tag}_sourcep", times, high),
+                  smooth_source(f"Bbench{tag}n", f"bench_{tag}_sourcen", times, low),
                   f"Rbench{tag}p bench_{tag}_sourcep bench_{tag}_drivep {{{BENCH_SOURCE}*rscale}}",
                   f"Rbench{tag}n bench_{tag}_sourcen bench_{tag}_driven {{{BENCH_SOURCE}*rscale}}"]
         lines += parts.bench_driver(tag)
@@ -474,14 +535,18 @@ def clock_deck(header, paths, parts, supply, vernier, calibration=False):
             lines.append(instance_line(f"x{tag}copy_{item.name[1:]}", renamed(item.nets, mapping, f"{tag}copy"),
                                        item.cell, item.params))
 
-    probes = probe_table(parts)
-    if calibration:
-        probes = calibration_probes()
-        probes.update({name: value for name, value in probe_table(parts).items()
-                       if name.startswith(tuple(f"{tag}_stream" for tag in COPIED))})
+    # Give every node 1 Gohm to ground, as the lane does. Without it ngspice found no
+    # operating point for the measurement at ss once the sources were smooth. It draws under
+    # 1 nA a node.
+    lines.append(".option rshunt=1e9")
+
+    # Save only the probed nodes, which took an eighth off the CPU time
+    probes = calibration_probes(parts) if calibration else probe_table(parts)
     output = "calibration.txt" if calibration else "clock.txt"
-    lines += [".control", f"echo \"{title}: {stop * 1e9:.3f} ns at a 1 ps step\"",
-              f"tran 1p {stop:.4e} 0 1p", f"wrdata {output} {' '.join(probes.values())}", ".endc", ".end"]
+    step = f"{MAXIMUM_STEP * 1e12:g}p"
+    lines += [".control", f"echo \"{title}: {stop * 1e9:.3f} ns at a {MAXIMUM_STEP * 1e12:g} ps step\"",
+              f"save {' '.join(saved_nodes(probes.values()))}",
+              f"tran {step} {stop:.4e} 0 {step}", f"wrdata {output} {' '.join(probes.values())}", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(probes)
 
 
@@ -523,18 +588,21 @@ def decisions(time, clock, early, late, after, before):
 
     Both outputs change after a rising crossing: late (qo) takes the bit that the stage
     decided at that rising crossing, early (qe) the one it decided at the falling crossing
-    before it. Each output is read READ_FRACTION of a period after the rising crossing.
+    before it. Each output is read READ_FRACTION of a period after the rising crossing, so
+    the last rising crossing needs no next one.
     Returns {True: (rising edges, bits), False: (falling edges, bits)}.
     """
     rising = measure.crossings(time, clock, rising=True)
     falling = measure.crossings(time, clock, rising=False)
+    spacing = np.diff(rising[rising > after])
+    if spacing.size and np.any(np.abs(spacing - PERIOD) > 0.2 * PERIOD):
+        raise measure.MeasurementError(f"the clock's period ranges from {spacing.min() * 1e12:.1f} ps to "
+                                       f"{spacing.max() * 1e12:.1f} ps")
     found = {True: ([], []), False: ([], [])}
-    for first, second in zip(rising[:-1], rising[1:]):
-        if first < after or second > before:
+    for first in rising:
+        read = first + READ_FRACTION * PERIOD
+        if first < after or read > before:
             continue
-        if not 0.8 * PERIOD < second - first < 1.2 * PERIOD:
-            raise measure.MeasurementError(f"the clock's period at {first * 1e9:.3f} ns is {(second - first) * 1e12:.1f} ps")
-        read = first + READ_FRACTION * (second - first)
         previous = falling[(falling < first) & (falling > first - PERIOD)]
         if previous.size != 1:
             raise measure.MeasurementError(f"no single falling crossing precedes the rising one at {first * 1e9:.3f} ns")
@@ -623,39 +691,62 @@ def swing_and_edge(time, single, differential, after):
 def stream_errors(words, sent):
     """Return the errors and bits checked of eight CMOS streams against the pattern sent.
 
-    words[n, k] is stream k at capture n. Each stream is aligned by itself as every
-    eighth bit of the periodic pattern, and the eight alignments must be eight adjacent
-    bits of it.
+    words[n, k] is stream k at capture n. The streams must hold eight adjacent bits of the
+    periodic pattern, each every eighth bit, in any order. Every start in the pattern is
+    tried, the streams are matched to its eight bits at the fewest mismatches, and the
+    start with the fewest is taken.
     """
     words = np.asarray(words, dtype=np.int8)
     sent = np.asarray(sent, dtype=np.int8)
     period = sent.size
     count, streams = words.shape
-    if count < 8:
-        raise measure.MeasurementError(f"only {count} words were captured")
-    offsets, errors = [], 0
-    for k in range(streams):
-        mismatches = [int(np.count_nonzero(words[:, k] != sent[(offset + 8 * np.arange(count)) % period]))
-                      for offset in range(period)]
-        offsets.append(int(np.argmin(mismatches)))
-        errors += min(mismatches)
-    adjacent = any({(start + i) % period for i in range(streams)} == set(offsets) for start in offsets)
-    if not adjacent:
-        raise measure.MeasurementError(f"the streams align at {offsets}, not at {streams} adjacent bits")
-    return errors, count * streams
+    if count < LEAST_WORDS:
+        raise measure.MeasurementError(f"only {count} words were captured, fewer than {LEAST_WORDS}")
+    # Count each stream's mismatches against every offset
+    captures = 8 * np.arange(count)
+    mismatches = np.array([[np.count_nonzero(words[:, k] != sent[(offset + captures) % period])
+                            for offset in range(period)] for k in range(streams)])
+    best = None
+    for first in range(period):
+        cost = mismatches[:, (first + np.arange(streams)) % period]
+        rows, columns = optimize.linear_sum_assignment(cost)
+        if best is None or cost[rows, columns].sum() < best.sum():
+            best = cost[rows, columns]
+    # A stream that lost its place misses about half of its bits
+    lost = np.nonzero(best > count / 4)[0]
+    if lost.size:
+        raise measure.MeasurementError(f"stream {lost[0]} matches none of eight adjacent bits: "
+                                       f"{best[lost[0]]} of its {count} bits differ")
+    return int(best.sum()), count * streams
 
 
 def calibration_vernier():
-    """Return the calibration run's bench clocks: a few periods at one phase."""
-    return Vernier(start=VERNIER_START, step=0.0, hold=CALIBRATION_PERIODS, periods=0)
+    """Return the calibration run's bench clocks: a coarse sweep whose leads interleave at a
+    quarter of its step."""
+    return Vernier(start=CALIBRATION_START, step=CALIBRATION_STEP, hold=CALIBRATION_HOLD,
+                   periods=CALIBRATION_PERIODS, stagger=CALIBRATION_STEP / 4)
+
+
+def coarse_flip(found):
+    """Return the middle of the flip over the decisions of both clock directions together.
+
+    found holds the leads and new-bit flags by direction, as copy_leads returns them.
+    """
+    lead = np.concatenate([found[rising][0] for rising in (True, False)])
+    new = np.concatenate([found[rising][1] for rising in (True, False)])
+    if np.all(new) or not np.any(new):
+        raise measure.MeasurementError(f"the calibration put all {lead.size} decisions "
+                                       f"{'after' if np.all(new) else 'before'} the flip, between "
+                                       f"{lead.min() * 1e12:.1f} ps and {lead.max() * 1e12:.1f} ps of lead")
+    return (float(lead[~new].max()) + float(lead[new].min())) / 2
 
 
 def centred_start(time, waves, calibration, vernier):
-    """Return the bench clocks' delay and a vernier start that centres the vernier on the flip.
+    """Return the bench clocks' delay, the coarse flip and a vernier start that centres the vernier on it.
 
     The lead of a bench source crossing at s is s plus the bench clock's delay less the
     copies' data crossing, taken modulo a bit. The start puts the middle of the stepped
-    periods at a lead of FLIP_GUESS, no earlier than EARLIEST_START.
+    leads of both bench clocks on the flip, no earlier than EARLIEST_START.
     """
     edges8 = grid(time, waves["ck8"])
     data, delays = [], []
@@ -663,7 +754,7 @@ def centred_start(time, waves, calibration, vernier):
         for index in range(2):
             data.append(phases(edges8, transitions(time, waves[f"{tag}_stream{index}"], CALIBRATION_AFTER, least=0)))
         crossings = measure.crossings(time, waves[f"bench_{tag}"], rising=True)
-        for source in calibration.rising():
+        for source in calibration.rising() + COPIED.index(tag) * calibration.stagger:
             later = crossings[(crossings > source) & (crossings < source + BIT)]
             if source > CALIBRATION_AFTER and later.size:
                 delays.append(later[0] - source)
@@ -671,11 +762,15 @@ def centred_start(time, waves, calibration, vernier):
     if len(delays) < 2 or data.size < 2:
         raise measure.MeasurementError(f"the calibration run holds {len(delays)} bench clock edges and "
                                        f"{data.size} data crossings, fewer than two")
+    found, wrong = copy_leads(time, waves, CALIBRATION_AFTER, calibration.stop())
+    if wrong:
+        raise measure.MeasurementError(f"in the calibration the copies decided {wrong} bits wrong with no data "
+                                       "crossing within half a bit of the clock")
+    turn = coarse_flip(found)
     delay = float(np.median(delays))
     crossing = edges8[0] + float(np.median(data))
-    middle = vernier.step * vernier.periods / 2
-    start = (crossing + FLIP_GUESS - delay - middle - EARLIEST_START) % BIT + EARLIEST_START
-    return delay, start
+    start = (crossing + turn - delay - vernier.middle() - EARLIEST_START) % BIT + EARLIEST_START
+    return delay, turn, start
 
 
 # Bench
@@ -696,7 +791,7 @@ def header_params(header):
     return found
 
 
-def copy_leads(time, waves, stop):
+def copy_leads(time, waves, after, stop):
     """Return the copies' leads and new-bit flags by clock direction, and their unexplained errors."""
     found = {True: ([], []), False: ([], [])}
     wrong = 0
@@ -705,7 +800,7 @@ def copy_leads(time, waves, stop):
             stream = waves[f"{tag}_stream{index}"]
             crossings = transitions(time, stream)
             decided = decisions(time, waves[f"bench_{tag}"], waves[f"{tag}copy{index}_qe"],
-                                waves[f"{tag}copy{index}_qo"], DECISIONS_AFTER, stop)
+                                waves[f"{tag}copy{index}_qo"], after, stop)
             for rising, (edges, bits) in decided.items():
                 lead, new, unexplained = leads(edges, bits, time, stream, crossings)
                 found[rising][0].append(lead)
@@ -736,7 +831,7 @@ def centre_figures(time, waves, edges8, stop):
         ends.append(phases(edges8, crossings, back=1))
     starts, ends = np.concatenate(starts), np.concatenate(ends)
 
-    found, wrong = copy_leads(time, waves, stop)
+    found, wrong = copy_leads(time, waves, DECISIONS_AFTER, stop)
     if wrong:
         raise measure.MeasurementError(f"the copies decided {wrong} bits wrong with no data crossing "
                                        "within half a bit of the clock")
@@ -802,6 +897,12 @@ def analyse(time, waves, supply, vernier, report=None):
     return figures
 
 
+def children_cpu():
+    """Return the CPU seconds that the finished child processes have used."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}", flush=True)
@@ -831,22 +932,27 @@ def main(argv=None):
     calibration = calibration_vernier()
     text, names = clock_deck(header, paths, parts, supply, calibration, calibration=True)
     (folder / "calibration.sp").write_text(text)
-    say(f"transient 1 of 2: {calibration.stop() * 1e9:.3f} ns of the clock path, the samplers and the bench "
-        "clocks at a 1 ps step, to centre the vernier")
+    say(f"transient 1 of 2: {calibration.stop() * 1e9:.3f} ns at a {MAXIMUM_STEP * 1e12:g} ps step of the clock "
+        f"path, the samplers, slicer b's and c's 4 GHz stages and the copies, the bench clocks sweeping "
+        f"{calibration.step * 1e12:g} ps a period to find the flip")
+    cpu = [children_cpu()]
     deck.run_ngspice("calibration.sp", folder)
+    cpu.append(children_cpu())
     time, waves = measure.read_wrdata(folder / "calibration.txt", names)
     if time[-1] < calibration.stop() * 0.999:
         raise deck.SimulationError(f"ngspice stopped at {time[-1] * 1e9:.3f} ns of {calibration.stop() * 1e9:.3f} ns")
-    delay, start = centred_start(time, waves, calibration, Vernier())
+    delay, turn, start = centred_start(time, waves, calibration, Vernier())
     vernier = Vernier(start=start)
-    print_figures({"bench_delay_ps": delay * 1e12, "vernier_start_ps": start * 1e12})
+    print_figures({"bench_delay_ps": delay * 1e12, "calibration_flip_ps": turn * 1e12,
+                   "vernier_start_ps": start * 1e12, "calibration_cpu_seconds": cpu[1] - cpu[0]})
 
     text, names = clock_deck(header, paths, parts, supply, vernier)
     (folder / "clock.sp").write_text(text)
-    say(f"transient 2 of 2: {vernier.stop() * 1e9:.3f} ns at a 1 ps step of the clock path with its loads, "
-        f"three slicers, two copies of the 4 GHz stages and their bench clocks stepping {vernier.step * 1e12:.1f} ps "
-        "a period")
+    say(f"transient 2 of 2: {vernier.stop() * 1e9:.3f} ns at a {MAXIMUM_STEP * 1e12:g} ps step of the clock path "
+        f"with its loads, three slicers, two copies of the 4 GHz stages and their bench clocks stepping "
+        f"{vernier.step * 1e12:g} ps a period")
     deck.run_ngspice("clock.sp", folder)
+    cpu.append(children_cpu())
     time, waves = measure.read_wrdata(folder / "clock.txt", names)
 
     say("measuring the bench clocks, the windows, the real edges, the bits and the handoff")
@@ -854,8 +960,7 @@ def main(argv=None):
     print("transient_runs = 2")
     print(f"calibration_ns = {calibration.stop() * 1e9:.3f}")
     print(f"transient_ns = {vernier.stop() * 1e9:.3f}")
-    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_seconds = {used:.0f}")
+    print_figures({"transient_cpu_seconds": cpu[2] - cpu[1], "cpu_seconds": cpu[2] - cpu[0]})
     return 0
 
 

@@ -2,9 +2,9 @@
 
 ## Design
 
-The clock bench measures how far the real clock path puts the 4 GHz clock from the centre of the 1:2 data, which the specification bounds at 15 ps at every corner (`clock_centre`). `wespa/clock_bench.py` writes one deck, runs a short calibration and one long transient, and measures them. The deck copies its instance lines from `wespa_rx`, `clockpath` and `slicer`, so it follows the netlist without edits of its own.
+The clock bench measures how far the real clock path puts the 4 GHz clock from the centre of the 1:2 data, which the specification bounds at 15 ps at every corner (`clock_centre`). `wespa/clock_bench.py` writes two decks and runs one transient on each. The calibration finds roughly where the 4 GHz stages flip from the old bit to the new one, and the measurement steps a bench clock finely about that flip while the real path runs beside it. The decks copy their instance lines from `wespa_rx`, `clockpath` and `slicer`, so they follow the netlist without edits of their own.
 
-| Part | What the deck holds |
+| Part | What the measurement deck holds |
 |---|---|
 | 8 GHz source | the lane's source, 0.6 V peak to peak a side behind 50 ohm with 15 ps edges |
 | clock path | the lines of `clockpath`, flattened, and `bias_gen` on 20 uA, with the trunk wires of `wespa_rx` (8 GHz and 4 GHz trunks 6 fF a side, clk_2g 4 fF, each scaled by cscale and wirescale) |
@@ -13,25 +13,35 @@ The clock bench measures how far the real clock path puts the 4 GHz clock from t
 | copies | slicer b's and slicer c's two 4 GHz stages and their converters once more, each pair on a bench clock of its own |
 | bench clocks | a source with CML levels (VDD and 0.55 VDD) and 15 ps edges, through 7.875 kohm x rscale into copies of the chain's last stage and of `cq_replica` at a third of their size, loaded by the two copied stages and a third of the trunk wire |
 
-Slicer a is the measured one. Its stages sit on the real 4 GHz trunk with slicer b's and c's, so the replica drives its six stages, and clk_2g carries its twelve CMOS 1:2 stages.
+The measurement deck holds 1,622 FinFETs. Slicer a is the measured one. Its stages sit on the real 4 GHz trunk with slicer b's and c's, so the replica drives its six stages, and clk_2g carries its twelve CMOS 1:2 stages.
 
-Each sampler's data comes from a Thevenin source at the preamp's output common mode, VDD - 0.12 V, swinging 0.1 V a side with 20 ps edges through the preamp's 2.67 kohm x rscale load. The sampler retimes the data to the 8 GHz trunk, so the preamp's edges do not reach the 4 GHz stages, and leaving out the three DACs and preamps saves 291 FinFETs of a run that is bounded by CPU time. The data crosses 32.5 ps after each crossing of the 8 GHz source, about halfway between crossings of the trunk.
+Each sampler's data comes from a Thevenin source at the preamp's output common mode, VDD - 0.12 V, swinging 0.1 V a side through the preamp's 2.67 kohm x rscale load. The sampler retimes the data to the 8 GHz trunk, so the preamp's edges do not reach the 4 GHz stages, and leaving out the three DACs and preamps saves 291 FinFETs. The data crosses 32.5 ps after each crossing of the 8 GHz source, about halfway between crossings of the trunk.
+
+The data and bench clock sources are behavioural sources that replace each linear edge of 20 ps (data) or 15 ps (bench clocks) by a hyperbolic tangent step with the same middle and the same 20% to 80% time. A PWL source stops the time step at every corner, and the two bench clocks, half a picosecond apart, cut it twice at each edge.
 
 The copies read slicer b's and c's samplers rather than slicer a's. Every stage that a sampler output drives delays its data by about 0.8 ps, so a copy on slicer a's sampler would move the very centre it measures. The copies' own data is late by the same amount, which does not matter, because each decision is timed against the data crossing at its own input.
 
 The bench clock's chain stage, replica, wire and stages are each a third of the real ones, and the chain stage shares the real chain's bias nets, which is why the deck flattens `clockpath`. The bench clock therefore has the trunk's swing and edges at every corner. The bench fails when a bench clock's swing differs from the trunk's by more than 5% or its 20% to 80% edge by more than 2 ps.
 
-The capture registers are left out. Their 24 DFFHQNx1 and INVx1 would add 624 FinFETs, about 40% to a run that already takes 9 CPU minutes.
+The capture registers are left out. Their 24 DFFHQNx1 and INVx1 would add 624 FinFETs, about 40% to the measurement.
+
+Both decks give every node 1 Gohm to ground, as the lane does, and save only the nodes that they write.
 
 ## Calibration
 
-Where the copies' decisions flip, counted in bench source time, moves with the bench clocks' delay, which differs between corners by more than the vernier spans. The bench therefore first runs 1 ns of a reduced deck that holds the clock path, the three samplers with their data, the bench clocks at a fixed phase and the copies. It takes the bench clocks' delay from their source crossings to their trunk crossings, and the copies' data crossings after the rising 8 GHz edge. The vernier then starts where the middle of its stepped periods leads the copies' data by 1 ps, the flip found at tt, no earlier than 100 ps.
+The calibration deck holds the clock path, the three samplers, slicer b's and c's 4 GHz stages on the trunk, the copies and the bench clocks, 848 FinFETs in all. It leaves out slicer a's stages and the slicers' converters and CMOS 1:2 stages, none of which bears on the bench clocks or on the copies' data. Slicer b's and c's trunk stages stay, because they load the copies' inputs. Without them the copies' data crossed 4 ps earlier than in the measurement.
+
+The bench clocks hold their phase for one period and then step 8 ps a period for four periods, and bench clock c lags b by 2 ps. Each falling decision leads the rising one before it by half a step, so the decisions of both clocks and both edges fall on a 2 ps grid over 38 ps of lead. The start of the sweep puts the flip found at tt near its middle.
+
+Decisions count from 0.3 ns. The coarse flip is the middle between the greatest lead of an old decision and the least lead of a new one, over both clock directions together. The calibration fails when every decision lies on one side of the flip.
+
+The bench then takes the bench clocks' delay from their source crossings to their own crossings, and the copies' data crossings after the rising 8 GHz edge. From these it places the measurement's vernier so that the middle of its stepped leads sits on the coarse flip, no earlier than 100 ps.
 
 ## Measurement
 
 ### Vernier
 
-Each bench clock holds its phase for two periods and then steps it by 1 ps a period for 20 periods, and slicer c's bench clock lags slicer b's by 0.5 ps. The copies' leads therefore run from about 10 ps before the flip to 10 ps after it. Every decision is taken at its own phase, and one transient replaces a scan of separate runs. A bisection of each window edge to 1 ps would take about eight runs of this size.
+Each bench clock holds its phase for one period and then steps it by 1 ps a period for ten periods, and bench clock c lags b by 0.5 ps. The copies' leads therefore run over 10.5 ps about the coarse flip in steps of 0.5 ps. Decisions count from 0.34 ns. Each stage output is read 0.6 of a period after its rising crossing, so the run ends 0.65 of a period after the last one, 3.02 to 3.15 ns after the start.
 
 ### Window and centre
 
@@ -42,13 +52,26 @@ All phases are measured from the rising crossings of the 8 GHz trunk, which rele
 3. A decision's lead is its clock crossing less the nearest crossing of the copy's input data within half a bit. The decision is new when it equals the bit after that crossing. A decision with no data crossing within half a bit must equal the bit at its edge, and any that does not fails the bench.
 4. For each clock direction, the flip lies between the greatest lead of an old decision and the least lead of a new one. When they overlap, the overlap is taken from both ends of the window.
 5. The window runs from the latest start plus the flip to the earliest end plus the flip. Within it, a stage that decides as the copies do takes every bit of slicer a's data right. Its centre is the centre of the 1:2 data.
-6. Every crossing of the 4 GHz trunk in the same direction after 1 ns is placed against that centre, within half a bit either side.
+6. Every crossing of the 4 GHz trunk in the same direction after 0.5 ns is placed against that centre, within half a bit either side. The trunk settles by its third edge, at 0.47 ns at tt.
 
 `centre_error_ps` is the largest distance over both directions and all edges. Its sign is printed beside it as `centre_error_signed_ps`, positive when the real clock is late. The judged figure is the distance because sign-off fails a figure that meets a lone maximum only by being negative.
 
 ### Real path
 
-Slicer a's eight CMOS 1:2 outputs are read at every rising clk_2g crossing after 1 ns. Each output is aligned by itself as every eighth bit of the pattern, and the eight alignments must be eight adjacent bits. The handoff margins are `lane.handoff_margins` on each of the four `cml2cmos` outputs against both clk_2g edges, worst of the four.
+Slicer a's eight CMOS 1:2 outputs are read at every rising clk_2g crossing after 1 ns, and at least four words must be read. Every start in the pattern is tried, the eight streams are matched to its eight adjacent bits at the fewest mismatches, in any order, and the start with the fewest is taken. A stream that misses more than a quarter of its bits fails the bench. Four words suffice because all 32 bits must match one start of PRBS7. The shortest measurement holds four rising clk_2g crossings after 1 ns, and an earlier word can still be wrong. The handoff margins are `lane.handoff_margins` on each of the four `cml2cmos` outputs against both clk_2g edges, worst of the four.
+
+## Run cost
+
+A corner costs 150 to 190 CPU seconds, about 30 to 50 in the calibration and 120 to 150 in the measurement. Both transients bound the time step at 2 ps. The operating points take about a fifth of the total. The runs below are under `build/runs/clockfast/`.
+
+| Change | Effect | Runs |
+|---|---|---|
+| Save only the probed nodes | the calibration deck of the former bench took 34.0 CPU s instead of 39.1 | `speed/cal-save`, `speed/cal-base` |
+| Bound the step at 2 ps instead of 1 ps | 9,821 Newton iterations in the measurement instead of 13,832, with the centre error 0.03 ps and every edge and flip within 0.06 ps of the 1 ps run | `steps/main-2p`, `steps/main-1p` |
+| Smooth sources | 8,140 iterations instead of 9,821 and 146 CPU s instead of 194, with the centre error 0.12 ps and every flip within 0.35 ps | `steps/main-smooth-2p`, `steps/main-2p` |
+| A coarse sweep in the calibration and ten fine periods | a measurement of 3.02 to 3.15 ns instead of 5.76 ns | `final-tt` |
+
+A 3 ps bound took 8,615 iterations and moved the real edges by 0.1 ps (`steps/main-3p`), so the bench keeps 2 ps, as the lane does. The operating point was left to ngspice's own sequence. Source stepping alone and a transient operating point over 5 to 20 ns ran to NaN after 630 to 725 CPU s (`speed/op-src`, `speed/op-optran-c`, `speed/op-optran-d`). A transient operating point over 0.3 to 1 ns left nbias at 0.04 to 0.11 V against 0.345 V (`speed/op-optran-a`, `speed/op-optran-b`). Nodesets from the calibration's operating point saved a fifth of the iterations but not CPU time (`speed/op-main-nodeset`).
 
 ## Running it
 
@@ -56,10 +79,10 @@ Slicer a's eight CMOS 1:2 outputs are read at every rising clk_2g crossing after
 |---|---|
 | `build/venv/bin/python -m wespa.clock_bench --corner ss` | runs the bench in `build/runs/clock-ss` (or `--folder`, or `$SIGNOFF_DIR`), with `--wirescale 2` for doubled wires |
 | `make clock CORNER=ss` | the same |
-| `signoff sim signoff/wespa.toml clock --corner ss` | the same through sign-off, once the bench is in the configuration |
+| `signoff sim signoff/wespa.toml clock --corner ss` | the same through sign-off |
 | `build/venv/bin/python -m pytest -q tests/test_clock_bench.py` | the stimulus, the calibration, the measurements and a behavioural slice against known answers, about 3 s |
 
-Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it takes the header from `$SIGNOFF_HEADER`, the cells from `$SIGNOFF_NETLIST` and the supply from `$SIGNOFF_VDD`. It exits non-zero when ngspice fails or stops early, when a waveform is missing or garbled, when an edge, a crossing or an alignment is missing, when the flip is not bracketed by three decisions on each side or is wider than 2 ps, and when a bench clock is unlike the trunk.
+Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it takes the header from `$SIGNOFF_HEADER`, the cells from `$SIGNOFF_NETLIST` and the supply from `$SIGNOFF_VDD`. It exits non-zero when ngspice fails or stops early, when a waveform is missing or garbled, when an edge, a crossing or an alignment is missing, when the calibration's sweep misses the flip, when the flip is not bracketed by three decisions on each side or is wider than 2 ps, and when a bench clock is unlike the trunk.
 
 | Figure | Meaning |
 |---|---|
@@ -77,63 +100,74 @@ Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it
 | `cmos_setup_ps`, `cmos_hold_ps` | worst handoff margins into the CMOS 1:2 |
 | `trunk_swing_v`, `trunk_edge_ps`, `bench_b_swing_v` and the like | single-ended swing and 20% to 80% edge of the trunk and of each bench clock |
 | `rscale`, `cscale`, `wirescale` | the corner's scales, read from the header |
-| `bench_delay_ps`, `vernier_start_ps` | the bench clocks' delay in the calibration, and the vernier's first source crossing |
-| `transient_runs`, `calibration_ns`, `transient_ns`, `cpu_seconds` | two transients at a 1 ps step, their lengths, and the CPU time of the whole bench |
+| `bench_delay_ps`, `calibration_flip_ps`, `vernier_start_ps` | the bench clocks' delay and the coarse flip from the calibration, and the vernier's first source crossing |
+| `transient_runs`, `calibration_ns`, `transient_ns` | the two transients and their lengths |
+| `calibration_cpu_seconds`, `transient_cpu_seconds`, `cpu_seconds` | CPU time of ngspice in each transient and in both, from `getrusage` of the child processes |
 
 ## Results
 
-Every figure comes from the schematic. The run folders are under `build/runs/clockbench/`. `head-tt-final` and `signoff-ss` ran on the committed circuits, the second through `signoff sim` with the bench added to a private copy of the configuration. `present2-tt` ran on the working tree with the clock path on PMOS loads, not yet committed, and `fault2-tt` on a copy of that tree with `tests/faults/clock_path_phase.patch` applied.
+Every figure comes from the schematic at commit e59ee2c, run on a copy of its tree. The run folders are under `build/runs/clockfast/`. `reference-tt` ran the former bench, a calibration at one phase and 20 periods of 1 ps at a 1 ps step, with its vernier widened to 40 periods so that it reached the flip. `fault-tt` ran on a copy of the tree with the chain's first minimum buffer on the divider's Q pair, the change that `tests/faults/clock_path_phase.patch` makes. Three benches ran side by side on a shared machine, so the CPU seconds include some contention.
 
-| Figure | `head-tt-final` | `signoff-ss` | `present2-tt` | `fault2-tt` |
-|---|---|---|---|---|
-| `centre_error_ps` (the specification's 15 ps) | 2.40, met | 14.11, met | 1.77, met | 62.50, not met |
-| `centre_error_signed_ps` | +2.40 | +14.11 | +1.77 | -62.50 |
-| `centre_rising_ps`, `centre_falling_ps` | 70.40, 69.88 | 66.22, 66.52 | 70.57, 70.79 | 70.51, 70.85 |
-| `clock_rising_ps`, `clock_falling_ps` | 72.29, 72.26 | 80.32, 80.30 | 72.29, 72.23 | 7.89, 7.89 |
-| `window_ps` | 124.7 | 124.6 | 124.7 | 124.6 |
-| `flip_old_rising_ps`, `flip_new_rising_ps` | 0.65, 1.18 | -3.75, -2.25 | 0.53, 1.07 | 0.52, 1.06 |
-| `flip_old_falling_ps`, `flip_new_falling_ps` | -0.23, 1.02 | -3.05, -2.35 | 0.87, 1.16 | 0.98, 1.27 |
-| `data_spread_ps` | 0.25 | 0.39 | 0.27 | 0.38 |
-| `symbol_errors` of `bits_checked` | 0 of 80 | 0 of 72 | 0 of 72 | 0 of 72 |
-| `cmos_setup_ps`, `cmos_hold_ps` | 112.4, 137.3 | 122.6, 123.8 | 116.7, 131.2 | 51.4, 193.6 |
-| `trunk_swing_v`, `bench_b_swing_v` | 0.318, 0.317 | 0.274, 0.273 | 0.317, 0.316 | 0.316, 0.316 |
-| `trunk_edge_ps`, `bench_b_edge_ps` | 12.83, 13.40 | 16.91, 17.62 | 11.70, 11.85 | 11.75, 11.85 |
-| `bench_delay_ps`, `vernier_start_ps` | 26.94, 108.0 | 29.83, 105.5 | 21.04, 115.0 | 21.03, 115.0 |
-| `cpu_seconds` | 530 | 441 | 597 | 598 |
+| Figure | `reference-tt` | `final-tt` |
+|---|---|---|
+| `centre_error_ps` (the specification's 15 ps) | 8.06, met | 8.21, met |
+| `centre_rising_ps`, `centre_falling_ps` | 85.49, 85.33 | 85.51, 85.64 |
+| `clock_rising_ps`, `clock_falling_ps` | 77.47, 77.42 | 77.52, 77.48 |
+| `flip_old_rising_ps`, `flip_new_rising_ps` | 6.25, 7.01 | 6.17, 7.09 |
+| `flip_old_falling_ps`, `flip_new_falling_ps` | 5.96, 6.97 | 6.43, 7.08 |
+| `decisions_rising`, `decisions_falling` | 76, 85 | 19, 21 |
+| `window_ps`, `data_spread_ps` | 123.7, 1.30 | 123.7, 1.29 |
+| `symbol_errors` of `bits_checked` | 0 of 160 | 0 of 32 |
+| `cmos_setup_ps`, `cmos_hold_ps` | 104.1, 142.5 | 104.3, 142.5 |
+| `trunk_edge_ps`, `bench_b_edge_ps` | 11.08, 11.17 | 11.18, 11.27 |
+| `calibration_ns`, `transient_ns` | 0.996, 10.773 | 1.562, 3.055 |
+| `cpu_seconds` | 1125 | 164 |
 
-The window is nearly the whole 125 ps bit, because the sampler releases its outputs on the 8 GHz trunk and slicer a's data crossings spread by under 0.4 ps. The centre therefore sits half a bit after the sampler's clock-to-Q plus the flip, about 70 ps after the rising 8 GHz edge at tt and 66 ps at ss, where the 4 GHz stages take the data about 4 ps later against their clock crossing.
+| Figure | `final-ss` | `final-ff` | `final-ss_low_rc` | `final-ss_cold` | `final-ff_hot_low` | `final-ff_high_rc` | `final-ss-wires2x` | `fault-tt` |
+|---|---|---|---|---|---|---|---|---|
+| `centre_error_ps` (15 ps) | 7.41, met | 7.56, met | 5.83, met | 8.36, met | 9.73, met | 10.21, met | 4.93, met | 52.83, not met |
+| `centre_error_signed_ps` | -7.41 | -7.56 | -5.83 | -8.36 | -9.73 | -10.21 | -4.93 | +52.83 |
+| `centre_rising_ps`, `centre_falling_ps` | 88.04, 88.45 | 82.69, 83.00 | 82.01, 81.99 | 86.55, 86.25 | 83.08, 83.39 | 89.58, 89.77 | 89.24, 89.44 | 85.58, 85.50 |
+| `clock_rising_ps`, `clock_falling_ps` | 81.10, 81.06 | 75.56, 75.52 | 76.25, 76.20 | 78.25, 78.20 | 73.78, 73.71 | 79.75, 79.73 | 84.56, 84.54 | 13.25, 13.30 |
+| `flip_old_rising_ps`, `flip_new_rising_ps` | 6.57, 7.00 | 5.29, 6.71 | 3.97, 4.95 | 6.70, 7.24 | 4.52, 5.86 | 8.38, 9.69 | 7.00, 7.18 | 6.59, 7.21 |
+| `flip_old_falling_ps`, `flip_new_falling_ps` | 6.84, 7.55 | 5.70, 6.90 | 4.01, 4.89 | 6.12, 7.23 | 4.94, 6.07 | 8.86, 9.58 | 7.25, 7.32 | 6.39, 7.26 |
+| `calibration_flip_ps` | 6.78 | 7.49 | 4.70 | 7.90 | 6.78 | 10.12 | 6.08 | 7.02 |
+| `window_ps`, `data_spread_ps` | 123.6, 1.36 | 124.0, 1.04 | 124.2, 0.81 | 123.7, 1.33 | 123.9, 1.12 | 123.1, 1.91 | 123.6, 1.42 | 123.2, 1.78 |
+| `symbol_errors` of `bits_checked` | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 | 0 of 32 |
+| `cmos_setup_ps`, `cmos_hold_ps` | 116.1, 131.9 | 96.6, 148.6 | 120.3, 127.8 | 114.0, 135.3 | 103.0, 142.9 | 90.4, 154.7 | 129.0, 119.4 | 41.7, 205.2 |
+| `trunk_swing_v`, `bench_b_swing_v` | 0.352, 0.353 | 0.415, 0.415 | 0.327, 0.327 | 0.369, 0.368 | 0.351, 0.352 | 0.424, 0.424 | 0.352, 0.352 | 0.387, 0.386 |
+| `trunk_edge_ps`, `bench_b_edge_ps` | 13.89, 14.24 | 8.97, 9.04 | 12.00, 12.31 | 11.29, 11.33 | 11.70, 11.83 | 11.67, 11.83 | 14.90, 15.33 | 11.23, 11.27 |
+| `bench_delay_ps`, `vernier_start_ps` | 30.53, 132.4 | 25.70, 132.5 | 25.42, 130.1 | 29.38, 132.3 | 26.18, 132.4 | 30.82, 135.5 | 31.72, 132.3 | 27.84, 132.4 |
+| `calibration_cpu_seconds`, `transient_cpu_seconds` | 28, 122 | 33, 134 | 43, 138 | 48, 141 | 49, 133 | 41, 147 | 38, 129 | 38, 131 |
+| `cpu_seconds` | 150 | 166 | 182 | 189 | 181 | 188 | 166 | 169 |
 
-The fault feeds the chain from the divider's Q pair, which moves every 4 GHz edge by 64.4 ps onto the data crossings of the 4 GHz stages, so the distance reads half a bit and its sign means nothing. The faulted slice still decided all 72 bits right at tt, because its edges sit within a fraction of a picosecond of the window's edge, so the lane's bit count alone would not show this slip. The handoff into the CMOS 1:2 loses its setup to 51.4 ps.
+At tt the centre error, the centres and the real edges lie within 0.31 ps of the former bench's, and the flips' brackets overlap. The real clock sits 5 to 10 ps before the centre at every corner and crossing. The window is nearly the whole 125 ps bit, because the sampler releases its outputs on the 8 GHz trunk and slicer a's data crossings spread by under 2 ps. The flip itself moves from 4 ps of lead at ss_low_rc to 10 ps at ff_high_rc, and the calibration's coarse flip fell within 1.5 ps of the middle of the measured one in every run.
 
-A reduced copy of the deck measured the data and the flip against the sampler's load (run `loadcheck-tt`). It left no stages on slicer a's sampler, one on slicer b's and two on slicer c's, and ran both bench clocks on one vernier of 0.5 ps a period. It was made with the first bench clocks, a replica fed by its source through 5.25 kohm.
-
-| Stages on the sampler output | Data after the rising 8 GHz edge (ps) | 20% to 80% data edge (ps) | Flip between (ps of lead) |
-|---|---|---|---|
-| 0 | 5.95 to 6.20 | 6.57 | |
-| 1 | 6.74 to 7.14 | 7.55 | 0.86 and 1.17 |
-| 2 | 7.55 to 7.97 | 8.72 | 0.58 and 1.31 |
+The fault moves every 4 GHz edge by 64 ps, so the distance reads 52.8 ps. The faulted slice still decided all 32 bits right, because its edges sit about 9 ps inside the window's edge, so the lane's bit count alone would not show this slip. The handoff into the CMOS 1:2 loses its setup to 41.7 ps.
 
 ## Limits
 
 The bench runs without mismatch, so the timing budget's 2 ps for the divider's and chain's mismatch is not in these figures.
 
-The 72 to 80 bits checked prove no error rate. The window is found from 78 decisions that had a data crossing near them and from slicer a's data crossings in the same run, so a pattern that is not in those 5.8 ns is not in the window.
+The 32 bits checked prove no error rate. The window is found from 40 decisions that had a data crossing near them and from slicer a's data crossings in the same run, so a pattern that is not in those 3 ns is not in the window.
 
-The flip is known only to the gap between its last old and first new decision, which was 0.3 to 1.2 ps in these runs. The bench fails when that gap exceeds 2 ps.
+The flip is known only to the gap between its last old and first new decision, which was 0.07 to 1.4 ps in these runs. The bench fails when that gap exceeds 2 ps. The fine vernier spans 10.5 ps, so a coarse flip more than about 3 ps from the measured one leaves fewer than three decisions on one side, and the bench then fails rather than report.
 
 clk_2g carries no capture registers, so its edges are faster than in the lane, and `cmos_setup_ps` and `cmos_hold_ps` differ from the lane's by the registers' clock load.
-
-Only tt and ss were run on the committed circuits, and tt on the working tree. ff, the crossings and doubled wires have not been run. On the working tree the bench took 597 CPU seconds at tt, near the 10 CPU minutes that it is meant to take.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The first deck stopped at `unknown subckt clock_load_bias`. | It included the lane's list of leaves, which does not hold a leaf that the clock path had gained. | Standalone runs include every leaf file in `circuits/`, and sign-off runs the cells that the bench lists. |
-| A first sweep of 5 ps a period over a whole bit (run `explore-tt`) left the rising flip between -0.45 and 1.95 ps of lead, wider than 2 ps. | The step was too coarse for the flip's 1 ps. | Step 1 ps a period over 20 ps about the flip, with the second copy 0.5 ps behind the first. |
-| At ss the bench clocks' edges were 14.6 ps against the trunk's 16.9 ps, and the bench stopped (log `signoff-ss-first.log`). | The bench replica was fed by its source through 5.25 kohm, while the real replica is fed by the chain's last stage, whose edge slows at ss. | Feed each bench replica from a copy of the chain's last stage at a third of its size, on the chain's own bias. |
-| With that stage the vernier at ss put all 38 rising decisions after the flip (log `signoff-ss-second.log`). | The stage adds 12.8 ps to the bench clocks at tt (`head-tt` against `head-tt-final`), and the vernier's place was fixed in source time. | Centre the vernier from a 1 ns calibration run at each corner. |
+| A first sweep of 5 ps a period over a whole bit (run `clockbench/explore-tt`) left the rising flip between -0.45 and 1.95 ps of lead, wider than 2 ps. | The step was too coarse for the flip's 1 ps. | Step 1 ps a period about the flip, with the second copy 0.5 ps behind the first. |
+| At ss the bench clocks' edges were 14.6 ps against the trunk's 16.9 ps, and the bench stopped (log `clockbench/signoff-ss-first.log`). | The bench replica was fed by its source through 5.25 kohm, while the real replica is fed by the chain's last stage, whose edge slows at ss. | Feed each bench replica from a copy of the chain's last stage at a third of its size, on the chain's own bias. |
+| With that stage the vernier at ss put all 38 rising decisions after the flip (log `clockbench/signoff-ss-second.log`). | The stage adds 12.8 ps to the bench clocks at tt, and the vernier's place was fixed in source time. | Centre the vernier from a calibration run at each corner. |
 | A signed centre error would have failed sign-off whenever the clock was early, however close. | Sign-off fails a figure that meets a lone maximum only by being negative. | `centre_error_ps` is the distance, and `centre_error_signed_ps` carries the sign. |
 | The tests passed with the window's ends swapped for a fuzzy flip. | `pytest.approx` allows 1e-12 absolute by default, which is a whole picosecond here. | Every comparison in seconds gives its own tolerance. |
+| On the clock path with PMOS loads (commit 38e5e0e) the former bench put all 38 rising decisions before the flip at tt, their leads running from -13.4 to 5.7 ps (run `clockfast/before-tt`). | The flip had moved from 1 ps to beyond 5.7 ps of lead, and the calibration, which assumed 1 ps, read the copies' data 4 ps earlier than the measurement did, because its deck left out slicer b's and c's trunk stages. | The calibration keeps those stages and finds the flip itself with a coarse sweep. |
+| The measurement at ss found no operating point: gmin stepping, source stepping and the transient operating point failed with trouble at node iref (run `clockfast/attempts/final-ss`). | It began once the sources were smooth. The same deck with PWL sources converged, and so did the smooth one with 1 Gohm on every node (`speed/op-ss-pwl`, `speed/op-ss-rshunt`). | Give every node 1 Gohm to ground, as the lane does. At tt the centre error moved by 0.03 ps (`attempts/final-tt` against `final-tt`). |
+| The word read at 0.61 ns had one stream wrong (run `clockfast/new2-tt`). | The CMOS 1:2 had not yet received settled data. | Read words after 1 ns, which the shortest measurement still fills with four. |
+| `tests/faults/clock_path_phase.patch` no longer applies to `clockpath.sp`. | Its context lines give the chain's last stage as size 14 with 5 fins a unit, which e59ee2c changed. | The fault run made the patch's one-line change by hand on its copy of the tree. |
 
-The runs `head-tt`, `present-tt` and `fault-tt` were made with the first bench clocks and a fixed vernier, before these fixes. They gave 2.25, 11.10 and 53.48 ps.
+The runs `clockbench/head-tt`, `present-tt` and `fault-tt` were made with the first bench clocks and a fixed vernier, and `clockbench/head-tt-final`, `signoff-ss`, `present2-tt` and `fault2-tt` with the former bench on earlier circuits. They gave 2.25, 11.10, 53.48, 2.40, 14.11, 1.77 and 62.50 ps.
