@@ -141,9 +141,28 @@ Every figure comes from the schematic at commit e59ee2c, run on a copy of its tr
 | `calibration_cpu_seconds`, `transient_cpu_seconds` | 28, 122 | 33, 134 | 43, 138 | 48, 141 | 49, 133 | 41, 147 | 38, 129 | 38, 131 |
 | `cpu_seconds` | 150 | 166 | 182 | 189 | 181 | 188 | 166 | 169 |
 
-At tt the centre error, the centres and the real edges lie within 0.31 ps of the former bench's, and the flips' brackets overlap. The real clock sits 5 to 10 ps before the centre at every corner and crossing. The window is nearly the whole 125 ps bit, because the sampler releases its outputs on the 8 GHz trunk and slicer a's data crossings spread by under 2 ps. The flip itself moves from 4 ps of lead at ss_low_rc to 10 ps at ff_high_rc, and the calibration's coarse flip fell within 1.5 ps of the middle of the measured one in every run.
+At tt the centre error, the centres and the real edges lie within 0.31 ps of the former bench's, and the flips' brackets overlap. On these netlists the real clock sits 5 to 10 ps before the centre at every corner and crossing, which the trim below takes out. The window is nearly the whole 125 ps bit, because the sampler releases its outputs on the 8 GHz trunk and slicer a's data crossings spread by under 2 ps. The flip itself moves from 4 ps of lead at ss_low_rc to 10 ps at ff_high_rc, and the calibration's coarse flip fell within 1.5 ps of the middle of the measured one in every run.
 
 The fault moves every 4 GHz edge by 64 ps, so the distance reads 52.8 ps. The faulted slice still decided all 32 bits right, because its edges sit about 9 ps inside the window's edge, so the lane's bit count alone would not show this slip. The handoff into the CMOS 1:2 loses its setup to 41.7 ps.
+
+### With the chain trimmed
+
+The chain's first stage then took 27 fins a unit in place of 15, which adds 8.15 ps to the chain at tt (see the CML clock blocks' note). The bench ran once more at every corner and crossing and at ss with doubled wires on the trimmed netlists, up to eight benches side by side.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | ss, wires 2x |
+|---|---|---|---|---|---|---|---|---|---|
+| run folder | | `clock-tt` | `clock-ss` | `clock-ff` | `clock-ss_cold` | `clock-ff_hot_low` | `clock-ss_low_rc` | `clock-ff_high_rc` | `clock-ss-wires2` |
+| `centre_error_ps` | 15 | 0.15 | 0.97 | 1.06 | 0.44 | 2.19 | 2.06 | 1.93 | 3.46 |
+| `centre_error_signed_ps` |  | +0.15 | +0.97 | +1.06 | -0.44 | -2.19 | +2.06 | -1.93 | +3.46 |
+| `window_ps` |  | 123.6 | 123.6 | 123.9 | 123.6 | 123.8 | 124.1 | 123.0 | 123.5 |
+| `symbol_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `bits_checked` |  | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| `cmos_setup_ps` |  | 96.0 | 108.0 | 88.2 | 105.9 | 95.3 | 112.3 | 82.0 | 121.2 |
+| `cmos_hold_ps` |  | 151.0 | 140.2 | 156.8 | 143.6 | 150.7 | 135.8 | 163.2 | 127.4 |
+| `trunk_edge_ps` |  | 11.14 | 13.86 | 8.93 | 11.26 | 11.68 | 12.05 | 11.64 | 14.88 |
+| `cpu_seconds` |  | 194 | 183 | 212 | 205 | 186 | 183 | 221 | 182 |
+
+The 4 GHz edge now lies within 3.5 ps of the centre at every point, and within 2.2 ps at every corner and crossing. The fault, run on a copy of the tree with the regenerated patch applied (`clock-fault-tt`), reads 61.04 ps, and the CMOS 1:2 keeps only 29.1 ps of setup there.
 
 ## Limits
 
@@ -168,6 +187,6 @@ clk_2g carries no capture registers, so its edges are faster than in the lane, a
 | On the clock path with PMOS loads (commit 38e5e0e) the former bench put all 38 rising decisions before the flip at tt, their leads running from -13.4 to 5.7 ps (run `clockfast/before-tt`). | The flip had moved from 1 ps to beyond 5.7 ps of lead, and the calibration, which assumed 1 ps, read the copies' data 4 ps earlier than the measurement did, because its deck left out slicer b's and c's trunk stages. | The calibration keeps those stages and finds the flip itself with a coarse sweep. |
 | The measurement at ss found no operating point: gmin stepping, source stepping and the transient operating point failed with trouble at node iref (run `clockfast/attempts/final-ss`). | It began once the sources were smooth. The same deck with PWL sources converged, and so did the smooth one with 1 Gohm on every node (`speed/op-ss-pwl`, `speed/op-ss-rshunt`). | Give every node 1 Gohm to ground, as the lane does. At tt the centre error moved by 0.03 ps (`attempts/final-tt` against `final-tt`). |
 | The word read at 0.61 ns had one stream wrong (run `clockfast/new2-tt`). | The CMOS 1:2 had not yet received settled data. | Read words after 1 ns, which the shortest measurement still fills with four. |
-| `tests/faults/clock_path_phase.patch` no longer applies to `clockpath.sp`. | Its context lines give the chain's last stage as size 14 with 5 fins a unit, which e59ee2c changed. | The fault run made the patch's one-line change by hand on its copy of the tree. |
+| `tests/faults/clock_path_phase.patch` no longer applies to `clockpath.sp`. | Its context lines give the chain's last stage as size 14 with 5 fins a unit, which e59ee2c changed. | The fault run made the patch's one-line change by hand on its copy of the tree, and the patch was then regenerated against the trimmed netlist. |
 
 The runs `clockbench/head-tt`, `present-tt` and `fault-tt` were made with the first bench clocks and a fixed vernier, and `clockbench/head-tt-final`, `signoff-ss`, `present2-tt` and `fault2-tt` with the former bench on earlier circuits. They gave 2.25, 11.10, 53.48, 2.40, 14.11, 1.77 and 62.50 ps.

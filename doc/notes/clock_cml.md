@@ -42,7 +42,7 @@ I toggles after each rising edge of the 8 GHz clock and Q after each falling edg
 | chain | 6 | 48 | 8.6 |
 | chain | 14 | 70 | 4.1 |
 
-The table comes from the chain with a last stage of 14 units of 5 fins. That stage is now 17 units of 4 fins, which took 0.58 ps off the chain delay at tt (`clockchain-tt`).
+The table comes from the chain with a first stage of 15 fins a unit and a last stage of 14 units of 5 fins. The first stage now has 27 fins a unit and the last stage is 17 units of 4 fins, and the chain delay at tt is 71.00 ps (`clockchain-tt`).
 
 The first three stages make the delay with large pairs on little current. The last two step up on small pairs, so that the chain drives `cq_replica` with edges under 15 ps. The second minimum buffer loads I as much as the first, and the pair fins were trimmed with it in place. You trim the delay by about 0.7 ps for each fin a unit of `pairfins` in the first chain stage (`dev/R-tt`, `dev/R2-tt`).
 
@@ -72,28 +72,28 @@ Run the bench with `build/venv/bin/python -m wespa.deck benches/clockchain.sp --
 
 ## Results
 
-All figures come from the schematic, one run of `benches/clockchain.sp` a corner with the netlists as committed.
+All figures come from the schematic, one run of `benches/clockchain.sp` a corner with the netlists as committed, the chain trimmed to the clock bench's centre.
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | ss, wires 2x |
 |---|---|---|---|---|---|---|---|---|---|
 | run folder | | `clockchain-tt` | `clockchain-ss` | `clockchain-ff` | `clockchain-ss_cold` | `clockchain-ff_hot_low` | `clockchain-ss_low_rc` | `clockchain-ff_high_rc` | `clockchain-ss-wires2` |
-| `chain_delay_ps` | 62.5 at tt, tt +/- 5 | 62.85 | 64.48 | 62.40 | 62.47 | 59.93 | 62.12 | 64.01 | 67.01 |
+| `chain_delay_ps` | tt +/- 5 | 71.00 | 72.36 | 70.57 | 70.50 | 67.41 | 69.89 | 72.19 | 74.64 |
 | `trunk_swing_ratio` | 0.47 | 0.524 | 0.536 | 0.509 | 0.570 | 0.490 | 0.507 | 0.512 | 0.534 |
-| `trunk_edge_ps` | 15 | 11.6 | 12.2 | 10.3 | 12.1 | 10.4 | 10.1 | 13.4 | 14.3 |
-| `chain_swing_ratio` | 0.47 | 0.546 | 0.566 | 0.526 | 0.580 | 0.524 | 0.567 | 0.522 | 0.565 |
-| `chain_edge_ps` | 15 | 12.0 | 13.9 | 10.4 | 10.3 | 14.0 | 12.9 | 12.9 | 14.3 |
-| `clock4_swing_ratio` | 0.47 | 0.552 | 0.529 | 0.566 | 0.555 | 0.528 | 0.491 | 0.577 | 0.529 |
-| `clock4_edge_ps` | 15 | 10.4 | 13.2 | 8.4 | 10.8 | 10.9 | 11.7 | 10.9 | 14.1 |
-| `clock_swing_ratio` | 0.47 | 0.524 | 0.529 | 0.509 | 0.555 | 0.490 | 0.491 | 0.512 | 0.529 |
-| `clock_edge_ps` | 15 | 12.0 | 13.9 | 10.4 | 12.1 | 14.0 | 12.9 | 13.4 | 14.3 |
-| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 96.0 | 31.0 | 139.0 | 67.2 | 27.6 | 25.1 | 138.7 | 31.0 |
+| `trunk_edge_ps` | 15 | 11.6 | 12.2 | 10.3 | 12.2 | 10.4 | 10.1 | 13.4 | 14.3 |
+| `chain_swing_ratio` | 0.47 | 0.544 | 0.564 | 0.523 | 0.578 | 0.521 | 0.566 | 0.520 | 0.564 |
+| `chain_edge_ps` | 15 | 12.2 | 14.7 | 10.4 | 10.5 | 14.6 | 13.7 | 13.0 | 15.1 |
+| `clock4_swing_ratio` | 0.47 | 0.552 | 0.529 | 0.565 | 0.555 | 0.528 | 0.491 | 0.577 | 0.528 |
+| `clock4_edge_ps` | 15 | 10.4 | 13.2 | 8.4 | 10.7 | 10.9 | 11.8 | 10.9 | 14.0 |
+| `clock_swing_ratio` | 0.47 | 0.524 | 0.529 | 0.509 | 0.555 | 0.490 | 0.491 | 0.512 | 0.528 |
+| `clock_edge_ps` | 15 | 12.2 | 14.7 | 10.4 | 12.2 | 14.6 | 13.7 | 13.4 | 15.1 |
+| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 96.0 | 31.0 | 131.1 | 67.2 | 27.6 | 25.5 | 130.6 | 31.0 |
 | `replica_saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 91.1 | 53.5 | 128.2 | 64.2 | 74.9 | 29.6 | 96.7 | 53.5 |
-| `clock4_delay_ps` |  | 77.19 | 80.85 | 75.20 | 78.10 | 73.30 | 75.88 | 79.37 | 84.21 |
-| `clockpath_supply_ma` |  | 6.396 | 5.628 | 7.347 | 5.614 | 6.919 | 6.463 | 6.152 | 5.646 |
-| `duty_error_ps` |  | 0.00 | -0.06 | -0.05 | -0.04 | -0.03 | -0.03 | -0.04 | 0.03 |
-| `q_to_i_ps` |  | 65.75 | 65.89 | 65.69 | 65.37 | 66.02 | 65.64 | 65.92 | 65.76 |
+| `clock4_delay_ps` |  | 85.34 | 88.74 | 83.37 | 86.12 | 80.79 | 83.68 | 87.55 | 91.86 |
+| `clockpath_supply_ma` |  | 6.397 | 5.629 | 7.348 | 5.615 | 6.920 | 6.464 | 6.153 | 5.647 |
+| `duty_error_ps` |  | 0.01 | -0.05 | -0.02 | -0.02 | -0.05 | -0.03 | 0.01 | 0.01 |
+| `q_to_i_ps` |  | 65.61 | 65.75 | 65.56 | 65.27 | 65.87 | 65.44 | 65.79 | 65.63 |
 
-The chain delay spreads from 2.92 ps below its tt value at ff_hot_low to 1.63 ps above it at ss, inside the timing budget's +/-5 ps, and doubled wires at ss add 4.16 ps. Every clock that drives a coupled latch or the divider swings at least 0.490 VDD with edges of 14.3 ps or less at every corner and crossing, and every saturated device of these blocks and of `cq_replica` keeps at least 25.1 mV. The clock path with `cq_replica`, `cml2cmos` and `div2_cmos` draws 6.396 mA at tt.
+The chain delay spreads from 3.59 ps below its tt value at ff_hot_low to 1.35 ps above it at ss, inside the timing budget's +/-5 ps, and doubled wires at ss add 2.28 ps to the ss value. Every clock that drives a coupled latch or the divider swings at least 0.490 VDD with edges of 14.7 ps or less at every corner and crossing, the slowest being the chain output at ss. With doubled wires at ss that edge reaches 15.1 ps. Every saturated device of these blocks and of `cq_replica` keeps at least 25.5 mV. The clock path with `cq_replica`, `cml2cmos` and `div2_cmos` draws 6.397 mA at tt.
 
 ## Limits
 
@@ -117,3 +117,4 @@ No mismatch is simulated, so the duty error and the quadrature are ideal here.
 | The chain output fell in 16.3 ps at ff_hot_low with a last stage of size 10 (`dev/H-ff_hot_low`), and in 15.9 ps with size 16 (`dev/bench4-ff_hot_low`). | Its input, the size-4 stage on 12-fin pairs, was slow, and a larger last stage loaded it more. | Make the third stage size 6 on 8-fin pairs (`dev/R2-*`). |
 | `ckbuf_cml` and the last chain stage kept only 20.3 mV at ss_low_rc (`dev/bench2-ss_low_rc`). | The 150-fin input pair needed 0.47 V of gate drive at ss, and the last stage's 4-fin pairs ran dense. | Widen the `ckbuf_cml` pair to 180 fins and the last stage to 5 fins a unit, which gives 30.6 mV. |
 | The chain output rose in 15.3 ps at ss, 15.9 ps at ff_high_rc and 15.7 ps at ff_hot_low (`cc-ss`, `crossings/clockchain-ff_high_rc`, `crossings/clockchain-ff_hot_low`). | The rebuilt `cq_replica` loads the chain with 24-fin read pairs a unit, three times the first lane's load, and the last stage's own 5-fin pairs added to it. | Make the last stage 17 units of 4 fins, which gives 13.9 ps at ss and 12.9 ps at ff_high_rc and keeps 25.1 mV of saturation margin at ss_low_rc (`clockchain-ss_low_rc`). 17 units of 5 fins gave 15.1 ps at ss, and 16 units behind a third stage of 7 gave 14.9 ps (`ccvar/a-*`, `ccvar/b-*`, `ccvar/c-*`). |
+| The clock bench found the 4 GHz edge 4.9 to 10.2 ps before the centre of the 1:2 data at every corner and crossing (`clockfast/final-*`). | The rebuilt coupled latches need their data about 6.6 ps before the clock edge, where the first ones needed about 1 ps, and nothing had moved the chain with them. | Trim the first chain stage from 15 to 27 fins a unit, which adds 8.15 ps at tt (`clockchain-tt`) and leaves the edge within 3.5 ps of the centre everywhere (`clock-*`). A faster third stage of 7 units took only 0.14 ps off the chain's edge at ss and was not kept (`ccvar/h-*`). |
