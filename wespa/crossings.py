@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import pathlib
 import subprocess
 import sys
@@ -47,8 +48,19 @@ def run_bench(bench, crossing, top):
     figures = {key: f"{value:.4g}" for key, value in deck.figures(result.stdout).items()}
     status = "ran" if result.returncode == 0 and figures else "FAILED TO RUN"
     print(f"{bench} at {crossing}: {status}", flush=True)
-    return {"bench": bench, "crossing": crossing, "exit": result.returncode, "figures": figures,
-            "tail": text.strip().splitlines()[-3:]}
+    outcome = {"bench": bench, "crossing": crossing, "exit": result.returncode, "figures": figures,
+               "tail": text.strip().splitlines()[-3:]}
+    (folder / "outcome.json").write_text(json.dumps(outcome, indent=1) + "\n")
+    return outcome
+
+
+def kept_outcome(bench, crossing, top):
+    """Return the outcome of an earlier run of one bench at one crossing, or None."""
+    path = top / f"{bench}-{crossing}" / "outcome.json"
+    if not path.exists():
+        return None
+    print(f"keeping {bench} at {crossing} from {path.parent}", flush=True)
+    return json.loads(path.read_text())
 
 
 def report(results, crossings):
@@ -88,11 +100,19 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", choices=sorted(corners.CROSSINGS))
     parser.add_argument("--folder", default=str(ROOT / "build" / "runs" / "crossings"))
     parser.add_argument("--write", help="write the Markdown results here")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the outcomes of earlier runs of the benches that --bench leaves out")
     args = parser.parse_args(argv)
     crossings = args.crossing or list(corners.CROSSINGS)
     benches = [bench for _, bench, _ in BLOCK_BENCHES if not args.bench or bench in args.bench]
     top = pathlib.Path(args.folder).resolve()
     results = {}
+    if args.keep:
+        for _, bench, _ in BLOCK_BENCHES:
+            for crossing in crossings:
+                outcome = None if bench in benches else kept_outcome(bench, crossing, top)
+                if outcome is not None:
+                    results.setdefault(bench, []).append(outcome)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_bench, bench, crossing, top) for bench in benches for crossing in crossings]
         for future in concurrent.futures.as_completed(futures):

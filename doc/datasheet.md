@@ -17,19 +17,25 @@ wespa receives 32 Gb/s PAM4 at 16 GBd from a pad pair and delivers 24 deserializ
 
 ## Lane
 
-The lane's figures, with the model's beside them, are in the results table of the README, from the lane runs `lane-tt` and `lane-ss`. The slice draws 18.31 mA at tt, or 0.401 pJ/bit, and carries 127 PAM4 symbols with no error at tt and ss at the codes that the logic found on the model.
+The lane's figures, with the model's beside them, are in the results table of the README, from the lane runs `lane-tt`, `wires2x/lane-ss-wires1x` and `lane-ff`. The slice draws 19.84 mA at tt, or 0.434 pJ/bit, and carries 127 PAM4 symbols with no error at tt, ss and ff at the codes that the logic found on the model, and at ss with every wire load doubled.
 
 ## Blocks
 
 | Block | Figure | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| `ctle` | boost at 8 GHz over DC, code 7 (dB) | 8.51 | 7.87 | 8.28 | `circuits-ctle-tt`, `-ss`, `-ff` |
-| `preamp` | gain at 8 GHz, threshold +250 mV (dB) | 6.35 | 2.22 | 10.50 | `circuits-preamp-tt`, `-ss`, `-ff` |
-| `offset_dac` | span, code 255 less code 0 (mV) | 865.2 | 843.1 | 876.0 | `circuits-offset_dac-tt`, `-ss`, `-ff` |
-| `offset_dac` | LSB (mV) | 3.39 | 3.31 | 3.44 | same |
-| `demux12_cml` | bit errors at +/-100 mV and +/-15 mV, 76 bits each | 0, 0 | 0, 0 | 0, 0 | `circuits-demux-tt`, `-ss`, `-ff` |
-| `demux12_cml` | worst level a holding odd slave keeps (V) | 0.263 | 0.186 | 0.298 | same |
-| clock chain | 4 GHz trunk delay after the 8 GHz edge (ps) | 72.94 | 81.65 | 64.66 | `circuits-clockchain-tt`, `-ss`, `-ff` |
+| `ctle` | boost at 8 GHz over DC, code 7 (dB) | 9.00 | 8.47 | 8.67 | `ctle-tt`, `-ss`, `-ff` |
+| `ctle` | saturation margin over the PAM4 levels (mV) | 63.3 | 28.8 | 83.2 | same |
+| `preamp` | gain at 8 GHz, threshold +250 mV (dB) | 12.80 | 7.05 | 18.58 | `signoff sim` of `preamp`, in `build/signoff/wespa.sim.preamp/spec/preamp` |
+| `preamp` | saturation margin of the preamp and DAC over the thresholds (mV) | 60.3 | 38.2 | 76.3 | same |
+| `offset_dac` | span, code 255 less code 0 (mV) | 685.7 | 677.6 | 691.9 | `offset_dac-tt`, `-ss`, `-ff` |
+| `offset_dac` | LSB (mV) | 2.69 | 2.66 | 2.71 | same |
+| `offset_dac` | common mode from the CTLE's (mV) | 15.2 | 21.4 | 7.7 | same |
+| `demux12_cml` | bit errors at a large and a small input, 76 bits each | 0, 0 | 0, 0 | 0, 0 | `demux12_cml-tt`, `-ss`, `-ff` |
+| `demux12_cml` | worst level a holding odd slave keeps (V) | 0.277 | 0.254 | 0.296 | same |
+| clock chain | chain delay after the 8 GHz edge (ps) | 71.00 | 72.36 | 70.57 | `clockchain-tt`, `-ss`, `-ff` |
+| clock chain | slowest edge of a clock into a coupled latch or the divider (ps) | 12.2 | 14.7 | 10.4 | same |
+| clock path | 4 GHz clock from the centre of the 1:2 data, signed (ps) | +0.15 | +0.97 | +1.06 | `clock-tt`, `-ss`, `-ff` |
+| `bias_gen` | error of the ncml unit (%) | 0.73 | 0.87 | 1.60 | `bias_gen-tt`, `-ss`, `-ff` |
 | `rx_term` | pads within 20 mV of 0.6 VDD from empty coupling capacitors (ms) | 5.14 | 5.81 | 4.44 | `cm_settling-tt`, `-ss`, `-ff` |
 
-Every block bench biases from `bias_gen` on a 20 uA reference and loads its block with its real next stage. The coupled-latch and CMOS stage benches still take their clocks from ideal sources.
+Every block bench biases from `bias_gen` on a 20 uA reference and loads its block with its real next stage. The coupled-latch bench takes its clocks from the real clock path, and the CMOS stage bench its clock from the real converter and divider. `doc/crossings.md` gives the same benches at the four crossings.

@@ -23,6 +23,17 @@ The lane now runs four steps at its corner: the block simulations, the model bui
 | `lane-ss` | CTLE 2, thresholds 166, 127, 89 | 0 symbol errors of 127, smallest eye 110.2 mV against 107.4 mV from the model (2.49%), 14.99 mA |
 | `lane-ff` | CTLE 3, thresholds 162, 127, 92 | 0 symbol errors of 127, smallest eye 99.1 mV against 99.2 mV from the model (0.07%), 22.61 mA, run from threshold codes stepped from 127 as below |
 
+After the headroom repairs at the crossings and the chain's trim onto the clock bench's centre, every lane starts from codes 127 on a 2 ps step. These runs replaced the rows above, whose folders were reused.
+
+| Run | Codes from the logic | Result |
+|---|---|---|
+| `lane-tt` | CTLE 2, thresholds 166, 127, 88 | 0 symbol errors of 127, smallest eye 83.0 mV against 83.1 mV from the model (0.03%), 19.84 mA, 0.434 pJ/bit |
+| `wires2x/lane-ss-wires1x` | CTLE 2, thresholds 168, 128, 86 | 0 symbol errors of 127, smallest eye 88.7 mV against 86.5 mV from the model (2.51%), 16.89 mA |
+| `wires2x/lane-ss-wires2x` | CTLE 2, thresholds 168, 128, 86 | 0 symbol errors of 127 with every wire load doubled, smallest eye 89.9 mV |
+| `lane-ff` | CTLE 3, thresholds 165, 128, 89 | 0 symbol errors of 127, smallest eye 81.0 mV against 81.0 mV from the model (0.08%), 23.75 mA |
+
+The eyes at the preamp inputs are about 20 mV smaller than before. The CTLE, whose output they are, moved to 210 ohm loads in the headroom repairs, and these runs do not separate that change from the others made at the same time. Every eye stays more than twice the specification's 40 mV.
+
 ## No operating point at ff
 
 The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converged at ff, while at tt on the circuits of that time it failed. The lane therefore holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.
