@@ -70,10 +70,12 @@ Vclockp clockp 0 {vdd}
 Vclockn clockn 0 {0.55*vdd}
 Xsampler outp outn outp outn evenp evenn oddp oddn clockp clockn ncml samplersupply 0 cl_pair size=1
 
-* Give every node 10 Gohm to ground
-* Without it even the first operating point at tt failed, and with 1 Tohm a fresh one
-* at ss, with bias_gen's nodes at NaN. The shunt draws under 0.1 nA.
-.option rshunt=1e10
+* Give every node 1 Gohm to ground
+* Nodes such as the source of the holding latch's read pair, under its off clock switch,
+* are held only by leakage. Without a shunt the first operating point at tt failed, with
+* 10 Gohm a fresh one at ff_high_rc. The shunt draws under 1 nA and moves the DAC
+* output by less than 0.1 mV.
+.option rshunt=1e9
 
 .control
 * Declare the figures in the constant plot, where every analysis can reach them
@@ -180,6 +182,8 @@ while level_index lt 7
 end
 
 * Bound a window 20 mV either side of each DAC output on the CTLE transfer
+* At ss_low_rc the CTLE reaches only about 260 mV, so a window edge beyond the
+* transfer is held at its end.
 echo "preamp bench: CTLE transfer"
 reset
 dc vtransmitter -2 2 20m
@@ -187,21 +191,21 @@ let ctle_out = v(inp) - v(inn)
 let count = length(ctle_out)
 let level_index = 0
 while level_index lt 7
-  let windows_low[level_index] = 9
-  let windows_high[level_index] = 9
+  let windows_low[level_index] = v(transmitter)[0]
+  let windows_high[level_index] = v(transmitter)[count - 1]
   let value = outputs[level_index] - 0.02
-  if (ctle_out[0] lt value) & (ctle_out[count - 1] gt value)
+  if value gt ctle_out[0]
     let index = floor(mean(ctle_out lt value) * count + 0.5) - 1
     let windows_low[level_index] = v(transmitter)[index] + (value - ctle_out[index]) * 0.02 / (ctle_out[index + 1] - ctle_out[index])
   end
   let value = outputs[level_index] + 0.02
-  if (ctle_out[0] lt value) & (ctle_out[count - 1] gt value)
+  if value lt ctle_out[count - 1]
     let index = floor(mean(ctle_out lt value) * count + 0.5) - 1
     let windows_high[level_index] = v(transmitter)[index] + (value - ctle_out[index]) * 0.02 / (ctle_out[index + 1] - ctle_out[index])
   end
-  if (windows_low[level_index] gt 8) | (windows_high[level_index] gt 8)
+  if (outputs[level_index] le ctle_out[0]) | (outputs[level_index] ge ctle_out[count - 1])
     let failures = failures + 1
-    echo "level $&level_index: the CTLE does not reach the window"
+    echo "level $&level_index: the CTLE does not reach the DAC output"
   end
   let level_index = level_index + 1
 end

@@ -23,34 +23,67 @@ d2g + clk_2g -> wespa_logic (last 1:2, Gray decode, PRBS7 checker, searches, bri
 
 ## Results
 
-The lane figures come from the schematic, that is pre-layout ngspice on the ASAP7 models, in the lane runs `lane-tt`, `lane-ss` and `lane-ff` (`make lane CORNER=...`, folders under `build/runs`). Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The model figures come from the model built on that corner's block simulations, in the same runs. The ff eyes at 1e-12 and by peak distortion come from the model bench run `model-ff` (`make model CORNER=ff`). None comes from an extracted layout, since nothing analog is drawn on this kit. The same benches run in `signoff run` at every corner.
+Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane runs are `lane-tt` and `lane-ff` (`make lane CORNER=...`) and, at ss, `wires2x/lane-ss-wires1x` from `make wires2x`, all in `build/runs`. The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The same benches run in `signoff run` at every corner.
 
 | Figure | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Symbol errors after the demux, 127 symbols (254 bits) | schematic | 0 | 0 | 0 | 0 |
 | Preamble errors, last 16 preamble symbols | schematic | | 0 | 0 | 0 |
-| Smallest vertical eye at the preamp inputs (mVppd) | schematic | 40 at ss | 103.4 | 110.2 | 99.1 |
-| Smallest eye width there (UI) | schematic | 0.3 at ss | 0.719 | 0.688 | 0.734 |
-| Same eye from the model, same 127 symbols, codes and phase (mVppd) | model | | 102.9 | 107.4 | 99.2 |
-| Model against transistors on that eye (%) | model, schematic | 20 | 0.45 | 2.49 | 0.07 |
-| Supply current over the compared window (mA) | schematic | | 18.31 | 14.99 | 22.61 |
-| Energy from pads to the CMOS 1:2 outputs (pJ/bit) | schematic | 1.5 at tt | 0.401 | 0.311 | 0.519 |
-| CMOS 1:2 input setup and hold to clk_2g (ps) | schematic | 60 planned | 116, 133 | 128, 118 | 109, 139 |
+| Smallest vertical eye at the preamp inputs (mVppd) | schematic | 40 at ss | 83.0 | 88.7 | 80.9 |
+| Smallest eye width there (UI) | schematic | 0.3 at ss | 0.750 | 0.703 | 0.734 |
+| Same eye from the model, same 127 symbols, codes and phase (mVppd) | model | | 83.1 | 86.5 | 81.0 |
+| Model against transistors on that eye (%) | model, schematic | 20 | 0.03 | 2.51 | 0.08 |
+| Supply current over the compared window (mA) | schematic | | 19.84 | 16.89 | 23.75 |
+| Energy from pads to the CMOS 1:2 outputs (pJ/bit) | schematic | 1.5 at tt | 0.434 | 0.351 | 0.546 |
+| CMOS 1:2 input setup and hold to clk_2g (ps) | schematic | 60 planned | 100, 147 | 114, 135 | 91, 154 |
 | CTLE code found by the logic on the model | model | | 2 | 2 | 3 |
-| Threshold codes found by the logic, upper, middle, lower | model | | 164, 127, 90 | 166, 127, 89 | 162, 127, 92 |
-| Thresholds on transistors at those codes (mV) | schematic | | 126.7, -1.8, -130.2 | 133.0, -1.7, -133.0 | 120.3, -1.8, -123.8 |
-| Model's threshold less the transistors' at those codes, worst (mV) | model, schematic | | 0.00 | 0.02 | 0.00 |
-| Sampling phase chosen by the model, after each symbol's launch (ps) | model | | 449.4 | 443.4 | 450.5 |
-| Smallest eye at a 1e-12 symbol error estimate (mVppd) | model | 16 at ss | 68.3 | 72.7 | 64.9 |
-| Smallest peak-distortion eye (mVppd) | model | | 68.3 | 75.2 | 64.8 |
+| Threshold codes found by the logic, upper, middle, lower | model | | 166, 127, 88 | 168, 128, 86 | 165, 128, 89 |
+| Thresholds on transistors at those codes (mV) | schematic | | 104.5, -1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -105.3 |
+| Model's threshold less the transistors' at those codes, worst (mV) | model, schematic | | 0.00 | 0.00 | 0.00 |
+| Sampling phase chosen by the model, after each symbol's launch (ps) | model | | 450.5 | 437.4 | 449.6 |
+| Smallest eye at a 1e-12 symbol error estimate (mVppd) | model | 16 at ss | 53.4 | 56.1 | 50.4 |
+| Smallest peak-distortion eye (mVppd) | model | | 54.9 | 60.7 | 51.8 |
+| 4 GHz clock from the centre of the 1:2 data, signed, late positive (ps) | schematic | 15 | +0.15 | +0.97 | +1.06 |
+| Error-free window of the 1:2 data on the clock bench (ps) | schematic | | 123.6 | 123.6 | 123.9 |
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,560 FinFETs, plus the 24 capture registers on their own supply. Each lane took 1,486 to 1,911 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 244 to 331 s and the 13.4 ns transient the rest. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 42,176 to 49,984 clk_2g cycles and about 15 CPU seconds in Icarus.
+The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. Each lane took 1,215 to 1,334 CPU seconds on one thread while the machine ran other simulations beside it, of which its preparation (steps 1 to 3) took 362 to 364 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
 
-The repairs of the first lane cost 0.4 mA at tt: the 4 GHz coupled latches hold with as much current as they read, which keeps every bit at ss, and clk_2g comes from the inverted I phase of the divider, which centres the CMOS handoff. The first lane drew 17.9 mA (0.392 pJ/bit) at tt and made 34 symbol errors at ss.
+The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
-`signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason. The stretch row `eye_wires2x` runs the lane once more at ss with every wire load doubled. Read it together with that lane's symbol errors, because the eye at the preamp inputs barely moves with the wires while the 4 GHz stages can lose bits. In the sign-off run of this version (schematic, `build/signoff/wespa/spec/lane/ss_wirescale_2.0`) that lane made no symbol error, its smallest eye was 110.1 mV, and the CMOS handoff kept 142.6 ps of setup and 103.5 ps of hold. The coupled-latch and clock benches with doubled wires are not built yet.
+`signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
+
+The stretch row `eye_wires2x` runs the lane once more at ss with every wire load doubled, which is the one layout step on this kit. Read it together with that lane's symbol errors, because the eye at the preamp inputs barely moves with the wires while the 4 GHz stages can lose bits. `make wires2x` runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wires, all on the schematic in `build/runs/wires2x`, and writes the moves to `doc/wires2x.md`.
+
+| Margin at ss | Wires x1 | Wires x2 |
+|---|---|---|
+| Lane symbol errors, of 127 | 0 | 0 |
+| Lane smallest eye at the preamp inputs (mVppd) | 88.7 | 89.9 |
+| Lane CMOS 1:2 setup and hold (ps) | 114, 135 | 129, 120 |
+| Coupled-latch bench errors, large and small input | 0, 0 | 0, 0 |
+| Worst held level of a holding latch (V) | 0.2535 | 0.2536 |
+| 4 GHz clock from the centre of the 1:2 data, signed (ps) | +0.97 | +3.46 |
+| Clock bench CMOS 1:2 setup and hold (ps) | 108, 140 | 121, 127 |
+
+With doubled wires the lane still makes no error, and the 4 GHz clock moves 2.5 ps later against the centre.
+
+The specification's ranges allow four crossings beyond the three corners: `ss_cold` (ss, 0.665 V, -40 degC, passives x1.15), `ff_hot_low` (ff, 0.665 V, 105 degC, x0.85), `ss_low_rc` (ss, 0.665 V, 105 degC, x0.85) and `ff_high_rc` (ff, 0.735 V, -40 degC, x1.15). `make crossings` runs each block's shortest bench and the clock bench once at each of them on the schematic, in `build/runs/crossings/BENCH-CROSSING`, and writes every figure to `doc/crossings.md`. The sign-off run holds the crossing rows of the project's own at ss_low_rc and ss_cold.
+
+| Figure | Bench | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| Error of the ncml unit (%) | `bias_gen` | 3 | 0.93 | 0.48 | 7.04, missed | 0.73 |
+| CTLE saturation margin over the PAM4 levels (mV) | `ctle` | 20 | 27.6 | 27.2 | 47.8 | 63.6 |
+| Preamp and DAC saturation margin over the thresholds (mV) | `preamp` | 20 | 72.1 | not run, see below | 43.8 | not run, see below |
+| DAC common mode from the CTLE's (mV) | `offset_dac` | 30 | 28.2 | 4.7 | 35.6, missed | 7.5 |
+| Coupled-latch bench errors, large and small input | `demux12_cml` | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Sampler, 4 GHz stage and replica saturation margin (mV) | `demux12_cml` | 20 | 68.1 | 56.9 | 30.4 | 114.6 |
+| Smallest clock swing into a coupled latch or the divider (VDD) | `clockchain` | 0.47 | 0.555 | 0.490 | 0.491 | 0.512 |
+| Slowest 20% to 80% edge of those clocks (ps) | `clockchain` | 15 | 12.2 | 14.6 | 13.7 | 13.4 |
+| 4 GHz clock from the centre of the 1:2 data, signed (ps) | `clock` | 15 | -0.44 | -2.19 | +2.06 | -1.93 |
+| CMOS 1:2 setup and hold on the real converter and divider (ps) | `cmos_stage` | | 115, 134 | 102, 143 | 123, 125 | 87, 156 |
+
+Two rows stay unmet at ss_low_rc and stand in `signoff/pending` with their attempts: `bias_gen` misses its unit, and the DAC's common mode sits 35.6 mV from the CTLE's. The preamp bench finds no operating point at ff_hot_low and ff_high_rc, so the preamp's figures there are missing, and that gap stands in `signoff/pending` too. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both crossings.
 
 ## Using it
 
@@ -83,7 +116,7 @@ The PAM4 transmitter in the bench launches 800 mVppd into a matched load, 50 ohm
 
 The logic's first registers are the kit's DFFHQNx1, each followed by an INVx1, on a supply of their own. The captured bits go through the d2g map (`wespa/d2g_table.py`, traced from the netlist by `wespa/d2gmap.py`), are aligned once by correlation, and all 127 symbols are compared with those sent.
 
-The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the preamp delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `lane-ss` folded about the sampling instants.
+The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the preamp delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `wires2x/lane-ss-wires1x` folded about the sampling instants.
 
 ## The model and the logic
 

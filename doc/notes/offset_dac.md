@@ -55,9 +55,20 @@ Run it with `build/venv/bin/python -m wespa.deck benches/offset_dac.sp --corner 
 
 ## Results
 
-These figures come from the schematic, in the runs `build/runs/preamp/final2/offset_dac-<corner>` of the bench above.
+These figures come from the schematic, one run of the bench above at each corner and crossing, in the folders under `build/runs` that the table names.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|---|---|
+| run folder | | `offset_dac-tt` | `offset_dac-ss` | `offset_dac-ff` | `crossings/offset_dac-ss_cold` | `crossings/offset_dac-ff_hot_low` | `crossings/offset_dac-ss_low_rc` | `crossings/offset_dac-ff_high_rc` |
+| `dac_span_mv` | 640 | 685.7 | 677.6 | 691.9 | 653.4 | 651.5 | 662.2 | 670.5 |
+| `dac_lsb_mv` | 4 | 2.69 | 2.66 | 2.71 | 2.56 | 2.55 | 2.60 | 2.63 |
+| `dac_dnl_lsb` |  | 0.033 | 0.026 | 0.055 | 0.027 | 0.031 | 0.057 | 0.076 |
+| `dac_inl_lsb` |  | 0.37 | 0.48 | 0.39 | 0.37 | 0.40 | 0.63 | 0.41 |
+| `dac_cm_offset_mv` | 30 | 15.2 | 21.4 | 7.7 | 28.2 | 4.7 | 35.6 | 7.5 |
+| `saturation_margin_mv` | 20 | 159.4 | 83.8 | 226.1 | 163.1 | 100.1 | 58.5 | 254.5 |
+| `saturation_margin_end_codes_mv` |  | 115.1 | 43.7 | 181.0 | 126.1 | 65.6 | 23.0 | 213.0 |
+| `supply_ma` |  | 0.181 | 0.156 | 0.214 | 0.149 | 0.203 | 0.207 | 0.154 |
+| `dac_settle_ns` |  | 0.117 | 0.131 | 0.104 | 0.116 | 0.108 | 0.096 | 0.139 |
 
 The span and the step meet their rows at every corner and crossing. The common mode lies within 30 mV of the CTLE's everywhere but ss_low_rc. Every top fin keeps more than 20 mV of saturation margin over the codes within ±250 mV. At ss_low_rc the top fins of the end codes beyond about ±280 mV leave saturation, which is where the INL there comes from.
 

@@ -61,7 +61,7 @@ If you change a feedback tail, a load or a pair, read the loop gains again. A lo
 
 Both latches of the first `cl_pair` read the preamp. At every instant but a clock edge one read pair on each output reads and the other holds, as in the bench, and the stages behind its buffers do not reach the preamp. The preamp has a supply of its own, so `supply_ma` holds it alone.
 
-The deck works at seven levels, ±250, ±190 and ±100 mV and zero. For each it finds a DAC code within 0.6 LSB of the level, bounds a window 20 mV either side of the DAC output on the CTLE's DC transfer, and sweeps the transmitter up and then down through the window to find the balance at the CTLE output. With the input at that balance it takes Vds - Vdsat of all 24 FinFETs from the model's saturation voltage and runs `.ac` for the gain from the preamp's pins at 100 MHz and 8 GHz. Reaching 250 mV takes up to 1.2 V of open-circuit swing, past the link's 0.8 V, because the CTLE compresses its outer levels.
+The deck works at seven levels, ±250, ±190 and ±100 mV and zero. For each it finds a DAC code within 0.6 LSB of the level, bounds a window 20 mV either side of the DAC output on the CTLE's DC transfer, held at the end of the transfer where the CTLE reaches no further, and sweeps the transmitter up and then down through the window to find the balance at the CTLE output. With the input at that balance it takes Vds - Vdsat of all 24 FinFETs from the model's saturation voltage and runs `.ac` for the gain from the preamp's pins at 100 MHz and 8 GHz. Reaching 250 mV takes up to 1.2 V of open-circuit swing, past the link's 0.8 V, because the CTLE compresses its outer levels.
 
 | Figure | Meaning |
 |---|---|
@@ -77,17 +77,27 @@ The deck works at seven levels, ±250, ±190 and ±100 mV and zero. For each it 
 | `ctle_cm_v`, `rscale`, `cscale` | the CTLE's output common mode and the run's passive scales |
 | `measure_failures` | sweeps without a crossing, codes not found, windows the CTLE does not reach |
 
-Each operating point and sweep starts from a fresh parse of the deck, with the code and the input level set by `alterparam`, and every node has 10 Gohm to ground, because an analysis that started from the last one could lose `bias_gen`'s loops. Run the bench with `build/venv/bin/python -m wespa.deck benches/preamp.sp --corner ss_low_rc`. It reports each step as it starts and takes about 2 CPU minutes.
+Each operating point and sweep starts from a fresh parse of the deck, with the code and the input level set by `alterparam`, and every node has 1 Gohm to ground, because an analysis that started from the last one could lose `bias_gen`'s loops. Run the bench with `build/venv/bin/python -m wespa.deck benches/preamp.sp --corner ss_low_rc`. It reports each step as it starts and takes about 2 CPU minutes.
 
 ## Results
 
-All figures come from the schematic. The after columns are the bench above in the runs `build/runs/preamp/final2/preamp-<corner>`, with `cl_pair` as resized for ss_low_rc. The before columns are the previous cell on its previous bench, with ideal inputs at 0.5 V and the previous `cl_pair`, in `build/runs/preamp/before/preamp-<corner>`, both with the `bias_gen` of that day.
+All figures come from the schematic. The five corners and crossings that the sign-off run holds come from `signoff sim signoff/wespa.toml preamp`, whose runs are in `build/signoff/wespa.sim.preamp/spec/preamp/<corner>`. At ff_hot_low and ff_high_rc the bench stopped in `build/runs/crossings/preamp-<crossing>`.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | ss_cold | ss_low_rc | ff_hot_low | ff_high_rc |
+|---|---|---|---|---|---|---|---|---|
+| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 60.3 | 38.2 | 76.3 | 72.1 | 43.8 | no operating point | no operating point |
+| `gain_db_p250` | 6 at tt, ss, ff | 12.80 | 7.05 | 18.58 | 15.58 | 4.19 | no operating point | no operating point |
+| `gain_db_n250` | 6 at tt, ss, ff | 12.80 | 7.05 | 18.58 | 15.58 | 4.19 | no operating point | no operating point |
+| `dac_cm_offset_mv` | 30 | 15.3 | 21.5 | 7.7 | 28.2 | 35.6 | no operating point | no operating point |
+| `ctle_cm_v` |  | 0.542 | 0.514 | 0.568 | 0.528 | 0.532 | no operating point | no operating point |
+| `supply_ma` |  | 0.503 | 0.421 | 0.626 | 0.391 | 0.527 | no operating point | no operating point |
+| `measure_failures` | 0 | 0 | 0 | 0 | 0 | 0 | no operating point | no operating point |
 
-The headroom rule holds at ss_low_rc and ss_cold, and at every other corner, out to ±250 mV. The gain rows of 6 dB at ±250 mV hold at tt, ss and ff, and the gain rose at every corner and crossing. The DAC's common mode misses 30 mV at ss_low_rc only, for the reason given in the DAC's note.
+The headroom rule holds at ss_low_rc and ss_cold out to ±250 mV, and so does every margin at tt, ss and ff. The gain rows of 6 dB at ±250 mV hold at tt, ss and ff. The DAC's common mode misses 30 mV at ss_low_rc only, for the reason given in the DAC's note.
 
-The three preamps and DACs draw CURRENT_LINE
+At ff_hot_low and ff_high_rc the bench stops after its DAC code search, at or after the step that takes the CTLE's transfer, where an operating point fails in gmin stepping, source stepping and the transient operating point. The cause is not found, so the preamp has no figures at those two crossings, and `signoff/pending` lists the gap. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both.
+
+At tt one preamp draws 0.503 mA and one DAC 0.181 mA (`offset_dac-tt`), so the three preamps and DACs draw 2.051 mA.
 
 ## Gain at the outer thresholds
 
@@ -119,9 +129,10 @@ Over mismatch seeds 1 to 10 at tt, with `delvtrand` of 12 mV / sqrt(nfin) on eve
 | Two stages gave at most 4.5 dB at ±250 mV at ss within the headroom. | Both pairs' tail currents flow in the shared loads, so the subtracting stage stays near 0.45 at a 250 mV steer, and the output levels hold the output stage near gm/Id x 0.12 V. | Add the middle stage. |
 | The resized sampler latches took the gain at ss from 7.0 to 5.4 dB. | Their read pairs grew from 8 to 32 fins, and both latches load each output. | Raise the middle loads to 4.5 kohm. |
 | The code search never settled at the zero level. | Codes 127 and 128 both sit just over half an LSB from zero. | Accept a code within 0.6 LSB. |
-| The ±250 mV windows were flagged as out of reach. | The window's sentinel was 1 V, which a real window at ±250 mV exceeds. | Use 9 V as the sentinel. |
+| The ±250 mV windows were flagged as out of reach. | The window's sentinel was 1 V, which a real window at ±250 mV exceeds. | Hold a missing window edge at the end of the CTLE transfer. |
+| At ss_low_rc the -250 mV window had no lower edge, and the downward sweep failed on a step of the wrong sign. | The CTLE with its lowered loads reaches only about 260 mV there, short of the DAC output less 20 mV. | Hold a missing window edge at the end of the CTLE transfer, and fail only when the CTLE does not reach the DAC output itself. |
 | Vectors made for the levels were lost. | They were declared after the first analysis, in its plot. | Declare every vector before the first analysis. |
-| At tt, ss and ff_high_rc an operating point or the first point of a DC sweep failed after a code carry or an earlier sweep, with `bias_gen`'s nodes at NaN, and every later analysis inherited it. With the latest `bias_gen` even the first operating point at tt failed. | An analysis solved from the last one lost `bias_gen`'s loops, and the solve from scratch needed a path to ground at every node. | Set the code and the input level as parameters with `alterparam`, `reset` before every operating point and sweep, and give every node 10 Gohm to ground, which draws under 0.1 nA. A shunt of 1 Tohm still let a fresh operating point fail at ss. |
+| At tt, ss and ff_high_rc an operating point or the first point of a DC sweep failed after a code carry or an earlier sweep, with `bias_gen`'s nodes at NaN, and every later analysis inherited it. With the latest `bias_gen` even the first operating point at tt failed. | An analysis solved from the last one lost `bias_gen`'s loops, and the solve from scratch needed a path to ground at every node. | Set the code and the input level as parameters with `alterparam`, `reset` before every operating point and sweep, and give every node 1 Gohm to ground, which draws under 1 nA. Shunts of 1 Tohm and 10 Gohm still let a fresh operating point fail at ss and at ff_high_rc. |
 | `ac lin 2 100meg 8g` returned a single frequency. | ngspice gives one point for a linear sweep of two. | Sweep three points, which land on 100 MHz, 4.05 GHz and 8 GHz. |
 | With the sampler's clock held at its crossing, the previous cell's gain at ±250 mV read 0.8 dB lower at tt. | Every latch then sits half reading and half holding at balance, where its feedback gives the read pairs a negative capacitance. No latch sits there in operation. | Hold the clock with latch A reading. |
 
