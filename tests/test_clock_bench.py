@@ -263,20 +263,28 @@ def test_stream_errors_count_wrong_bits_and_need_adjacent_streams():
                          for n in range(count)])
 
     words = words_from(20, 10)
-    assert clock_bench.stream_errors(words, sent) == (0, 80)
+    assert clock_bench.stream_errors(words, sent) == (0, 80, 0)
     flipped = words.copy()
     flipped[3, 2] ^= 1
     flipped[7, 6] ^= 1
-    assert clock_bench.stream_errors(flipped, sent) == (2, 80)
+    assert clock_bench.stream_errors(flipped, sent) == (2, 80, 0)
     # Streams in any order count no errors, and four words are enough
-    assert clock_bench.stream_errors(words[:, [1, 0, 3, 2, 5, 4, 7, 6]], sent) == (0, 80)
-    assert clock_bench.stream_errors(words[:, ::-1], sent) == (0, 80)
+    assert clock_bench.stream_errors(words[:, [1, 0, 3, 2, 5, 4, 7, 6]], sent) == (0, 80, 0)
+    assert clock_bench.stream_errors(words[:, ::-1], sent) == (0, 80, 0)
     for first in (0, 60, 126):
         report(f"four words from bit {first}: {clock_bench.stream_errors(words_from(first, 4), sent)}")
-        assert clock_bench.stream_errors(words_from(first, 4), sent) == (0, 32)
-    # A stream one bit away from the others does not line up
-    with pytest.raises(measure.MeasurementError, match="matches none of eight adjacent bits"):
-        clock_bench.stream_errors(words_from(20, 10, skip=(7,)), sent)
+        assert clock_bench.stream_errors(words_from(first, 4), sent) == (0, 32, 0)
+    # A stream one bit away from the others loses its place, and its mismatches count
+    # Streams 0 to 6 hold bits 20 to 26 and stream 7 bit 28, so the eight adjacent bits are
+    # 20 to 27 with stream 7 on 27, 19 to 26 with stream 7 on 19, or 21 to 28 with stream 0 on 27
+    def differ(held, meant):
+        return sum(sent[(held + 8 * n) % pam4.PERIOD] != sent[(meant + 8 * n) % pam4.PERIOD] for n in range(10))
+
+    fewest = min(differ(28, 27), differ(28, 19), differ(20, 27))
+    report(f"stream 7 one bit late: {clock_bench.stream_errors(words_from(20, 10, skip=(7,)), sent)}, "
+           f"{differ(28, 27)}, {differ(28, 19)} and {differ(20, 27)} bits wrong on the three alignments")
+    assert fewest > 10 / 4
+    assert clock_bench.stream_errors(words_from(20, 10, skip=(7,)), sent) == (fewest, 80, 1)
     with pytest.raises(measure.MeasurementError, match="only 3 words"):
         clock_bench.stream_errors(words[:3], sent)
 
@@ -289,6 +297,18 @@ def test_header_params_read_and_fail(tmp_path):
     broken.write_text(".param vdd=0.7\n.param rscale=1.0\n")
     with pytest.raises(clock_bench.BenchError):
         clock_bench.header_params(broken)
+
+
+@pytest.mark.parametrize("room, spread, lost", [(0.3e-12, 1.6e-12, 2), (-0.3e-12, 1.6e-12, 2),
+                                                (3.5e-12, 1.6e-12, 1), (10e-12, 1.6e-12, 0)])
+def test_lost_streams_pass_only_at_the_end_of_the_window(room, spread, lost):
+    assert clock_bench.explained_loss(lost, room, spread) == lost
+
+
+@pytest.mark.parametrize("room, spread", [(3.7e-12, 1.6e-12), (2.1e-12, 0.0), (30e-12, 1.6e-12)])
+def test_lost_streams_fail_deep_inside_the_window(room, spread):
+    with pytest.raises(measure.MeasurementError, match="lost their place"):
+        clock_bench.explained_loss(1, room, spread)
 
 
 # The whole measurement on a behavioural slice
@@ -304,6 +324,17 @@ def centred_vernier(decide, bench_delay=BENCH_DELAY):
     middle = clock_bench.Vernier().middle()
     start = (crossing + decide - bench_delay - middle - clock_bench.EARLIEST_START) % BIT + clock_bench.EARLIEST_START
     return clock_bench.Vernier(start=start)
+
+
+CLK2G_RISING = 0.6e-9 + np.arange(12) * 500e-12
+
+
+def cmos_stream(time, bit, supply):
+    """Return a CMOS stream that holds pattern bit bit + 8 n from the clk_2g edge n, changing
+    between edges."""
+    sent = clock_bench.pattern("a", pam4.PERIOD)
+    values = [sent[(bit + 8 * n) % pam4.PERIOD] * supply for n in range(-2, CLK2G_RISING.size)]
+    return ramps(time, CLK2G_RISING[0] - 500e-12 + np.arange(len(values) - 1) * 500e-12 + 250e-12, values)
 
 
 def behavioural_run(decide, clock_phase, duty=0.0, vernier=None, bench_delay=BENCH_DELAY):
@@ -336,13 +367,10 @@ def behavioural_run(decide, clock_phase, duty=0.0, vernier=None, bench_delay=BEN
             # The stage takes the bit present decide before its edge
             early, late = stage_outputs(time, rising, falling, waves[f"{tag}_stream{index}"], decide)
             waves[f"{tag}copy{index}_qe"], waves[f"{tag}copy{index}_qo"] = early, late
-    clk2g_rising = 0.6e-9 + np.arange(12) * 500e-12
+    clk2g_rising = CLK2G_RISING
     waves["clk2g"] = supply / 2 + square(time, clk2g_rising, clk2g_rising + 250e-12, supply / 2)
-    sent = clock_bench.pattern("a", pam4.PERIOD)
     for k in range(8):
-        values = [sent[(30 + k + 8 * n) % pam4.PERIOD] * supply for n in range(-2, clk2g_rising.size)]
-        waves[f"a_d{k}"] = ramps(time, clk2g_rising[0] - 500e-12 + np.arange(len(values) - 1) * 500e-12 + 250e-12,
-                                 values)
+        waves[f"a_d{k}"] = cmos_stream(time, 30 + k, supply)
     # CMOS 1:2 inputs change 100 ps after each clk_2g edge: 150 ps of setup, 100 ps of hold
     changes = np.sort(np.concatenate([clk2g_rising, clk2g_rising + 250e-12])) + 100e-12
     for index in range(4):
@@ -405,9 +433,57 @@ def test_analysis_of_a_behavioural_slice(decide, clock_phase, duty):
     captures = 0.6e-9 + np.arange(12) * 500e-12
     words = np.count_nonzero((captures > clock_bench.WORDS_AFTER) & (captures < vernier.stop()))
     assert words >= clock_bench.LEAST_WORDS
-    assert (figures["symbol_errors"], figures["bits_checked"]) == (0, 8 * words)
+    assert (figures["symbol_errors"], figures["bits_checked"], figures["streams_lost"]) == (0, 8 * words, 0)
+    assert figures["handoff_inputs"] == 4
+    assert figures["window_room_ps"] == pytest.approx(figures["window_ps"] / 2 - figures["centre_error_ps"], abs=0.5)
     assert figures["cmos_setup_ps"] == pytest.approx(150, abs=0.5)
     assert figures["cmos_hold_ps"] == pytest.approx(100, abs=0.5)
+
+
+def late_stream(time, waves, supply):
+    """Put slicer a's stream 7 on bit 41 of the pattern, four bits from the others' 30 to 36."""
+    waves["a_d7"] = cmos_stream(time, 41, supply)
+
+
+def test_analysis_reports_lost_streams_with_the_clock_at_the_window_end():
+    # The window of a stage deciding 1 ps late is centred at 70.5 ps, so 8.5 ps leaves 0.5 ps of it
+    time, waves, supply, vernier = behavioural_run(1e-12, 8.5e-12)
+    late_stream(time, waves, supply)
+    figures = clock_bench.analyse(time, waves, supply, vernier)
+    report(f"clock at 8.5 ps: error {figures['centre_error_ps']:.2f} ps, room {figures['window_room_ps']:.2f} ps, "
+           f"{figures['streams_lost']} stream lost, {figures['symbol_errors']} of {figures['bits_checked']} bits wrong")
+    assert figures["centre_error_ps"] == pytest.approx(62.0, abs=0.5)
+    assert figures["window_room_ps"] == pytest.approx(0.5, abs=0.6)
+    assert figures["streams_lost"] == 1
+    assert figures["symbol_errors"] > figures["bits_checked"] / 8 / 4
+
+
+def test_analysis_leaves_out_the_handoff_of_quiet_inputs_only_with_lost_streams():
+    time, waves, supply, vernier = behavioural_run(1e-12, 8.5e-12)
+    late_stream(time, waves, supply)
+    for index in (0, 2):
+        waves[f"a_cmos{index}"] = np.zeros_like(time)
+    figures = clock_bench.analyse(time, waves, supply, vernier)
+    assert figures["handoff_inputs"] == 2
+    assert figures["cmos_setup_ps"] == pytest.approx(150, abs=0.5)
+    for index in (1, 3):
+        waves[f"a_cmos{index}"] = np.zeros_like(time)
+    figures = clock_bench.analyse(time, waves, supply, vernier)
+    report(f"all four CMOS 1:2 inputs quiet with a stream lost: the handoff measured on {figures['handoff_inputs']} inputs")
+    assert figures["handoff_inputs"] == 0
+    assert "cmos_setup_ps" not in figures and "cmos_hold_ps" not in figures
+    # With every stream in place, a quiet input fails the bench
+    time, waves, supply, vernier = behavioural_run(1e-12, 8.5e-12)
+    waves["a_cmos1"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError, match="never toggles"):
+        clock_bench.analyse(time, waves, supply, vernier)
+
+
+def test_analysis_fails_on_lost_streams_with_the_clock_centred():
+    time, waves, supply, vernier = behavioural_run(1e-12, 70.5e-12)
+    late_stream(time, waves, supply)
+    with pytest.raises(measure.MeasurementError, match="lost their place"):
+        clock_bench.analyse(time, waves, supply, vernier)
 
 
 @pytest.mark.parametrize("amplitude, edge", [(0.30, 10e-12), (0.32, 14e-12)])

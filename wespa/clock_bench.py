@@ -689,12 +689,14 @@ def swing_and_edge(time, single, differential, after):
 
 
 def stream_errors(words, sent):
-    """Return the errors and bits checked of eight CMOS streams against the pattern sent.
+    """Return the errors, the bits checked and the streams lost of eight CMOS streams against
+    the pattern sent.
 
     words[n, k] is stream k at capture n. The streams must hold eight adjacent bits of the
     periodic pattern, each every eighth bit, in any order. Every start in the pattern is
     tried, the streams are matched to its eight bits at the fewest mismatches, and the
-    start with the fewest is taken.
+    start with the fewest is taken. A stream that misses more than a quarter of its bits
+    there has lost its place, and its mismatches count as errors.
     """
     words = np.asarray(words, dtype=np.int8)
     sent = np.asarray(sent, dtype=np.int8)
@@ -712,12 +714,22 @@ def stream_errors(words, sent):
         rows, columns = optimize.linear_sum_assignment(cost)
         if best is None or cost[rows, columns].sum() < best.sum():
             best = cost[rows, columns]
-    # A stream that lost its place misses about half of its bits
-    lost = np.nonzero(best > count / 4)[0]
-    if lost.size:
-        raise measure.MeasurementError(f"stream {lost[0]} matches none of eight adjacent bits: "
-                                       f"{best[lost[0]]} of its {count} bits differ")
-    return int(best.sum()), count * streams
+    lost = int(np.count_nonzero(best > count / 4))
+    return int(best.sum()), count * streams, lost
+
+
+def explained_loss(lost, room, spread):
+    """Fail on lost streams unless the real edge sits at the end of the error-free window.
+
+    room is the real edges' least distance inside the window and spread the data crossings'
+    spread. Within the flip's resolution and that spread of the window's end, the real path
+    samples on its own data crossings and its streams may lose their place. Deeper inside,
+    a lost stream means that the path or the bench is broken.
+    """
+    if lost and room > FLIP_RESOLUTION + spread:
+        raise measure.MeasurementError(f"{lost} of slicer {MEASURED}'s streams lost their place with the real "
+                                       f"4 GHz edges {room * 1e12:.1f} ps inside the error-free window")
+    return lost
 
 
 def calibration_vernier():
@@ -861,23 +873,43 @@ def centre_figures(time, waves, edges8, stop):
 
     # Judge the distance and print its sign beside it, because the row bounds a distance
     signed = worst(list(errors.values()))
+    room = min(windows[name].width() / 2 - abs(errors[name]) for name in windows)
     return {"centre_error_ps": abs(signed) * 1e12, "centre_error_signed_ps": signed * 1e12,
             "window_ps": min(item.width() for item in windows.values()) * 1e12,
+            "window_room_ps": room * 1e12,
             "data_spread_ps": float(np.ptp(starts)) * 1e12, **figures}
 
 
-def bit_figures(time, waves, supply, stop):
-    """Return the measured slicer's bit errors after its CMOS 1:2, and its handoff margins."""
+def bit_figures(time, waves, supply, stop, room, spread):
+    """Return the measured slicer's bit errors after its CMOS 1:2, and its handoff margins.
+
+    room and spread are the real edges' least distance inside the window and the data
+    crossings' spread, in seconds, which explained_loss weighs against lost streams.
+    """
     captures = measure.crossings(time, waves["clk2g"] - supply / 2, rising=True)
     captures = captures[(captures > WORDS_AFTER) & (captures < stop)]
     words = np.array([[measure.sample(time, waves[f"{MEASURED}_d{bit}"], [t])[0] > supply / 2 for bit in range(8)]
                       for t in captures], dtype=np.int8)
-    errors, checked = stream_errors(words, pattern(MEASURED, pam4.PERIOD))
-    margins = [handoff_margins(time, {"clk2g": waves["clk2g"], "cmosd": waves[f"{MEASURED}_cmos{index}"]},
-                               supply, WORDS_AFTER) for index in range(4)]
-    return {"symbol_errors": errors, "bits_checked": checked,
-            "cmos_setup_ps": min(setup for setup, _ in margins) * 1e12,
-            "cmos_hold_ps": min(hold for _, hold in margins) * 1e12}
+    errors, checked, lost = stream_errors(words, pattern(MEASURED, pam4.PERIOD))
+    figures = {"symbol_errors": errors, "bits_checked": checked, "streams_lost": explained_loss(lost, room, spread)}
+
+    # Measure the handoff on every CMOS 1:2 input that toggles between clk_2g edges
+    margins = []
+    for index in range(4):
+        try:
+            margins.append(handoff_margins(time, {"clk2g": waves["clk2g"], "cmosd": waves[f"{MEASURED}_cmos{index}"]},
+                                           supply, WORDS_AFTER))
+        except measure.MeasurementError:
+            # A quiet input is a fault of the bench unless lost streams explain it
+            if not lost:
+                raise
+    figures["handoff_inputs"] = len(margins)
+    if margins:
+        figures["cmos_setup_ps"] = min(setup for setup, _ in margins) * 1e12
+        figures["cmos_hold_ps"] = min(hold for _, hold in margins) * 1e12
+    else:
+        say("no CMOS 1:2 input toggles between clk_2g edges with the streams lost, so the handoff is not measured")
+    return figures
 
 
 def analyse(time, waves, supply, vernier, report=None):
@@ -888,12 +920,15 @@ def analyse(time, waves, supply, vernier, report=None):
         raise deck.SimulationError(f"ngspice stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     edges8 = grid(time, waves["ck8"])
     figures = {}
-    for group in (lambda: bench_clock_figures(time, waves), lambda: centre_figures(time, waves, edges8, stop),
-                  lambda: bit_figures(time, waves, supply, stop)):
-        found = group()
+
+    def hand(found):
         if report:
             report(found)
         figures.update(found)
+
+    hand(bench_clock_figures(time, waves))
+    hand(centre_figures(time, waves, edges8, stop))
+    hand(bit_figures(time, waves, supply, stop, figures["window_room_ps"] * 1e-12, figures["data_spread_ps"] * 1e-12))
     return figures
 
 

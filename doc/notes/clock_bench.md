@@ -58,7 +58,9 @@ All phases are measured from the rising crossings of the 8 GHz trunk, which rele
 
 ### Real path
 
-Slicer a's eight CMOS 1:2 outputs are read at every rising clk_2g crossing after 1 ns, and at least four words must be read. Every start in the pattern is tried, the eight streams are matched to its eight adjacent bits at the fewest mismatches, in any order, and the start with the fewest is taken. A stream that misses more than a quarter of its bits fails the bench. Four words suffice because all 32 bits must match one start of PRBS7. The shortest measurement holds four rising clk_2g crossings after 1 ns, and an earlier word can still be wrong. The handoff margins are `lane.handoff_margins` on each of the four `cml2cmos` outputs against both clk_2g edges, worst of the four.
+Slicer a's eight CMOS 1:2 outputs are read at every rising clk_2g crossing after 1 ns, and at least four words must be read. Every start in the pattern is tried, the eight streams are matched to its eight adjacent bits at the fewest mismatches, in any order, and the start with the fewest is taken. Four words suffice because all 32 bits must match one start of PRBS7. The shortest measurement holds four rising clk_2g crossings after 1 ns, and an earlier word can still be wrong. The handoff margins are `lane.handoff_margins` on each of the four `cml2cmos` outputs against both clk_2g edges, worst of the four.
+
+A stream that misses more than a quarter of its bits has lost its place, and its mismatches count in `symbol_errors`. Lost streams fail the bench while the real edges lie deeper in the window than the flip's 2 ps resolution plus the data crossings' spread, because there a stage that decides as the copies do takes every bit right. Closer to the window's end, or beyond it, the real path samples on its own data crossings. The bench then prints `streams_lost` and the centre error, which is what `clock_centre` judges, and measures the handoff on the CMOS 1:2 inputs that still toggle between clk_2g edges. A quiet input fails the bench when no stream is lost.
 
 ## Run cost
 
@@ -82,7 +84,7 @@ A 3 ps bound took 8,615 iterations and moved the real edges by 0.1 ps (`steps/ma
 | `signoff sim signoff/wespa.toml clock --corner ss` | the same through sign-off |
 | `build/venv/bin/python -m pytest -q tests/test_clock_bench.py` | the stimulus, the calibration, the measurements and a behavioural slice against known answers, about 3 s |
 
-Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it takes the header from `$SIGNOFF_HEADER`, the cells from `$SIGNOFF_NETLIST` and the supply from `$SIGNOFF_VDD`. It exits non-zero when ngspice fails or stops early, when a waveform is missing or garbled, when an edge, a crossing or an alignment is missing, when the calibration's sweep misses the flip, when the flip is not bracketed by three decisions on each side or is wider than 2 ps, and when a bench clock is unlike the trunk.
+Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it takes the header from `$SIGNOFF_HEADER`, the cells from `$SIGNOFF_NETLIST` and the supply from `$SIGNOFF_VDD`. It exits non-zero when ngspice fails or stops early, when a waveform is missing or garbled, when an edge, a crossing or an alignment is missing, when the calibration's sweep misses the flip, when the flip is not bracketed by three decisions on each side or is wider than 2 ps, when a bench clock is unlike the trunk, and when a stream is lost or a CMOS 1:2 input is quiet with the real edges inside the window.
 
 | Figure | Meaning |
 |---|---|
@@ -97,7 +99,10 @@ Standalone, the bench includes every leaf file in `circuits/`. Under sign-off it
 | `decisions_rising`, `decisions_falling` | decisions that had a data crossing within half a bit |
 | `data_spread_ps` | spread of slicer a's data crossings after the 8 GHz edge |
 | `symbol_errors`, `bits_checked` | slicer a's wrong bits at its CMOS 1:2 outputs and the bits compared |
-| `cmos_setup_ps`, `cmos_hold_ps` | worst handoff margins into the CMOS 1:2 |
+| `streams_lost` | slicer a's CMOS streams that match no place in the pattern |
+| `window_room_ps` | the real edges' least distance inside the window, negative outside it |
+| `handoff_inputs` | the CMOS 1:2 inputs whose handoff was measured, four unless streams are lost |
+| `cmos_setup_ps`, `cmos_hold_ps` | worst handoff margins into the CMOS 1:2, left out when no input toggles |
 | `trunk_swing_v`, `trunk_edge_ps`, `bench_b_swing_v` and the like | single-ended swing and 20% to 80% edge of the trunk and of each bench clock |
 | `rscale`, `cscale`, `wirescale` | the corner's scales, read from the header |
 | `bench_delay_ps`, `calibration_flip_ps`, `vernier_start_ps` | the bench clocks' delay and the coarse flip from the calibration, and the vernier's first source crossing |
@@ -164,6 +169,17 @@ The chain's first stage then took 27 fins a unit in place of 15, which adds 8.15
 
 The 4 GHz edge now lies within 3.5 ps of the centre at every point, and within 2.2 ps at every corner and crossing. The fault, run on a copy of the tree with the regenerated patch applied (`clock-fault-tt`), reads 61.04 ps, and the CMOS 1:2 keeps only 29.1 ps of setup there.
 
+Under sign-off the fault runs at tt, ss and ff. In the clean-clone CI of commit 2f32fff it stopped the bench at ss and ff, so `clock_centre` had no value there and sign-off counted the fault as caught nowhere. The table gives the figures that the present analysis draws from that fault run's own waveforms (`build/signoff/wespa/faults/clock_path_phase/run/spec/clock/<corner>` in that clone), without a new simulation.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `centre_error_ps` | 61.04 | 61.42 | 62.01 |
+| `window_room_ps` | 0.65 | 0.27 | -0.25 |
+| `streams_lost` | 0 | 1 | 1 |
+| `symbol_errors` of `bits_checked` | 0 of 32 | 3 of 32 | 5 of 32 |
+| `handoff_inputs` | 4 | 3 | 2 |
+| `cmos_setup_ps` | 29.1 | 16.8 | 25.7 |
+
 ## Limits
 
 The bench runs without mismatch, so the timing budget's 2 ps for the divider's and chain's mismatch is not in these figures.
@@ -187,6 +203,7 @@ clk_2g carries no capture registers, so its edges are faster than in the lane, a
 | On the clock path with PMOS loads (commit 38e5e0e) the former bench put all 38 rising decisions before the flip at tt, their leads running from -13.4 to 5.7 ps (run `clockfast/before-tt`). | The flip had moved from 1 ps to beyond 5.7 ps of lead, and the calibration, which assumed 1 ps, read the copies' data 4 ps earlier than the measurement did, because its deck left out slicer b's and c's trunk stages. | The calibration keeps those stages and finds the flip itself with a coarse sweep. |
 | The measurement at ss found no operating point: gmin stepping, source stepping and the transient operating point failed with trouble at node iref (run `clockfast/attempts/final-ss`). | It began once the sources were smooth. The same deck with PWL sources converged, and so did the smooth one with 1 Gohm on every node (`speed/op-ss-pwl`, `speed/op-ss-rshunt`). | Give every node 1 Gohm to ground, as the lane does. At tt the centre error moved by 0.03 ps (`attempts/final-tt` against `final-tt`). |
 | The word read at 0.61 ns had one stream wrong (run `clockfast/new2-tt`). | The CMOS 1:2 had not yet received settled data. | Read words after 1 ns, which the shortest measurement still fills with four. |
+| Under sign-off the clock-path fault stopped the bench at ss and ff with `stream 4 matches none of eight adjacent bits`, so the fault caught nothing (clean-clone CI of 2f32fff). | The faulted edge sits at the window's end, where slicer a samples on its own data crossings. The bench failed on any lost stream, and then on a CMOS 1:2 input that never toggled. | Lost streams count as errors and fail the bench only with the real edges inside the window, and the handoff is measured on the inputs that toggle. |
 | `tests/faults/clock_path_phase.patch` no longer applies to `clockpath.sp`. | Its context lines give the chain's last stage as size 14 with 5 fins a unit, which e59ee2c changed. | The fault run made the patch's one-line change by hand on its copy of the tree, and the patch was then regenerated against the trimmed netlist. |
 
 The runs `clockbench/head-tt`, `present-tt` and `fault-tt` were made with the first bench clocks and a fixed vernier, and `clockbench/head-tt-final`, `signoff-ss`, `present2-tt` and `fault2-tt` with the former bench on earlier circuits. They gave 2.25, 11.10, 53.48, 2.40, 14.11, 1.77 and 62.50 ps.
