@@ -112,7 +112,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - Every tail current follows 1 / rscale, so at ss with passives 15% low each fin carries 35% more than at ss. The sampler's read tails fall into triode, its block bench loses 33 of 76 bits, ``bias_gen`` misses its unit by 6.8%, and the CTLE and preamp tails leave saturation on the outer levels.
      - fatal
      - The headroom rule of the plan at ``ss_low_rc`` and ss at -40 degC, by loads whose swing does not follow the resistors or by stacks sized for that density.
-     - ``make crossings`` runs every block's shortest bench at the four crossings and records them in ``doc/crossings.md``. The sign-off run holds rows of the project's own at the crossings where a block missed: ``ctle_headroom_ss_low_rc`` and ``ctle_headroom_ss_cold``, ``preamp_headroom_ss_low_rc`` and ``preamp_headroom_ss_cold``, ``latch_errors_ss_low_rc``, ``latch_headroom_ss_low_rc`` and ``latch_headroom_ss_cold``, ``dac_common_mode_ss_low_rc``, ``clock_swing_ss_low_rc`` and ``clock_swing_ff_hot_low``, and ``bias_unit_ss_low_rc``. ``bias_unit_ss_low_rc`` and ``dac_common_mode_ss_low_rc`` stay in ``signoff/pending`` with their figures and attempts, and so does the headroom inside ``bias_gen``'s own amplifier. The lane at ss.
+     - ``make crossings`` runs every block's shortest bench at the four crossings and records them in ``doc/crossings.md``. The sign-off run holds rows of the project's own at the crossings where a block missed: ``ctle_headroom_ss_low_rc`` and ``ctle_headroom_ss_cold``, ``preamp_headroom_ss_low_rc`` and ``preamp_headroom_ss_cold``, ``latch_errors_ss_low_rc``, ``latch_headroom_ss_low_rc`` and ``latch_headroom_ss_cold``, ``dac_common_mode_ss_low_rc``, ``clock_swing_ss_low_rc`` and ``clock_swing_ff_hot_low``, and ``bias_unit_ss_low_rc``. ``bias_unit_ss_low_rc`` and ``dac_common_mode_ss_low_rc`` stay in ``signoff/pending`` with their figures and attempts, and so does the headroom inside ``bias_gen``'s own amplifier. The lane at ss, and the lane once at each crossing outside CI (``lane-ss_cold``, ``lane-ff_hot_low``, ``lane-ss_low_rc`` and ``lane-ff_high_rc``).
    * - 15
      - The 4 GHz edge is a chain of resistor-loaded stages, so it follows the passives. No bench measured the clock's distance from the centre of the 1:2 data on the real clock path, and it reaches 11 to 14.5 ps at some crossings.
      - serious

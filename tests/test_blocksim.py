@@ -492,3 +492,26 @@ def test_model_bench_folder_and_figures(monkeypatch, tmp_path):
     assert found["ctle_code"] == 2
     assert found["phase_ps"] == pytest.approx(449.4)
     assert found["latency_ns"] == pytest.approx(1.0)
+
+
+def test_stepped_codes_hold_the_start_code_and_step_once():
+    lines = blocksim.stepped_codes("thr", 127, 128, 8, 0.7)
+    report(f"127 to 128: {lines[0]} | {lines[14]}")
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    # Bits 0 to 6 fall from 1 to 0 and bit 7 rises, all at 0.2 ns with a 15 ps edge
+    for bit in range(7):
+        assert sources[f"Vthr{bit}"] == f"Vthr{bit} thr{bit}_source 0 PWL(0 0.7 2.000e-10 0.7 2.150e-10 0.0)"
+    assert sources["Vthr7"] == "Vthr7 thr7_source 0 PWL(0 0.0 2.000e-10 0.0 2.150e-10 0.7)"
+    assert sum(line.startswith("R") and line.endswith(" 1k") for line in lines) == 8
+    # A code that does not change holds its bits still
+    still = blocksim.stepped_codes("thr", 127, 127, 8, 0.7)
+    assert still == blocksim.static_codes("thr", 127, 8, 0.7)
+
+
+def test_timing_deck_steps_the_middle_code_before_its_first_data_edge():
+    text = blocksim.timing_deck("header.spice", [], 0.7, 0.5, blocksim.MIDDLE_CODE)
+    assert "Vthr7 thr7_source 0 PWL(0 0.0 2.000e-10 0.0 2.150e-10 0.7)" in text
+    crossings, offsets = blocksim.vernier_schedule()
+    first_edge = crossings[0] + offsets[0] - blocksim.DATA_EDGE / 2
+    report(f"code steps at {blocksim.CODE_STEP * 1e9:.3f} ns, first data edge at {first_edge * 1e9:.3f} ns")
+    assert blocksim.CODE_STEP + blocksim.EDGE < first_edge - 100e-12

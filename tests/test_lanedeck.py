@@ -146,3 +146,11 @@ def test_codes_step_from_their_start_values():
     # Middle slicer already at 127 has no step at all
     assert not any("PWL" in sources[f"Vthr1_{bit}"] for bit in range(8))
     assert all("PWL" not in line for line in lanedeck.code_sources(2, [164, 127, 90]))
+
+
+def test_lane_deck_takes_its_step_bound(tmp_path):
+    arguments = ("header.spice", [], "kit.sp", 2, [164, 127, 90], 0.0, 13.4375e-9, np.zeros(10, dtype=int))
+    text, _ = lanedeck.lane_deck(*arguments)
+    assert "tran 2e-12 1.3438e-08 0 2e-12" in text
+    text, _ = lanedeck.lane_deck(*arguments, step=lanedeck.FALLBACK_STEP)
+    assert "tran 1e-12 1.3438e-08 0 1e-12" in text

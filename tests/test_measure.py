@@ -186,3 +186,20 @@ N3 a a vss vss nmos_slvt l=20n nfin=1
     cells.write_text(cells.read_text().replace("x2 a b vss leaf", "x2 a b vss missing"))
     with pytest.raises(netlist.NetlistError):
         netlist.count_finfets([cells])
+
+
+def test_lane_logs_tell_a_collapsed_step_from_a_failed_operating_point(tmp_path):
+    collapsed = tmp_path / "collapsed.log"
+    collapsed.write_text('doAnalyses: TRAN:  Timestep too small; time = 1.18851e-08, timestep = 2.5e-24: '
+                         'trouble with node "iref"\ntran simulation(s) aborted\n')
+    initial = tmp_path / "initial.log"
+    initial.write_text("Error: Transient op failed, timestep too small\n"
+                       "Error: The operating point could not be simulated successfully.\n"
+                       'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "iref"\n')
+    clean = tmp_path / "clean.log"
+    clean.write_text("No. of Data Rows : 6720\n")
+    print(f"[lane test] collapsed {lane.step_collapsed(collapsed)}, initial {lane.step_collapsed(initial)}")
+    assert lane.step_collapsed(collapsed) and not lane.operating_point_failed(collapsed)
+    assert lane.operating_point_failed(initial) and not lane.step_collapsed(initial)
+    assert not lane.step_collapsed(clean) and not lane.operating_point_failed(clean)
+    assert not lane.step_collapsed(tmp_path / "missing.log")

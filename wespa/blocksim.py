@@ -8,8 +8,8 @@ import numpy as np
 
 from wespa import corners, deck, measure, pam4
 from wespa.block_results import BlockResults
-from wespa.lanedeck import (CLOCK_PERIOD, EDGE, START, TX_COMMON_MODE, TX_SWING_PPD, UNIT_INTERVAL, clock_source,
-                            code_bits, leaf_includes)
+from wespa.lanedeck import (CLOCK_PERIOD, CODE_STEP, EDGE, START, START_CODE, TX_COMMON_MODE, TX_SWING_PPD,
+                            UNIT_INTERVAL, clock_source, code_bits, leaf_includes)
 from wespa.slice_table import CTLE_CODES, SLICERS, THRESHOLD_CODES
 
 ROOT = corners.ROOT
@@ -76,6 +76,20 @@ def static_codes(prefix, value, width, supply):
     lines = []
     for bit, level in enumerate(code_bits(value, width)):
         lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 {supply if level else 0}")
+        lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
+    return lines
+
+
+def stepped_codes(prefix, start, value, width, supply):
+    """Return code drivers through a register's 1 kohm output that hold start through the
+    operating point and step to value at CODE_STEP, LSB first."""
+    lines = []
+    for bit, (first, level) in enumerate(zip(code_bits(start, width), code_bits(value, width))):
+        if first == level:
+            lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 {supply if level else 0}")
+        else:
+            lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 PWL(0 {supply * first} {CODE_STEP:.3e} "
+                         f"{supply * first} {CODE_STEP + EDGE:.3e} {supply * level})")
         lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
     return lines
 
@@ -398,7 +412,10 @@ def timing_deck(header, includes, supply, common_mode, code):
               "Cwclk2 clk2 0 {4f*cscale*wirescale}",
               "* Alternating data at the CTLE output, each edge moved against the clock"]
     lines += differential_drive("data", "in", common_mode, vernier_points(crossings, offsets, VERNIER_SWING))
-    lines += static_codes("thr", code, 8, supply)
+    # Hold the code at 127 through the operating point and step it well before the first data
+    # edge. At ff_high_rc ngspice found no operating point with the middle code 128.
+    lines += ["* Code held at 127 through the operating point"]
+    lines += stepped_codes("thr", START_CODE, code, 8, supply)
     bits = " ".join(f"thr{bit}" for bit in range(8))
     lines += [f"xdac {bits} thp thn ncml vdd 0 offset_dac",
               "xpreamp inp inn thp thn prep pren ncml vdd 0 preamp",
@@ -521,7 +538,10 @@ def latency_deck(header, includes, supply, common_mode, level):
     lines = deck_header("wespa code latency", header, includes) + supplies()
     lines += ["* Give every node 1 Gohm to ground. Without it the operating point of the CMOS",
               "* stages failed once the code register's bridges were in the deck.",
-              ".option rshunt=1e9"]
+              ".option rshunt=1e9",
+              "* Go straight to gmin stepping. At ss_cold plain Newton left the CMOS 1:2 stages at NaN",
+              "* and no stepping method recovered.",
+              ".option noopiter"]
     lines += clock_source(0.0)
     lines += ["* Clock path and trunk wires",
               "xclock ckp ckn ck8p ck8n ck4p ck4n clk2 clk2b ncml nbias vdd 0 clockpath",

@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -11,7 +12,8 @@ import numpy as np
 
 from wespa import block_results, blocksim, corners, d2gmap, deck, measure, model, netlist, pam4, slice_table, training
 from wespa.decode import captured_words, compare, words_to_levels
-from wespa.lanedeck import CODE_STEP, LEAVES, START, START_CODE, UNIT_INTERVAL, kit_cells, lane_deck, netlist_includes
+from wespa.lanedeck import (CODE_STEP, FALLBACK_STEP, LEAVES, MAXIMUM_STEP, START, START_CODE, UNIT_INTERVAL, kit_cells,
+                            lane_deck, netlist_includes)
 
 ROOT = corners.ROOT
 SLICER_NAMES = ("upper", "middle", "lower")
@@ -111,8 +113,15 @@ def operating_point_failed(log):
     return "operating point could not be simulated" in text or "Transient op failed" in text
 
 
+def step_collapsed(log):
+    """Return whether ngspice's time step collapsed after the transient had started, as its log says."""
+    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
+    return re.search(r"TRAN:\s+Timestep too small; time =", text) is not None
+
+
 def run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent):
-    """Run the lane's transient at the logic's codes and return the names of its vectors.
+    """Run the lane's transient at the logic's codes and return the names of its vectors and
+    the time step bound that it ran on.
 
     Newton finds no operating point at some of the logic's codes: at ff with a lower
     threshold code of 92 the CML divider solves to its balanced point and no stepping
@@ -120,25 +129,36 @@ def run_transient(folder, header, behavioural, code, thresholds, phase, stop, se
     lane therefore first holds every threshold code at START_CODE through the operating
     point and steps to the logic's codes at CODE_STEP, 0.8 ns before the first symbol,
     as the logic writes its codes into a running slice. Only when ngspice finds no
-    operating point there does it run from the logic's codes themselves.
+    operating point there does it run from the logic's codes themselves. A run whose
+    time step collapses on MAXIMUM_STEP runs again on FALLBACK_STEP.
     """
     kit = kit_cells(folder)
-    for start in ([START_CODE] * 3, None):
+    attempts = [([START_CODE] * 3, MAXIMUM_STEP), (None, MAXIMUM_STEP)]
+    while attempts:
+        start, step = attempts.pop(0)
         text, names = lane_deck(header, netlist_includes(behavioural), kit, code, thresholds, phase, stop, sent,
-                                start_thresholds=start)
+                                start_thresholds=start, step=step)
         (folder / "lane.sp").write_text(text)
         first = "the logic's codes" if start is None else f"codes {START_CODE} stepping to the logic's"
-        say(f"running {stop * 1e9:.2f} ns of the lane in ngspice from {first}, 8 GHz source delay {phase * 1e12:.1f} ps")
+        say(f"running {stop * 1e9:.2f} ns of the lane in ngspice from {first}, 8 GHz source delay {phase * 1e12:.1f} ps, "
+            f"on a {step * 1e12:g} ps step bound")
         wall = time.time()
         try:
             deck.run_ngspice("lane.sp", folder)
         except deck.SimulationError:
-            if start is None or not operating_point_failed(folder / "lane.log"):
+            log = folder / "lane.log"
+            if step == MAXIMUM_STEP and step_collapsed(log):
+                say(f"ngspice's time step collapsed on the {MAXIMUM_STEP * 1e12:g} ps bound")
+                attempts = [(start, FALLBACK_STEP)]
+                continue
+            if start is None or not operating_point_failed(log):
                 raise
             say(f"ngspice found no operating point from codes {START_CODE}")
             continue
         say(f"ngspice took {time.time() - wall:.0f} s")
-        return names
+        return names, step
+    raise deck.SimulationError(f"the lane found no operating point on the {FALLBACK_STEP * 1e12:g} ps bound, "
+                               f"see {folder / 'lane.log'}")
 
 
 def main(argv=None):
@@ -169,7 +189,7 @@ def main(argv=None):
 
     say("step 4 of 4: the transistor lane at the logic's codes")
     stop = START + (sent.size + 40) * UNIT_INTERVAL
-    names = run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent)
+    names, step = run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent)
 
     sim_time, waves = measure.read_wrdata(folder / "lane.txt", names)
     if sim_time[-1] < stop * 0.999:
@@ -223,6 +243,7 @@ def main(argv=None):
     print(f"threshold_mismatch_mv = {mismatch * 1e3:.2f}")
     print(f"training_cycles = {trained['cycles']}")
     print(f"clock_phase_ps = {phase * 1e12:.2f}")
+    print(f"maximum_step_ps = {step * 1e12:g}")
     used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_seconds_preparation = {prepared:.0f}")
     print(f"cpu_seconds = {used:.0f}")

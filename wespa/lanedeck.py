@@ -25,6 +25,10 @@ START_CODE = 127
 # CPU time, and three quarters of the 1 ps run's points sat at the bound.
 MAXIMUM_STEP = 2e-12
 
+# Rerun on 1 ps when ngspice's time step collapses on the 2 ps bound. At ff_high_rc the
+# lane stopped at 11.9 ns of 13.4 ns on 2 ps and ran to its end on 1 ps.
+FALLBACK_STEP = 1e-12
+
 
 def code_bits(value, width):
     """Return the bits of a code, LSB first."""
@@ -162,7 +166,8 @@ def slice_instance():
     return [f"xrx padp padn ckp ckn iref ctle0 ctle1 ctle2 {thresholds} {outputs} clk2g vdd 0 wespa_rx"]
 
 
-def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels, start_thresholds=None):
+def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels, start_thresholds=None,
+              step=MAXIMUM_STEP):
     """Return the whole lane deck and the names of the vectors that it writes."""
     probes = ["v(padp)-v(padn)", "v(xrx.ctlep)-v(xrx.ctlen)", "v(xrx.ck8p)-v(xrx.ck8n)",
               "v(clk2g)", "i(vdd)", "v(xrx.xslicer1.c0)"] + [f"v(cap{bit})" for bit in range(24)]
@@ -179,6 +184,6 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels,
     lines += ["* Give every node 1 Gohm to ground, so that the capture registers, unpowered at the",
               "* operating point, leave no node floating. It draws under 1 nA a node.",
               ".option rshunt=1e9"]
-    lines += [".control", f"tran {MAXIMUM_STEP:.0e} {stop:.4e} 0 {MAXIMUM_STEP:.0e}",
+    lines += [".control", f"tran {step:.0e} {stop:.4e} 0 {step:.0e}",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names

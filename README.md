@@ -48,7 +48,7 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. Each lane took 1,215 to 1,334 CPU seconds on one thread while the machine ran other simulations beside it, of which its preparation (steps 1 to 3) took 362 to 364 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
+The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 2a2e39b, each lane took 771 to 871 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 199 to 219 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
@@ -81,9 +81,15 @@ The specification's ranges allow four crossings beyond the three corners: `ss_co
 | Smallest clock swing into a coupled latch or the divider (VDD) | `clockchain` | 0.47 | 0.555 | 0.490 | 0.491 | 0.512 |
 | Slowest 20% to 80% edge of those clocks (ps) | `clockchain` | 15 | 12.2 | 14.6 | 13.7 | 13.4 |
 | 4 GHz clock from the centre of the 1:2 data, signed (ps) | `clock` | 15 | -0.44 | -2.19 | +2.06 | -1.93 |
+| Preamp gain at 8 GHz with a ±250 mV threshold (dB) | `preamp` | 6 at tt, ss, ff | 15.6 | not run, see below | 4.19, under 6 | not run, see below |
+| Lane symbol errors, of 127 | lane | 0 | 0 | 0 | 0 | 0 |
+| Lane smallest eye at the preamp inputs (mVppd) | lane | | 90.9 | 74.7 | 74.4 | 94.9 |
+| Model against transistors on that eye (%) | lane, model | 20 | 3.37 | 0.50 | 1.59 | 2.59 |
 | CMOS 1:2 setup and hold on the real converter and divider (ps) | `cmos_stage` | | 115, 134 | 102, 143 | 123, 125 | 87, 156 |
 
-Two rows stay unmet at ss_low_rc and stand in `signoff/pending` with their attempts: `bias_gen` misses its unit, and the DAC's common mode sits 35.6 mV from the CTLE's. The preamp bench finds no operating point at ff_hot_low and ff_high_rc, so the preamp's figures there are missing, and that gap stands in `signoff/pending` too. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both crossings.
+The lanes at the crossings ran outside CI, with `make lane CORNER=...` in `build/runs/lane-CROSSING`, and the lane's note gives their codes. The lane at ff_high_rc ran its transient twice, because ngspice's time step collapsed at 11.9 ns on the 2 ps bound, and its figures come from the second run on 1 ps.
+
+Two rows stay unmet at ss_low_rc and stand in `signoff/pending` with their attempts: `bias_gen` misses its unit, and the DAC's common mode sits 35.6 mV from the CTLE's. The preamp's gain there is below the 6 dB that its rows ask at tt, ss and ff, which `signoff/pending` also lists, while the lane at ss_low_rc makes no error. The preamp bench finds no operating point at ff_hot_low and ff_high_rc, so the preamp's figures there are missing, and that gap stands in `signoff/pending` too. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both crossings.
 
 ## Using it
 
@@ -101,7 +107,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` in a fresh clone with an empty HOME took 2,183 s (36 minutes) on 8 cores, with the four lanes running side by side, and ended SIGNOFF OPEN.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 2a2e39b in a fresh clone with an empty HOME took 1,345 s (22 minutes) on 8 cores, with the four lanes running side by side, and ended SIGNOFF OPEN. Its unit tests took 81 s, the sign-off's spec rows 918 s and its three faults 302 s.
 
 ## The lane bench
 

@@ -17,7 +17,7 @@ wespa receives 32 Gb/s PAM4 at 16 GBd from a pad pair and delivers 24 deserializ
 
 ## Lane
 
-The lane's figures, with the model's beside them, are in the results table of the README, from the lane runs `lane-tt`, `wires2x/lane-ss-wires1x` and `lane-ff`. The slice draws 19.84 mA at tt, or 0.434 pJ/bit, and carries 127 PAM4 symbols with no error at tt, ss and ff at the codes that the logic found on the model, and at ss with every wire load doubled.
+The lane's figures, with the model's beside them, are in the results table of the README, from the lane runs `lane-tt`, `wires2x/lane-ss-wires1x` and `lane-ff`. The slice draws 19.84 mA at tt, or 0.434 pJ/bit, and carries 127 PAM4 symbols with no error at tt, ss and ff at the codes that the logic found on the model, and at ss with every wire load doubled. It also makes no error at the four crossings of the specification's ranges, from the runs `lane-ss_cold`, `lane-ff_hot_low`, `lane-ss_low_rc` and `lane-ff_high_rc`, which the lane's note gives in full.
 
 ## Blocks
 

@@ -101,7 +101,7 @@ The chain delay spreads from 3.59 ps below its tt value at ff_hot_low to 1.35 ps
 
 The lane's clock source swings from VDD - 0.6 V to VDD open circuit, which puts the `ckbuf_cml` inputs around VDD - 0.3 V, 0.15 V below this bench's. There the `ckbuf_cml` tail is 72 mV into triode at ss and at ss_low_rc, while the trunk still swings 0.51 VDD (`lanelevels/ss`, `lanelevels/ss_low_rc`).
 
-The operating point of decks that hold this clock path is fragile under ngspice. The bench needs `.option rshunt=1e9`. The code latency deck of the block simulations failed to converge at tt with this clock path and at ff and ss_cold with either clock path, and the timing deck failed at ss_cold with either (`otherdecks`).
+The operating point of decks that hold this clock path is fragile under ngspice. The bench needs `.option rshunt=1e9`. The code latency deck of the block simulations failed to converge at tt with this clock path and at ff and ss_cold with either clock path, and the timing deck failed at ss_cold with either (`otherdecks`). The latency deck now goes straight to gmin stepping and the timing deck starts from code 127, as the model bench's note records.
 
 No mismatch is simulated, so the duty error and the quadrature are ideal here.
 

@@ -34,6 +34,31 @@ After the headroom repairs at the crossings and the chain's trim onto the clock 
 
 The eyes at the preamp inputs are about 20 mV smaller than before. The CTLE, whose output they are, moved to 210 ohm loads in the headroom repairs, and these runs do not separate that change from the others made at the same time. Every eye stays more than twice the specification's 40 mV.
 
+## Lanes at the crossings
+
+The lane ran at each of the four crossings, outside CI, with `make lane CORNER=...` on the schematic. The runs at ss_low_rc and ff_hot_low used the block simulations of commit 2a2e39b. The runs at ss_cold and ff_high_rc used them with the two changes to the timing and latency decks described below.
+
+| Run | Codes from the logic | Result |
+|---|---|---|
+| `lane-ss_cold` | CTLE 2, thresholds 175, 128, 79 | 0 symbol errors of 127, smallest eye 90.9 mV and 0.688 UI against 87.8 mV from the model (3.37%), 16.54 mA |
+| `lane-ff_hot_low` | CTLE 3, thresholds 163, 127, 91 | 0 symbol errors of 127, smallest eye 74.7 mV and 0.734 UI against 74.3 mV from the model (0.50%), 22.12 mA |
+| `lane-ss_low_rc` | CTLE 4, thresholds 162, 127, 93 | 0 symbol errors of 127, smallest eye 74.4 mV and 0.703 UI against 73.2 mV from the model (1.59%), 20.28 mA |
+| `lane-ff_high_rc` | CTLE 2, thresholds 177, 128, 76 | 0 symbol errors of 127, smallest eye 94.9 mV and 0.656 UI against 92.4 mV from the model (2.59%), 18.75 mA, on a 1 ps step bound as below |
+
+At ss_low_rc the preamp's gain at ±250 mV is below its planned 6 dB, as the preamp's note records, and the lane still makes no error there.
+
+## The timing deck found no operating point at ff_high_rc
+
+The first lane at ff_high_rc stopped in its block simulations, because the deck that times the sampler's decision found no operating point, with "trouble with node iref". A 1 Gohm shunt on every node, going straight to gmin stepping, 100 gmin and source steps, a gmin of 1e-10, a 100 Mohm shunt, 2,000 iterations, KLU, a looser reltol and nodesets from `bias_gen`'s own operating point all failed (scratch runs in `build/runs/opfix`). The deck converged without its clock path, or without its samplers and preamp, and whole once the middle code was 127 instead of 128. The deck now holds the code at 127 through the operating point and steps it to 128 at 0.2 ns, 0.2 ns before its first data edge, as the lane does with its codes.
+
+## The latency deck found no operating point at ss_cold
+
+The first lane at ss_cold stopped at its last block simulation, the code latency, where plain Newton left the CMOS 1:2 stages at NaN and neither gmin nor source stepping recovered. Code 127, a gmin of 1e-10, a 100 Mohm shunt, KLU, 200 gmin and source steps and 3,000 iterations all failed as well. Going straight to gmin stepping with `.option noopiter`, as the threshold deck does, converged, and the latency deck now does so at every corner.
+
+## The time step collapsed at ff_high_rc
+
+With those decks the lane at ff_high_rc reached its transient and stopped at 11.885 ns of 13.44 ns, where ngspice's time step fell to 2.5e-24 s with "trouble with node iref" (`ffhr/lane-ff_high_rc-first`). The same deck with 0.15 fF of wire on `iref` stopped at the same instant (`ffhr/capiref`), and Gear integration stopped at 0.63 ns (`ffhr/gear`). With the step bound at 1 ps instead of 2 ps the deck ran to its end in 942 CPU s (`ffhr/step1p`). The lane now runs once more on a 1 ps bound when the time step collapses after the operating point, and prints the bound it ran on as `maximum_step_ps`. No lane at tt, ss or ff has needed it.
+
 ## No operating point at ff
 
 The first lane at ff on the logic's codes (CTLE 3, thresholds 162, 127, 92) stopped before its transient, because ngspice found no operating point: gmin stepping, source stepping and the transient operating point all failed, with "trouble with node iref". Nodesets on the bias, the old clock path and slicer netlists, KLU, a smaller shunt and removing the capture registers did not help. Bisection on parts of the slice at ff (scratch runs in `ffop-bisect`) showed that the bias and clock path converge alone and with slicers at codes 162 and 127, and fail once the lower slicer sits at code 92, which drives its preamp output hard positive at zero input. Where they converge, the CML divider sits at its balanced point, so every 4 GHz latch has its read and hold switches half on. With every threshold code at 127 the whole lane converged at ff, while at tt on the circuits of that time it failed. The lane therefore holds every threshold code at 127 through the operating point and steps them to the logic's codes at 0.2 ns, 0.8 ns before the first symbol. The DACs settle within tens of picoseconds, so nothing that the lane measures sees the step.

@@ -128,5 +128,7 @@ Only tt and ss were run, each once.
 | The model refused the first transfer: the pulse still exceeded 1e-5 of its peak 2.5 ns from it in a 5 ns window (200 MHz steps to 500 GHz). | The bank capacitors' 20 kohm pull-downs leave a tail of several nanoseconds. With 20 MHz steps code 0 still reached 15 ns from its peak at tt against the 20 ns allowed, and ss stretches the time constants by 32%. | 10 MHz steps to 100 GHz, where the pulse spectrum has died out. |
 | A transient staircase of 375 ps holds, as in the CTLE bench, gave an outer eye ratio of 0.9508 at tt and 0.9052 at ss (first runs of `blocksim-dev-tt` and `blocksim-model-ss`, since overwritten, schematic), against 0.9555 and 0.9124 settled. | The same pull-down tail drifted each level through its hold. | Hold each level at DC. |
 | The latency deck's operating point came out NaN. | Source stepping failed once the code register's XSPICE bridges were in the deck. | `.option rshunt=1e9`, which lets source stepping finish. |
+| The lane at ss_cold stopped on the latency deck's operating point, with the CMOS 1:2 stages at NaN (`lane-ss_cold`, first run). | Plain Newton diverged there, and neither gmin nor source stepping recovered from it. | `.option noopiter`, as the threshold deck has, which goes straight to gmin stepping. The lane's note lists what else was tried. |
+| The lane at ff_high_rc stopped on the timing deck's operating point, with "trouble with node iref" (`lane-ff_high_rc`, first run). | The deck converged at the middle code 127 and not at 128, as the whole lane did at ff on the logic's codes. | Hold the code at 127 through the operating point and step it to 128 at 0.2 ns, before the first data edge at 0.41 ns. |
 | The clock delay reader stopped with "the 8 GHz trunk stops toggling". | The run ends before the trunk answers the source's last edge. | Leave out the source crossings of the last half period. |
 | The first fault, 360k for 360 ohm, made the model refuse the results, not print a small eye. | The differential path then passes only through the bank capacitors and their pull-downs, whose tail never settles in the window. | The planted slip is 3.6k, which leaves the model a pulse to build and fails the row on its figure. |

@@ -115,7 +115,7 @@ The middle stage was kept. Once the latches were resized for ss_low_rc, their re
 
 The subtracting stage keeps its margin to ±250 mV only while the CTLE's common mode stays within the window it was sized for, up to about 0.53 V at ss. The threshold pair sees the DAC's common mode, and a DAC 30 mV below the CTLE was run in scratch without loss of margin.
 
-The gain at 8 GHz at ss_low_rc stays below 6 dB. No row sets it there, and the hot, dense crossing lowers gm/Id in every stage.
+The gain at 8 GHz at ss_low_rc stays below the 6 dB that the rows ask at tt, ss and ff, because the hot crossing with passives 15% low lowers gm/Id and the loads in every stage. `signoff/pending` lists it. The lane at ss_low_rc (`lane-ss_low_rc`) still makes no symbol error, as the lane's note records.
 
 At the cold corners the loop gains reach the values in the table, well below the latching gain of 1, and the balance sweeps find no hysteresis.
 
