@@ -48,7 +48,7 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 2a2e39b, each lane took 771 to 871 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 199 to 219 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
+The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 4bac72a, each lane took 804 to 888 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 208 to 228 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
@@ -107,7 +107,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 2a2e39b in a fresh clone with an empty HOME took 1,345 s (22 minutes) on 8 cores, with the four lanes running side by side, and ended SIGNOFF OPEN. Its unit tests took 81 s, the sign-off's spec rows 918 s and its three faults 302 s.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 4bac72a in a fresh clone with an empty HOME took 1,315 s (22 minutes) on 8 cores, with the four lanes running side by side and one more lane outside CI on the same machine, and ended SIGNOFF OPEN. Its unit tests took 69 s, the sign-off's spec rows 976 s and its three faults 234 s.
 
 ## The lane bench
 
