@@ -169,7 +169,7 @@ The chain's first stage then took 27 fins a unit in place of 15, which adds 8.15
 
 The 4 GHz edge now lies within 3.5 ps of the centre at every point, and within 2.2 ps at every corner and crossing. The fault, run on a copy of the tree with the regenerated patch applied (`clock-fault-tt`), reads 61.04 ps, and the CMOS 1:2 keeps only 29.1 ps of setup there.
 
-Under sign-off the fault runs at tt, ss and ff. In the clean-clone CI of commit 2f32fff it stopped the bench at ss and ff, so `clock_centre` had no value there and sign-off counted the fault as caught nowhere. The table gives the figures that the present analysis draws from that fault run's own waveforms (`build/signoff/wespa/faults/clock_path_phase/run/spec/clock/<corner>` in that clone), without a new simulation.
+Under sign-off the fault runs at tt, ss and ff. In the clean-clone CI of commit 2f32fff it stopped the bench at ss and ff, so `clock_centre` had no value there and sign-off counted the fault as caught nowhere. The table gives the figures that the present analysis draws from that fault run's own waveforms (`build/signoff/wespa/faults/clock_path_phase/run/spec/clock/<corner>` in that clone), without a new simulation. The fault runs in the clean-clone CIs of commits 2a2e39b and 4bac72a printed the same three centre errors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
