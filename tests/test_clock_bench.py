@@ -418,7 +418,7 @@ def test_calibration_fails_when_its_sweep_misses_the_flip():
 def test_analysis_of_a_behavioural_slice(decide, clock_phase, duty):
     time, waves, supply, vernier = behavioural_run(decide, clock_phase, duty)
     figures = clock_bench.analyse(time, waves, supply, vernier)
-    # A stage that needs the bit decide before its edge flips at a lead of decide
+    # A stage that needs the bit decide before its edge flips at an offset of decide
     centre = 7e-12 + decide + BIT / 2
     report(f"decide {decide * 1e12:.0f} ps, clock at {clock_phase * 1e12:.0f} ps: centre "
            f"{figures['centre_rising_ps']:.2f} ps, error {figures['centre_error_ps']:.2f} ps")

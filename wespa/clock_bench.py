@@ -110,7 +110,7 @@ class Vernier:
         return float(self.rising()[-1]) + STOP_FRACTION * PERIOD
 
     def middle(self):
-        """Return the lead that the stepped crossings of both clocks centre on, less the first one's."""
+        """Return the edge offset that the stepped crossings of both clocks centre on, less the first one's."""
         return (self.step * self.periods + self.stagger) / 2
 
 
@@ -614,10 +614,10 @@ def decisions(time, clock, early, late, after, before):
 
 
 def leads(edges, bits, time, stream, crossings):
-    """Return the lead of each decided edge on its nearest data crossing, whether it took the new bit,
+    """Return the offset of each decided edge from its nearest data crossing, whether it took the new bit,
     and the count of wrong decisions that no crossing within half a bit explains.
 
-    The lead is the edge less the crossing, so a late edge leads by a positive time.
+    The offset is the edge less the crossing, so a late edge has a positive one.
     """
     found, new, wrong = [], [], 0
     for edge, bit in zip(edges, bits):
@@ -756,7 +756,7 @@ def coarse_flip(found):
 def centred_start(time, waves, calibration, vernier):
     """Return the bench clocks' delay, the coarse flip and a vernier start that centres the vernier on it.
 
-    The lead of a bench source crossing at s is s plus the bench clock's delay less the
+    The offset of a bench source crossing at s is s plus the bench clock's delay less the
     copies' data crossing, taken modulo a bit. The start puts the middle of the stepped
     leads of both bench clocks on the flip, no earlier than EARLIEST_START.
     """
