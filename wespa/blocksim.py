@@ -73,11 +73,7 @@ def supplies():
 
 def static_codes(prefix, value, width, supply):
     """Return static code drivers, LSB first, through a register's 1 kohm output."""
-    lines = []
-    for bit, level in enumerate(code_bits(value, width)):
-        lines.append(f"V{prefix}{bit} {prefix}{bit}_source 0 {supply if level else 0}")
-        lines.append(f"R{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
-    return lines
+    return stepped_codes(prefix, value, value, width, supply)
 
 
 def stepped_codes(prefix, start, value, width, supply):
@@ -414,7 +410,6 @@ def timing_deck(header, includes, supply, common_mode, code):
     lines += differential_drive("data", "in", common_mode, vernier_points(crossings, offsets, VERNIER_SWING))
     # Hold the code at 127 through the operating point and step it well before the first data
     # edge. At ff_high_rc ngspice found no operating point with the middle code 128.
-    lines += ["* Code held at 127 through the operating point"]
     lines += stepped_codes("thr", START_CODE, code, 8, supply)
     bits = " ".join(f"thr{bit}" for bit in range(8))
     lines += [f"xdac {bits} thp thn ncml vdd 0 offset_dac",
