@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: venv lane model budget logic slice-table crossings wires2x clock test unit signoff d2g clean
+.PHONY: venv lane model budget logic slice-table crossings wires2x clock trim test unit signoff d2g clean
 
 venv: $(VENV)/.installed
 
@@ -26,6 +26,10 @@ model: venv
 # Run the clock bench at one corner
 clock: venv
 	$(PYTHON) -m wespa.clock_bench --corner $(CORNER) --folder $(BUILD)/runs/clock-$(CORNER)
+
+# Run the trim bench over mismatch seeds 1 to 10 at one corner
+trim: venv
+	$(PYTHON) -m wespa.trim --corner $(CORNER) --folder $(BUILD)/runs/trim-$(CORNER)
 
 # Run each block's shortest bench at the four crossings and record the results
 crossings: venv

@@ -19,12 +19,12 @@ Faults in the plan
      - The threshold DAC steered its current into the preamp's own loads. A gain of 2 over the DAC's range needed 1.5 kohm loads, which left the preamp output and the sampler input near 0.23 V on a 0.665 V supply.
      - fatal
      - The preamp compares two matched degenerated pairs that share one pair of loads, the signal on one and the threshold on the other. Only fixed tail currents flow in the loads, and the output common mode sits at VDD - 0.12 V.
-     - The preamp bench prints ``out_cm_v`` and the saturation margin at every threshold. The trim bench with ``preamp_cm_v`` and ``read_vds_v`` is not built yet.
+     - The preamp bench prints ``out_cm_v`` and the saturation margin at every threshold. The trim bench prints ``preamp_cm_v`` and ``read_vds_v`` over mismatch seeds at tt, ss and ff, 0.533 V and 67 mV at the worst.
    * - 2
      - With one steered pair, the step per code grew from 2 mV to over 7 mV towards the outer eyes, so the midpoint code missed the eye centre and the DAC railed for about one outer slicer in eight.
      - fatal
      - The two-pair preamp balances where the input equals the threshold, so the threshold follows a linear DAC voltage.
-     - The preamp bench prints ``balance_error_mv`` at five thresholds, and the DAC bench prints its span, LSB and DNL. The trim bench over mismatch seeds is not built yet.
+     - The preamp bench prints ``balance_error_mv`` at five thresholds, and the DAC bench prints its span, LSB and DNL. The trim bench runs the logic's search over mismatch seeds 1 to 10 at tt, ss and ff with ``dac_span_mv``, ``dac_lsb_mv`` and ``dac_dnl_lsb`` (row ``threshold_error``). It railed no DAC.
    * - 3
      - The model took the preamp's gain but not the threshold against code, so codes trained on the model could sit 12 to 51 mV from the eye centre on transistors.
      - fatal
@@ -127,7 +127,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - The preamp's input offset has a sigma of 19 mV, and the DAC's binary mid-scale carry under the middle slicer has up to 3.3 LSB of DNL over mismatch seeds, which moves the searched midpoint by 5.2 mV of the 8 mV row.
      - serious
      - The DAC is segmented, and the outer slicers' threshold pairs stay in saturation to about 190 mV.
-     - Not built yet. The trim bench and ``threshold_error`` stand in ``signoff/pending``.
+     - The trim bench (``wespa/trim.py``) over mismatch seeds 1 to 10 with the real CTLE common mode and the logic's search on the sampler's decisions, row ``threshold_error``. On the binary DAC it is met at tt and ss and missed at ff, and the row stands in ``signoff/pending`` until the DAC is segmented.
    * - 18
      - The block benches biased from an ideal reference that does not follow the resistors, so they showed ss better than it is, and some loaded their block with estimates of blocks that exist.
      - serious
@@ -160,7 +160,7 @@ Review of the revised plan
      - Training with the default 10 ms common-mode wait would simulate 2 x 10^7 clk_2g cycles with a model call in each, and a trim bench that searched on transient decisions over ten seeds would cost about 65 CPU minutes a corner.
      - serious
      - Training and the logic bench write a wait of microseconds through the register port. The trim bench searches each seed's DC threshold curve.
-     - Training and the logic bench write the wait in microseconds, and the logic bench's settling case checks that the wait is honoured. The README gives the CI time. The trim bench is not built yet.
+     - Training and the logic bench write the wait in microseconds, and the logic bench's settling case checks that the wait is honoured. The README gives the CI time. The trim bench runs DAC operating points, balance sweeps and one ramp a seed, 247 CPU seconds at tt for ten seeds.
    * - 22
      - The plan first took the crossing ``ss_low_rc`` as 18% more current than ss, while the tails carry 1.35 times as much, so the margins it asked for were short.
      - serious
@@ -175,7 +175,7 @@ Review of the revised plan
      - Three unary DAC bits still switch 63 units at the mid-scale carry, which leaves about 1.6 LSB of DNL under the middle slicer.
      - serious
      - Segment until no step switches more than about 8 units, or enlarge the unit devices.
-     - Not built yet. The trim bench and ``dac_mismatch_dnl`` stand in ``signoff/pending``.
+     - The segmentation is not built yet and ``dac_mismatch_dnl`` stands in ``signoff/pending``. The trim bench prints ``dac_dnl_lsb`` over the steps that each search takes, 4.1 to 5.2 LSB on the binary DAC at tt, ss and ff.
    * - 25
      - A CML clock swing of 0.45 VDD is below 0.3 V at the low supply, and a chain that follows the resistors spends more of the 15 ps than the budget holds.
      - serious

@@ -348,6 +348,22 @@ def test_slice_table_holds_every_code(tmp_path):
     assert again.corner == "tt"
 
 
+def test_front_end_model_matches_the_model_of_block_results():
+    frequency = grid()
+    rows = [delayed(frequency, (GAIN * (1 + 0.1 * code), DELAY), (0.1 * GAIN, DELAY + UI)) for code in range(8)]
+    source = results(rows, frequency, ratio=0.95, outer_level=0.2)
+    built = model.Model(source)
+    alone = model.Model.front_end(frequency, source.transfer, 0.95, 0.2)
+    for code in (0, 7):
+        assert np.array_equal(alone.samples(code, FLAT_TOP)[0], built.samples(code, FLAT_TOP)[0])
+        assert np.array_equal(alone.eyes(code, FLAT_TOP).same_pattern, built.eyes(code, FLAT_TOP).same_pattern)
+    # A model of the front end alone has no thresholds to hand to training
+    with pytest.raises(model.ModelError):
+        alone.slice_table(FLAT_TOP)
+    with pytest.raises(model.ModelError):
+        model.Model.front_end(frequency, source.transfer, 0.95, -0.2)
+
+
 # Touchstone
 
 def generator():

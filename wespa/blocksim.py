@@ -66,9 +66,9 @@ def deck_header(title, header, includes):
     return [title, f".include {header}"] + [f".include {path}" for path in includes]
 
 
-def supplies():
-    """Return the supply, the reference current and bias_gen."""
-    return ["* Supply and bias", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "xbias iref nbias ncml vdd 0 bias_gen"]
+def supplies(bias="bias_gen"):
+    """Return the supply, the reference current and the bias generator, bias_gen or a copy of it."""
+    return ["* Supply and bias", "Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"xbias iref nbias ncml vdd 0 {bias}"]
 
 
 def static_codes(prefix, value, width, supply):

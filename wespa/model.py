@@ -355,9 +355,25 @@ class Model:
             raise ModelError("the model is built from block results")
         results.check()
         self.results = results
-        self.curve = compression(results.outer_eye_ratio, results.outer_level)
-        self.time, self.pulses, pulse_slopes, curvatures = pulse_responses(
-            results.frequency, results.transfer, time_step)
+        self.build(results.frequency, results.transfer, results.outer_eye_ratio, results.outer_level, time_step)
+
+    @classmethod
+    def front_end(cls, frequency, transfer, outer_eye_ratio, outer_level, time_step=TIME_STEP):
+        """Return the link from the transfer and the compression alone.
+
+        Its eyes, samples and choice are those of a model built from block results with
+        the same transfer and compression. It holds no thresholds, delays or latency, so
+        it writes no slice table.
+        """
+        link = cls.__new__(cls)
+        link.results = None
+        link.build(frequency, transfer, outer_eye_ratio, outer_level, time_step)
+        return link
+
+    def build(self, frequency, transfer, outer_eye_ratio, outer_level, time_step):
+        """Set the compression curve, the pulse responses and their splines."""
+        self.curve = compression(outer_eye_ratio, outer_level)
+        self.time, self.pulses, pulse_slopes, curvatures = pulse_responses(frequency, transfer, time_step)
         self.window = self.time[1] * self.time.size
 
         self.spans = [pulse_span(self.time, pulse) for pulse in self.pulses]
@@ -434,6 +450,8 @@ class Model:
 
     def slice_table(self, phase, corner=None, source=None):
         """Return the slice table at a phase for all eight codes, with the block results' thresholds."""
+        if self.results is None:
+            raise ModelError("a model of the front end alone has no thresholds for a slice table")
         rows = [self.samples(code, phase) for code in range(CTLE_CODES)]
         return SliceTable(corner=corner or self.results.corner,
                           source=source or f"model of {self.results.source}",

@@ -23,7 +23,7 @@ d2g + clk_2g -> wespa_logic (last 1:2, Gray decode, PRBS7 checker, searches, bri
 
 ## Results
 
-Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane runs are `lane-tt` and `lane-ff` (`make lane CORNER=...`) and, at ss, `wires2x/lane-ss-wires1x` from `make wires2x`, all in `build/runs`. The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The same benches run in `signoff run` at every corner.
+Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane runs are `lane-tt` and `lane-ff` (`make lane CORNER=...`) and, at ss, `wires2x/lane-ss-wires1x` from `make wires2x`, all in `build/runs`. The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The threshold error after trim comes from the trim bench runs `trim-tt`, `trim-ss` and `trim-ff` (`make trim CORNER=...`), whose thresholds are schematic operating points and ramps with mismatch and whose eyes are the model's. The same benches run in `signoff run` at every corner.
 
 | Figure | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -45,12 +45,15 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Smallest peak-distortion eye (mVppd) | model | | 54.9 | 60.7 | 51.8 |
 | 4 GHz clock from the centre of the 1:2 data, signed, late positive (ps) | schematic | 15 | +0.15 | +0.97 | +1.06 |
 | Error-free window of the 1:2 data on the clock bench (ps) | schematic | | 123.6 | 123.6 | 123.9 |
+| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 (mV) | schematic, model's eye | 8 | 5.47 | 5.80 | 34.90, missed |
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
 The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 4bac72a, each lane took 804 to 888 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 208 to 228 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
+
+The threshold error after trim misses its 8 mV at ff, where the binary DAC of one seed's lower slicer falls 4.2 LSB at its 63 to 64 carry and the search stops in a three-code window, as the trim bench's note explains. The trim bench takes 247 CPU seconds at tt for its ten seeds.
 
 `signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
 
@@ -101,6 +104,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make model CORNER=ss` | Runs the block simulations and the model, and prints the eyes at 1e-12 and by peak distortion |
 | `make budget CORNER=ss` | Prints the peak-distortion voltage budget and the timing budget line by line, each figure marked model, schematic or specification |
 | `make clock CORNER=ss` | Runs the clock bench, which measures the 4 GHz clock against the centre of the 1:2 data on the whole clock path |
+| `make trim CORNER=ss` | Runs the trim bench over mismatch seeds 1 to 10 and prints the threshold error after the logic's search, the DAC's span, step and DNL, and the offsets |
 | `make crossings` | Runs each block's shortest bench and the clock bench at the four crossings and writes `doc/crossings.md` |
 | `make wires2x` | Runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wire loads and writes the moves to `doc/wires2x.md` |
 | `make logic` | Runs the logic bench: cocotb cases around the model and the Icarus reset test |

@@ -99,3 +99,5 @@ The shortfall at ss_low_rc stays open. Two ways would close it: a CTLE whose com
 ## Open points
 
 Device mismatch breaks the linearity. A schematic run of the earlier bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. The segmentation that the plan asks for, six unary MSBs of 63 cells of 4 units with 2 binary LSBs, is not built yet.
+
+The trim bench met a second failure of the binary DAC over mismatch seeds. At ff the lower slicer's DAC of seed 4 falls by 11.2 mV, 4.2 LSB, from code 63 to code 64, where bit 6 replaces bits 0 to 5. Its preamp offset of +30 mV puts that carry inside the eye, so the search from code 0 finds codes 61 to 63 error-free, steps up into an error at code 64 and sets code 62, 34.9 mV from the eye centre (`trim-ff`, schematic). The segmentation removes that carry as well.

@@ -1,0 +1,146 @@
+# Trim bench
+
+## Design
+
+The trim bench measures how far from its eye centre each slicer's threshold lands once the logic's threshold search has trimmed it, with device mismatch in every block that sets the threshold. `wespa/trim.py` runs it at one corner over mismatch seeds 1 to 10 and prints the worst of the three slicers over the ten seeds as `threshold_error_mv`, the figure of the specification's threshold error row (8 mV at most).
+
+Each seed gives every FinFET of `bias_gen` and of each slicer's `preamp`, `offset_dac` and sampler's first coupled stage a `delvtrand`. The bench then finds each slicer's DC threshold against DAC code from operating points, measures the sampler's offset with one input ramp, and runs the logic's search on the decisions that these thresholds give about the model's eye at the corner. No transient runs at a search code, which the design review found too costly over ten seeds, so a seed costs about 20 CPU seconds at tt.
+
+| Run | Circuit | What it gives |
+|---|---|---|
+| `levels` | transmitter at the four PAM4 levels at DC, `rx_term`, CTLE | the CTLE's output common mode, at which every preamp input sits, and its compression |
+| `nominal` | `bias_gen` and three DACs without mismatch | the DAC's ends, which pick the DAC codes that load the transfer |
+| `transfer` | the model bench's transfer deck | the transfer at every CTLE code, from which the model chooses code and phase and gives the eye |
+| `seedN/balance` | `bias_gen` and three DACs and preamps, each preamp input about the common mode behind 210 ohm | each preamp's balance point at codes 0 and 255 and near its eye centre |
+| `seedN/dac` | `bias_gen` and three DACs | each DAC's output at the codes the search needs, one operating point a code |
+| `seedN/ramp` | 8 GHz source, `clock_load_bias`, `ckbuf_cml` and its trunk wires, three DACs, preamps and sampler first stages | each latch's flip on an input ramp up and down |
+
+All runs take the cells from `$SIGNOFF_NETLIST` and the corner from `$SIGNOFF_HEADER` when sign-off runs the bench, and each bias from `bias_gen` on a 20 uA reference. The three slicers share one `bias_gen`, as in the slice.
+
+### Mismatch
+
+The bench copies each mismatched cell from the netlist into `seedN/mismatch.sp` under a name of its own, and appends `delvtrand` to every FinFET line. The draw of a device is normal x 12 mV / sqrt(nfin). The normals come from numpy's default generator seeded with [seed, stream], in the order of the devices in the cell, and `seedN/mismatch.json` records each device's stream, index, fins, normal and `delvtrand`.
+
+| Stream | Cell | FinFETs |
+|---|---|---|
+| 0 | `bias_gen` | 10 |
+| 1 + 3 s | `preamp` of slicer s (0 upper, 1 middle, 2 lower) | 24 |
+| 2 + 3 s | `offset_dac` of slicer s | 80 |
+| 3 + 3 s | `cl_pair` at size 1 and 8 hold fins, the sampler's first stage of slicer s | 20 |
+
+A positive `delvtrand` lowers a FinFET's threshold in the kit's BSIM-CMG. A one-fin `nmos_slvt` at a fixed bias carried 8.60 uA with +10 mV against 7.71 uA with none at tt, and a `pmos_slvt` 6.56 against 5.86 uA (`trim-dev/delvtrand`). `tests/test_trim.py` checks that a pair balances at the difference of its two draws with that sign.
+
+### Threshold against code
+
+A slicer's DC threshold at a code is the preamp input at which its output crosses zero. It is found as the model bench finds it, from the DAC's output at the code and the balance error (balance point less DAC output), interpolated in DAC output between the balanced codes. The balance deck sweeps each preamp input over 60 mV either side of its own DAC's output in 2 mV steps at codes 0, 255 and the code nearest the eye centre on the DAC's nominal line.
+
+The DAC deck runs one operating point a code, each from a reparsed circuit straight into gmin stepping, with the codes set through the project's static code drivers (`blocksim.static_codes`) and the DAC's ports taken from the nets those drivers drive. It runs every code within 6 LSB of each eye on a line through the DAC's own ends and the preamp's offset. An outer slicer's search also passes every code between its rail and its eye. Those codes are not run one by one. The codes of an aligned block of 2, 4, ... 256 codes share every bit above the low ones, and setting a bit only adds its cell's current, so the block's first code has its lowest output and its last code its highest. The bench runs the first code of each block between the upper eye and code 255 and the last code of each block between code 0 and the lower eye. A block whose first code already lies above the eye's upper level errs at every code, and one whose last code lies below the lower level errs as well. The bench checks the premise against every code it runs. A search that reaches a code that neither a run nor a block decides has that code's group of 16 run, and the search starts again.
+
+### Sampler offset
+
+The ramp deck holds each slicer at the run code whose DC threshold lies nearest its eye centre and drives its preamp input as the CTLE does, through 210 ohm and 3 fF. The input holds 5 mV below the DC threshold for 0.25 ns, rises to 5 mV above it over 2 ns and falls back over 2 ns. The clock comes from the lane's 8 GHz source through `ckbuf_cml`. The even latch (A) takes each falling crossing of the 8 GHz trunk and the odd latch (B) each rising one, and a decision is the sign of the stage's output 0.7 UI after its crossing. Each latch's flip on each way is the input midway between its last 0 and its first 1, read at the crossings. The sampler's offset of a latch is its flip less the DC threshold.
+
+A latch's decision depends on the other latch's previous one, whose regeneration kicks the shared preamp output. On the way up the latch that flips second decides after a 1 and on the way down after a 0, so the two flips of a latch differ, and their difference is printed as the sampler's hysteresis. A code is error-free only when the eye holds all four flips of the slicer (both latches, both ways), and a latch's threshold is its DC threshold plus the mean of its two offsets.
+
+### Eye and search
+
+The eye is the model's, at the corner. The model takes the transfer and the settled levels from the runs above (`Model.front_end`), chooses the CTLE code and sampling phase as the model bench does, and samples the lane's 127 symbols there. Each slicer's eye runs from the highest sample of the level below to the lowest sample of the level above, and its centre lies midway. This is the eye that the logic's error counting sees without noise, and it costs the transfer run and about 13 CPU seconds of model.
+
+The search is a Python copy of `rtl/threshold_search.sv` run in the bring-up's order. The middle slicer starts from its reset code in `rtl/bringup.sv` and tries codes alternately above and below it until one is error-free. Each outer slicer scans in from its rail and stops before the middle slicer's code. From the first error-free code the search steps up until errors, then down from below that code until errors, and sets the midpoint of the last error-free codes, rounded down. It flags a railed DAC or a slicer with no error-free code. `tests/test_trim.py` runs the RTL's whole bring-up in Icarus on a noiseless table with carry steps and offsets, and the copy's codes equal the RTL's.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `threshold_error_mv` | largest distance of a latch's threshold at the searched code from its eye centre, over both latches, three slicers and ten seeds |
+| `threshold_error_upper_mv` and the like | the same for one slicer |
+| `worst_slicer`, `worst_seed` | where it occurs, slicer 0 upper, 1 middle, 2 lower |
+| `dac_span_mv`, `dac_lsb_mv` | smallest DAC output span (code 255 less code 0) and largest step (span / 255) over slicers and seeds |
+| `dac_dnl_lsb` | largest distance of a DAC step from one LSB, in LSB, over the steps from the code below the search's lower edge to the code above its upper edge, which are the steps the search took, with the LSB of that DAC's own span / 255, worst over slicers and seeds |
+| `preamp_cm_v` | lowest preamp output common mode, at the ramp deck's operating point with the input 5 mV below the threshold |
+| `read_vds_v` | smallest Vds of the reading latch's two read devices in the sampler's first stage at that operating point |
+| `preamp_offset_sigma_mv`, `preamp_offset_mean_mv` | sigma and mean over the 30 slicers of the preamp's balance point less its DAC output near the eye centre |
+| `sampler_offset_sigma_mv`, `sampler_hysteresis_mv` | sigma of the 60 latch offsets, and the largest flip up less flip down |
+| `no_clean_searches`, `railed_searches` | searches that ended with a flag |
+| `ctle_code`, `phase_ps`, `eye_upper_mv` and the like | the model's choice and eyes |
+| `operating_points`, `seeds`, `cpu_seconds` | DAC operating points over all seeds, seeds run, CPU time of the bench and its ngspice runs |
+
+`trim.csv` in the run folder holds a row for each seed and slicer with the edges, the searched code, both latches' thresholds and offsets, the error, the DNL and the DAC's span.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make trim CORNER=ss` | runs seeds 1 to 10 at one corner in `build/runs/trim-ss` |
+| `build/venv/bin/python -m wespa.trim --corner tt --seeds 4` | runs the seeds given |
+| `signoff sim signoff/wespa.toml trim --corner tt` | runs the bench as sign-off does, in `build/signoff/wespa.sim.trim/spec/trim/tt` |
+| `build/venv/bin/python -m pytest -q tests/test_trim.py` | the search, ramp, writer and error figure against known answers, about 8 s |
+
+The bench exits non-zero when a run fails or a reader finds a missing, short or garbled result.
+
+## Results
+
+These figures come from the schematic for the thresholds and from the model for the eye, one run at each corner of the command that `make trim` runs, in `build/runs/trim-tt`, `trim-ss` and `trim-ff`. Every seed ran on the present binary DAC.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `threshold_error_mv` | 8 | 5.47 | 5.80 | 34.90 |
+| `threshold_error_upper_mv` | | 2.75 | 3.75 | 2.80 |
+| `threshold_error_middle_mv` | | 3.69 | 5.32 | 4.22 |
+| `threshold_error_lower_mv` | | 5.47 | 5.80 | 34.90 |
+| worst slicer and seed | | lower, 4 | lower, 4 | lower, 4 |
+| `dac_span_mv` | | 635.1 | 634.2 | 636.0 |
+| `dac_lsb_mv` | | 2.87 | 2.81 | 2.91 |
+| `dac_dnl_lsb` | | 4.67 | 4.11 | 5.24 |
+| `preamp_cm_v` | | 0.559 | 0.533 | 0.585 |
+| `read_vds_v` | | 0.119 | 0.147 | 0.067 |
+| `preamp_offset_sigma_mv` | | 14.4 | 13.6 | 16.2 |
+| `preamp_offset_mean_mv` | | -3.45 | -3.10 | -3.98 |
+| `sampler_offset_sigma_mv` | | 0.66 | 1.69 | 0.32 |
+| `sampler_hysteresis_mv` | | 2.00 | 1.37 | 1.37 |
+| flagged searches | | 0 | 0 | 0 |
+| model's CTLE code and phase (ps) | | 2, 450.5 | 2, 437.4 | 3, 449.6 |
+| model's eyes, upper, middle, lower (mV) | | 83.1, 91.4, 84.1 | 92.0, 96.1, 86.5 | 81.3, 88.5, 81.0 |
+| DAC operating points | | 465 | 495 | 454 |
+| `cpu_seconds` | | 247 | 232 | 403 |
+
+The row is met at tt and ss and missed at ff. At every corner the worst slicer is the lower one of seed 4, whose preamp offset of +27 to +30 mV puts its eye on codes 58 to 94, across the DAC's 63 to 64 carry. There bit 6 replaces bits 0 to 5, and seed 4's lower DAC falls by 11.2 mV at ff, 4.2 LSB below code 63. At tt and ss the threshold at code 64 stays inside the eye, the search passes it, and the carry's DNL (4.67 and 4.11 LSB) costs 5.47 and 5.80 mV. At ff the threshold at code 64 falls below the eye's lower level. The lower slicer's scan from code 0 then finds codes 61 to 63 error-free, steps up into the error at code 64 and sets code 62, 34.90 mV below the eye centre. The middle slicer's window holds the mid-scale carry in every run, and its worst error is 5.32 mV at ss. The segmented DAC, in which no step switches more than about 8 units, removes both carries.
+
+The smallest DAC span over the seeds, 634 to 636 mV, comes from seed 6, whose three DACs all span about 635 mV at tt. A single `bias_gen` sets all three, so its own mismatch moves every DAC's span together, from 635 mV (seed 6) to 732 mV (seed 7) at tt. The DAC's span row (640 mV) holds on the nominal DAC in its own bench.
+
+The read devices keep 67 mV of Vds at ff, against 119 mV at tt and 147 mV at ss, with the preamp's output common mode at 0.585 V. The sampler's offsets are 0.3 to 1.7 mV sigma at the preamp input, against 14 to 16 mV for the preamp.
+
+### Cost
+
+The CPU seconds of each run at tt, `trim-tt`, summed over the ten seeds, on one thread with the ss run beside it:
+
+| Run | CPU s |
+|---|---|
+| `levels`, `nominal` | 1 |
+| `transfer` | 32 |
+| `balance` | 34 |
+| `dac` (465 operating points) | 85 |
+| `ramp` (4.35 ns each) | 80 |
+| whole bench, model and Python included | 247 |
+
+The same bench at tt under `signoff sim` took 352 CPU s with the ff run beside it, and gave the same figures. The ff run took 403 CPU s, most of it in slower ramps and operating points.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ss a ramp up alone put the even latch of all three slicers of seed 1 at +1.93 mV and the odd latches at -0.26 to -1.51 mV (first runs, `trim-dev/ss`). | The latch deciding second decides after the other latch's 1, whose regeneration has kicked the shared preamp output, so a ramp in one direction reads each latch's threshold after one history only. | Ramp up and down, require every flip inside the eye, and take each latch's threshold from the mean of its two flips. |
+| The ramp deck with the sampler's second stage as the first stage's load took 3,900 to 4,300 iterations for its operating point, after gmin stepping and true gmin stepping failed. | Not found. | The deck carries the first stage alone, which holds every read and hold pair that decides. |
+| A `.dc` sweep of the code ran gmin stepping at every point and stopped at code 145 with "trouble with node iref". | Plain Newton does not converge from one code's solution to the next on the DAC's stacks of single fins, as the model bench found. | One operating point a code. |
+| The first DNL figure at ff read 0.19 LSB for the slicer whose search stopped at the 63 to 64 carry. | It took the steps between the edges only, and the step that ended the search lay beyond them. | Take the steps from the code below the lower edge to the code above the upper edge. |
+| The lower slicer of seed 4 misses the row at ff by 26.9 mV. | The binary DAC falls 4.2 LSB at its 63 to 64 carry, so the search from the rail stops in a three-code window. | Segment the DAC, which is not built yet. The row stands in `signoff/pending`. |
+
+A step bound of 10 ps on the ramp gave the same decisions as 5 ps on seed 1 at tt with 24% fewer transient iterations (`trim-dev/tt2/seed1`). Balance steps of 2 mV moved seed 1's balance points at tt by at most 0.02 mV against steps of 1 mV (`trim-dev/tt1`, `trim-dev/tt2`), and the interpolated threshold at each searched code lay within 0.06 mV of a direct balance sweep there (`trim-dev/tt1/check1`).
+
+## Limits
+
+The decisions are noiseless, so the search noise of the eye budget (2 mV) is not in the figure, and the model's 1 mV rms noise and 1 ps rms jitter do not close the eye here. The eye is the model's same-pattern eye, not the transistor lane's.
+
+The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the preamp's delay of about 9 ps, under 0.05 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
+
+The runs are at tt, ss and ff. The crossings and doubled wires were not run.
