@@ -1,12 +1,13 @@
 # wespa receiver slice
 
 CORNER ?= tt
+RUN ?= build/signoff/wespa
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: venv lane model budget logic slice-table crossings wires2x clock test unit signoff d2g clean
+.PHONY: venv lane model budget logic slice-table crossings wires2x clock datasheet test unit signoff d2g clean
 
 venv: $(VENV)/.installed
 
@@ -46,6 +47,10 @@ logic: venv
 # Regenerate the logic bench's slice table from the model at tt
 slice-table: venv
 	$(PYTHON) -m wespa.model_bench --corner tt --folder $(BUILD)/runs/model-table --table tests/cases/slice_table_tt.json
+
+# Write doc/datasheet.md and its plots from one sign-off run folder
+datasheet: venv
+	$(PYTHON) -m wespa.datasheet $(RUN) --doc doc
 
 # Regenerate the d2g map from the netlist
 d2g:

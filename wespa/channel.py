@@ -428,8 +428,8 @@ def group_delay(frequency, ladders=LADDERS, width=100e6):
     return -phase / (2 * np.pi * width)
 
 
-def plot(path):
-    """Write the |S21| plot of the model from 10 MHz to 20 GHz."""
+def plot(path, note=None):
+    """Write the |S21| plot of the model from 10 MHz to 20 GHz, with a footnote if one is given."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -446,6 +446,8 @@ def plot(path):
     axes.set_title("Channel |S21| from the model, one side, 50 ohm ports", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
+    if note:
+        figure.text(0.01, 0.01, note, fontsize=6, color="gray")
     figure.savefig(path, dpi=80)
     plt.close(figure)
 

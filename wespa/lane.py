@@ -17,6 +17,8 @@ from wespa.lanedeck import (CODE_STEP, FALLBACK_STEP, LEAVES, MAXIMUM_STEP, STAR
 
 ROOT = corners.ROOT
 SLICER_NAMES = ("upper", "middle", "lower")
+EYE_TRACES = "eye_traces.csv"
+EYE_TRACE_STEP = 2.5e-12
 
 
 def say(message):
@@ -31,20 +33,49 @@ def sampling_instants(sim_time, waves, preamp_delay):
     return edges - preamp_delay
 
 
-def eye_figures(sim_time, waves, sent, phase, preamp_delay):
-    """Return the eye heights and widths at the CTLE output at the lane's own sampling instants,
-    and the mean offset of those instants from the model's sampling phase."""
+def compared_instants(sim_time, waves, sent, phase, preamp_delay):
+    """Return the sampling instants that fall on compared symbols and the index of each symbol."""
     instants = sampling_instants(sim_time, waves, preamp_delay)
     index = np.rint((instants - START - phase) / UNIT_INTERVAL).astype(int)
     keep = (index >= pam4.PREAMBLE_SYMBOLS) & (index < sent.size)
     instants, index = instants[keep], index[keep]
     if index.size < pam4.COMPARED_SYMBOLS - 2:
         raise measure.MeasurementError(f"only {index.size} sampling instants fall on compared symbols")
+    return instants, index
+
+
+def eye_figures(sim_time, waves, sent, phase, preamp_delay):
+    """Return the eye heights and widths at the CTLE output at the lane's own sampling instants,
+    and the mean offset of those instants from the model's sampling phase."""
+    instants, index = compared_instants(sim_time, waves, sent, phase, preamp_delay)
     levels = sent[index]
     heights = measure.eye_heights(measure.sample(sim_time, waves["ctle"], instants), levels)
     widths = measure.eye_widths(sim_time, waves["ctle"], instants, levels, UNIT_INTERVAL)
     offset = float(np.mean(instants - START - phase - index * UNIT_INTERVAL))
     return heights, widths, offset
+
+
+def eye_traces(sim_time, signal, instants, step=EYE_TRACE_STEP, span=UNIT_INTERVAL):
+    """Return the offsets from -span to +span and the signal at each instant plus each offset.
+
+    Row i of the traces is instant i, and the column at offset zero holds the samples that
+    the eye figures take.
+    """
+    count = int(round(span / step))
+    offsets = np.arange(-count, count + 1) * step
+    traces = np.array([measure.sample(sim_time, signal, np.asarray(instants) + offset) for offset in offsets]).T
+    return offsets, traces
+
+
+def write_eye_traces(path, levels, instants, offsets, traces):
+    """Write the eye traces as CSV: level sent, sampling instant in ps, then mV at each offset."""
+    lines = ["# CTLE output about the lane's sampling instants, mV differential, one row a compared symbol",
+             "# Written by wespa/lane.py. The columns are the level sent (0 lowest), the sampling instant (ps) "
+             "and the output at each offset (ps) of the header.",
+             "level,instant_ps," + ",".join(f"{offset * 1e12:.2f}" for offset in offsets)]
+    for level, instant, row in zip(levels, instants, traces):
+        lines.append(f"{int(level)},{instant * 1e12:.3f}," + ",".join(f"{value * 1e3:.3f}" for value in row))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def handoff_margins(sim_time, waves, supply, after):
@@ -199,6 +230,8 @@ def main(argv=None):
     errors, checked, preamble_errors, first = compare(received, capture_times, sent, START)
     say(f"aligned with received symbol 0 as sent symbol {first}")
     heights, widths, offset = eye_figures(sim_time, waves, sent, choice.phase, results.preamp_delay)
+    instants, index = compared_instants(sim_time, waves, sent, choice.phase, results.preamp_delay)
+    write_eye_traces(folder / EYE_TRACES, sent[index], instants, *eye_traces(sim_time, waves["ctle"], instants))
     window = (sim_time >= START + pam4.PREAMBLE_SYMBOLS * UNIT_INTERVAL) & (sim_time <= START + sent.size * UNIT_INTERVAL)
     supply_ma = -float(np.trapezoid(waves["idd"][window], sim_time[window]) / np.ptp(sim_time[window])) * 1e3
     before = sim_time < START

@@ -274,23 +274,67 @@ def statistical_eyes(main, main_slope, others, other_slopes, curve=LINEAR,
     variance, with its jitter term, joins the noise. It is 1.8 times the sum's own
     variance, so it errs on the safe side.
     """
-    if not noise_rms > 0:
-        raise ModelError("the statistical eye needs noise above zero")
-    others = np.asarray(others, dtype=float)
-    other_slopes = np.asarray(other_slopes, dtype=float)
-
-    # Fold small cursors into the noise
-    variance = np.abs(LEVELS).max()**2 * (others**2 + jitter_rms**2 * other_slopes**2)
-    order = np.argsort(variance)
-    left_out = np.cumsum(variance[order]) <= (LEFT_OUT_NOISE * noise_rms)**2
-    isi = isi_distribution(others[order[~left_out]], other_slopes[order[~left_out]])
-    noise_rms = np.sqrt(noise_rms**2 + variance[order[left_out]].sum())
+    isi, noise_rms = interference(others, other_slopes, noise_rms, jitter_rms)
 
     # Find both edges of each eye
     def edge(level, sign):
         return level_edge(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms, rate)
 
     return np.array([edge(LEVELS[k + 1], 1) - edge(LEVELS[k], -1) for k in range(3)])
+
+
+def interference(others, other_slopes, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS):
+    """Return the distribution of the other cursors and the noise that the smallest of them join.
+
+    The smallest cursors are left out as statistical_eyes describes, and their
+    Hoeffding bound joins the noise.
+    """
+    if not noise_rms > 0:
+        raise ModelError("the statistical eye needs noise above zero")
+    others = np.asarray(others, dtype=float)
+    other_slopes = np.asarray(other_slopes, dtype=float)
+    variance = np.abs(LEVELS).max()**2 * (others**2 + jitter_rms**2 * other_slopes**2)
+    order = np.argsort(variance)
+    left_out = np.cumsum(variance[order]) <= (LEFT_OUT_NOISE * noise_rms)**2
+    isi = isi_distribution(others[order[~left_out]], other_slopes[order[~left_out]])
+    return isi, float(np.sqrt(noise_rms**2 + variance[order[left_out]].sum()))
+
+
+def level_spread(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms):
+    """Return the centre, times sign, and the sigma of one level's samples in each bin of isi."""
+    mean = level * main + isi.value
+    centre = sign * curve(mean)
+    gain = curve.slope(mean)
+    slope_square = (level * main_slope)**2 + 2 * level * main_slope * isi.slope + isi.slope_square
+    sigma = np.sqrt(noise_rms**2 + gain**2 * (isi.value_variance + jitter_rms**2 * slope_square))
+    return centre, sigma
+
+
+def level_error_rates(thresholds, level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms):
+    """Return the probability that one level errs at each threshold, sum w Phi((sign t - c) / sigma)."""
+    centre, sigma = level_spread(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms)
+    scaled = (sign * np.asarray(thresholds, dtype=float)[:, None] - centre[None, :]) / sigma[None, :]
+    return np.exp(special.logsumexp(np.log(isi.mass)[None, :] + special.log_ndtr(scaled), axis=1))
+
+
+def bathtubs(main, main_slope, others, other_slopes, curve=LINEAR, noise_rms=NOISE_RMS,
+             jitter_rms=JITTER_RMS, points=201):
+    """Return thresholds and symbol error rates across each of the three eyes.
+
+    Eye k's rate at threshold t is the chance that level k + 1 falls below t plus the
+    chance that level k rises above it, with the distributions of statistical_eyes.
+    The thresholds of eye k run between the two levels' noiseless centres, f(v_k h0)
+    and f(v_(k+1) h0). The span where the rate stays at or below 1e-12 is the 1e-12 eye.
+    """
+    isi, noise_rms = interference(others, other_slopes, noise_rms, jitter_rms)
+    thresholds, rates = [], []
+    for k in range(3):
+        span = np.linspace(float(curve(LEVELS[k] * main)), float(curve(LEVELS[k + 1] * main)), points)
+        rate = (level_error_rates(span, LEVELS[k + 1], 1, main, main_slope, isi, curve, noise_rms, jitter_rms)
+                + level_error_rates(span, LEVELS[k], -1, main, main_slope, isi, curve, noise_rms, jitter_rms))
+        thresholds.append(span)
+        rates.append(rate)
+    return np.array(thresholds), np.array(rates)
 
 
 def level_edge(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms, rate):
@@ -302,11 +346,7 @@ def level_edge(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms,
     min(c) - Qinv(rate / 2) max(sigma), and any bin of mass w above 2 rate lifts it to
     2 rate by c - Qinv(2 rate / w) sigma.
     """
-    mean = level * main + isi.value
-    centre = sign * curve(mean)
-    gain = curve.slope(mean)
-    slope_square = (level * main_slope)**2 + 2 * level * main_slope * isi.slope + isi.slope_square
-    sigma = np.sqrt(noise_rms**2 + gain**2 * (isi.value_variance + jitter_rms**2 * slope_square))
+    centre, sigma = level_spread(level, sign, main, main_slope, isi, curve, noise_rms, jitter_rms)
 
     # Bracket the edge
     low = centre.min() - stats.norm.isf(rate / 2) * sigma.max()
@@ -407,6 +447,13 @@ class Model:
         main = offsets == 0
         return statistical_eyes(values[main][0], slopes[main][0], values[~main], slopes[~main],
                                 self.curve, noise_rms, jitter_rms, rate)
+
+    def bathtubs(self, code, phase, points=201):
+        """Return thresholds and symbol error rates across each eye at a code and phase (see bathtubs)."""
+        offsets, values, slopes = self.cursors(code, phase)
+        main = offsets == 0
+        return bathtubs(values[main][0], slopes[main][0], values[~main], slopes[~main], self.curve,
+                        points=points)
 
     def eyes(self, code, phase):
         """Return the same-pattern, peak-distortion and 1e-12 eyes at a code and phase."""

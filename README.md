@@ -104,6 +104,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make crossings` | Runs each block's shortest bench and the clock bench at the four crossings and writes `doc/crossings.md` |
 | `make wires2x` | Runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wire loads and writes the moves to `doc/wires2x.md` |
 | `make logic` | Runs the logic bench: cocotb cases around the model and the Icarus reset test |
+| `make datasheet RUN=build/signoff/wespa` | Writes `doc/datasheet.md` and its plots from one sign-off run folder, and stops naming every bench folder, figure or file that the run lacks |
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
@@ -122,7 +123,7 @@ The PAM4 transmitter in the bench launches 800 mVppd into a matched load, 50 ohm
 
 The logic's first registers are the kit's DFFHQNx1, each followed by an INVx1, on a supply of their own. The captured bits go through the d2g map (`wespa/d2g_table.py`, traced from the netlist by `wespa/d2gmap.py`), are aligned once by correlation, and all 127 symbols are compared with those sent.
 
-The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the preamp delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `wires2x/lane-ss-wires1x` folded about the sampling instants.
+The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the preamp delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `wires2x/lane-ss-wires1x` folded about the sampling instants. Each lane also writes `eye_traces.csv` into its folder, the CTLE output at 2.5 ps steps over one UI either side of each of its sampling instants, from which the datasheet draws its eyes.
 
 ## The model and the logic
 

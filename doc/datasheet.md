@@ -1,6 +1,6 @@
 # wespa datasheet
 
-wespa receives 32 Gb/s PAM4 at 16 GBd from a pad pair and delivers 24 deserialized slicer bits at 2 Gb/s with clk_2g to the logic. Every figure below comes from the schematic (pre-layout ngspice on the ASAP7 models) and names the bench run that made it. Nothing here comes from an extracted layout. `make datasheet` is not built yet, so this page is written by hand from the runs named, and each block's note in `doc/notes/` holds the rest of its figures.
+wespa receives 32 Gb/s PAM4 at 16 GBd from a pad pair and delivers 24 deserialized slicer bits at 2 Gb/s with clk_2g to the logic. Every figure below comes from the schematic (pre-layout ngspice on the ASAP7 models) and names the bench run that made it. Nothing here comes from an extracted layout. This page is still written by hand from the runs named, and each block's note in `doc/notes/` holds the rest of its figures. `make datasheet RUN=build/signoff/wespa` writes it and its plots from one sign-off run, but it needs the flow and trim benches and each lane's `eye_traces.csv`, which no sign-off run holds yet.
 
 ## Ports
 

@@ -26,6 +26,8 @@ Each kind gives three eyes, lower, middle and upper, where eye k lies between le
 
 The 1e-12 eye treats the symbols as independent and equally likely. A symbol at level v is sampled as y = f(m) + f'(m)(v h0' + S) d + n, where m = v h0 + X, X and S are the interference of the other cursors and its slope, d is the sampling instant's jitter (Gaussian, 1 ps rms) and n the input-referred noise (Gaussian, 1 mV rms). Given X and S, the sample is Gaussian with mean f(m) and variance σ² = σ_n² + σ_t² f'(m)² (v h0' + S)², so jitter acts through the slope of the waveform at the sampling instant. The joint distribution of X and S is built one cursor at a time on a grid of 512 by 32 bins, and each bin carries its mass and the mean and spread of X and S over the patterns in it. The upper edge of eye k is the threshold t at which E[Φ((t − f(m)) / σ)] = 1e-12 for level k + 1, the lower edge the mirror for level k, and the eye is their difference. A lone main cursor without slope therefore loses 2 × 7.03 × σ_n (Q(7.03) ≈ 1e-12) from its noiseless eye. The smallest cursors are left out while the Hoeffding bound on their sum's variance, 0.64 V² × Σ h_j², stays below a hundredth of the noise variance, and that bound, which is 1.8 times their real variance, joins the noise.
 
+`bathtubs` gives the symbol error rate across each eye from the same distributions. At a threshold t, eye k's rate is the chance that level k + 1 falls below t plus the chance that level k rises above it, over thresholds from one level's noiseless centre to the other's. The span where the rate stays at or below 1e-12 is the 1e-12 eye, and the datasheet draws these curves.
+
 ## Choosing the code and phase
 
 `Model.choose` scans one UI of phase at 1 ps steps around each code's pulse peak, at all eight codes, and keeps the code and phase with the widest smallest 1e-12 eye. It returns the code, the phase, the three kinds of eye there and the whole scan. The pulse peak is a poor sampling point at the higher codes, because the eye rises steeply just before its best phase and the jitter costs most on that slope. In the test pulse of `test_scan_picks_the_best_phase_and_code` (model, pytest run) the peak sits about 13 ps before the best phase, and its smallest 1e-12 eye is 34.6 mV against 45.4 mV there.
