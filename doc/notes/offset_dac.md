@@ -98,6 +98,18 @@ The shortfall at ss_low_rc stays open. Two ways would close it: a CTLE whose com
 
 ## Open points
 
-Device mismatch breaks the linearity. A schematic run of the earlier bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. The segmentation that the plan asks for, six unary MSBs of 63 cells of 4 units with 2 binary LSBs, is not built yet.
+Device mismatch breaks the linearity. A schematic run of the earlier bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. The segmentation that the plan asks for, six unary MSBs of 63 cells of 4 units with 2 binary LSBs, is not in the slice yet, as the next section says.
 
 The trim bench met a second failure of the binary DAC over mismatch seeds. At ff the lower slicer's DAC of seed 4 falls by 11.2 mV, 4.2 LSB, from code 63 to code 64, where bit 6 replaces bits 0 to 5. Its preamp offset of +30 mV puts that carry inside the eye, so the search from code 0 finds codes 61 to 63 error-free, steps up into an error at code 64 and sets code 62, 34.9 mV from the eye centre (`trim-ff`, schematic). The segmentation removes that carry as well.
+
+## Attempts at the threshold error over mismatch
+
+The row `threshold_error` asks for 8 mV, worst of three slicers over seeds 1 to 10, at tt, ss and ff.
+
+| Attempt | Design | Result |
+|---|---|---|
+| 1 | This binary DAC, in the trim bench | 5.47 mV at tt and 5.80 mV at ss, met; 34.90 mV at ff, missed at the 63 to 64 carry above (`trim-tt`, `trim-ss`, `trim-ff`, schematic) |
+| 2 | Six unary MSBs as 63 cells of 4 LSB with single-fin unit stacks and 2 binary LSBs, decoded in the logic, DAC alone at tt over the same seeds | worst DNL 0.88 LSB at 91 to 92, monotonic in every seed (`dac_mismatch-unit1`, schematic) |
+| 3 | As attempt 2 with each unit stack made of four 4-fin devices and loads of 480 ohm, so that span and common mode stay as they are | worst DNL 0.42 LSB at 43 to 44, monotonic in every seed (`dac_mismatch-tt`, schematic). The DAC bench met span, step and common mode at tt, ss and ff, and the lane made no error at tt and ss (eye 83.0 and 88.7 mV) |
+
+Attempt 3 meets the plan's 0.5 LSB, but each DAC then holds about 450 FinFETs instead of 80, the lane grows from 1,615 to 2,959 FinFETs, and its CPU time from 783 s to 2,115 s at tt, 874 s of it in the block simulations that sweep the three DACs. Four such lanes side by side would, by those CPU times, take a sign-off run past 45 minutes on 8 cores, so the slice keeps the binary DAC until the unary cells cost less to simulate. The trim bench has not been run on attempt 3.
