@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-.PHONY: venv lane model budget logic slice-table crossings wires2x clock test unit signoff d2g clean
+.PHONY: venv lane model budget logic flow slice-table crossings wires2x clock test unit signoff d2g clean
 
 venv: $(VENV)/.installed
 
@@ -42,6 +42,10 @@ budget: venv
 # Run the logic bench: cocotb cases around the model and the reset test
 logic: venv
 	$(PYTHON) -m wespa.logic_bench
+
+# Run the logic through the kit's OpenROAD flow and print its slack and route violations
+flow:
+	python3 flow/run.py --folder $(BUILD)/runs/flow
 
 # Regenerate the logic bench's slice table from the model at tt
 slice-table: venv

@@ -145,7 +145,7 @@ The fault `tests/faults/logic_search_slip.patch` builds the joined sum of a sear
 
 ## Timing
 
-A run of the kit's OpenROAD flow for asap7 on this RTL, with a configuration of this block's own (run `logic-flow`, slow corner libraries, 500 ps clock, 100 ps of input and output delay, a 5% early and late derate, 46% utilization), reached clock tree synthesis with a worst setup slack of -4.5 ps on 6 endpoints of the sequencer (the middle code and the lock wait) and a worst hold slack of +3.0 ps. It was not routed. This is not the project's flow script, which must still report the slow and fast corners on a routed design.
+A run of the kit's OpenROAD flow for asap7 on this RTL, with a configuration of this block's own (run `logic-flow`, slow corner libraries, 500 ps clock, 100 ps of input and output delay, a 5% early and late derate, 46% utilization), reached clock tree synthesis with a worst setup slack of -4.5 ps on 6 endpoints of the sequencer (the middle code and the lock wait) and a worst hold slack of +3.0 ps. It was not routed. The project's flow script, described in `doc/notes/flow.md`, now routes the block and meets setup and hold at both corners (run `build/runs/flow`).
 
 ## Failures met
 
@@ -159,7 +159,3 @@ A run of the kit's OpenROAD flow for asap7 on this RTL, with a configuration of 
 | That run first used a settle wait of one word, which covers the tt table's latency of 0.97 ns, so it could not fail. | One word of wait covers a latency of up to 1 ns. | It uses no settle wait. |
 | The trace of training showed states that never occurred. | The state number was registered bit by bit, and the trace read it between the bits. | The state number is registered as one vector. |
 | A railed DAC ended bring-up in `ready` with its flag set, while the slice must end in `fail` when a DAC rails. | The sequencer failed only on a slicer with no error-free code. | It fails on either flag, after both outer searches, so that both outer flags are known. The `railed_dac` case now expects `fail`. |
-
-## Open
-
-The project's flow script for this block is not written, so the slack and route rows still stand in `signoff/pending`.
