@@ -113,7 +113,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 4bac72a in a fresh clone with an empty HOME took 1,315 s (22 minutes) on 8 cores, with the four lanes running side by side and one more lane outside CI on the same machine, and ended SIGNOFF OPEN. Its unit tests took 69 s, the sign-off's spec rows 976 s and its three faults 234 s.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 66b654f in a fresh clone with an empty HOME took 2,860 s (48 minutes) on 8 cores and ended SIGNOFF OPEN, with the four lanes side by side and, for part of the run, a flow and a preamp bench outside CI on the same machine. The sign-off's spec rows took 2,400 s, the logic's flow on 2 threads being the longest bench at 1,892 s, and its three faults 344 s. That is beyond the 45 minutes that a run should take, so a faster flow comes before its layout fault joins the run.
 
 ## The lane bench
 
@@ -149,7 +149,7 @@ The logic bench (`wespa/logic_bench.py`, `doc/notes/logic.md`) runs 14 cases in 
 | `cell_count`, `core_area_um2` | logic cells and core area of the routed block |
 | `wall_s`, `cpu_s` | wall and CPU time of the run |
 
-Run `build/runs/flow` met every row with 13.87 ps of setup slack at the slow corner, 18.06 ps of hold slack at the fast corner and no route violation, with 6,588 cells in a core of 2,378 um2. It took 1,433 s of wall time and 2,496 s of CPU on 2 cores. `doc/routed_logic.png` shows its routing, M2 to M7. The fault `tests/faults/flow_hold_margin_sign.patch`, a hold margin with its sign slipped, left -8.46 ps of hold slack at the fast corner.
+In the sign-off run of the clean-clone CI of commit 66b654f the flow met every row with 13.87 ps of setup and 47.83 ps of hold slack at the slow corner, 199.70 ps of setup and 17.99 ps of hold slack at the fast corner, and no route violation, with 6,588 cells in a core of 2,378 um2, in 1,892 s of wall time and 2,661 s of CPU on 2 threads. `doc/routed_logic.png` shows the routing of run `build/runs/flow`, M2 to M7. The fault `tests/faults/flow_hold_margin_sign.patch`, a hold margin with its sign slipped, left -8.46 ps of hold slack at the fast corner in a run of a patched copy, but it is not yet a fault of the sign-off run, because it would repeat the flow after the benches.
 
 ## Repository
 
