@@ -52,9 +52,9 @@ logic: venv
 flow:
 	python3 flow/run.py --folder $(BUILD)/runs/flow
 
-# Regenerate the logic bench's slice table from the model at tt
+# Regenerate a slice table of the logic bench from the model at one corner (tt by default)
 slice-table: venv
-	$(PYTHON) -m wespa.model_bench --corner tt --folder $(BUILD)/runs/model-table --table tests/cases/slice_table_tt.json
+	$(PYTHON) -m wespa.model_bench --corner $(CORNER) --folder $(BUILD)/runs/model-table-$(CORNER) --table tests/cases/slice_table_$(CORNER).json
 
 # Write doc/datasheet.md and its plots from one sign-off run folder
 datasheet: venv

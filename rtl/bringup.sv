@@ -6,374 +6,306 @@ module bringup #(
   parameter logic [7:0] RESET_MIDDLE = 8'd128,
   parameter logic [7:0] RESET_LOWER  = 8'd89
 ) (
-  input  logic        clk_2g,
-  input  logic        reset_n,
-  input  logic        enable,
-  input  logic        restart,
-  input  logic        override_ctle,
-  input  logic        override_upper,
-  input  logic        override_middle,
-  input  logic        override_lower,
-  input  logic [7:0]  middle_override,
-  input  logic [15:0] cm_wait,
-  input  logic [15:0] timeout,
-  input  logic [3:0]  settle,
-  input  logic        activity,
-  input  logic        locked,
-  input  logic        search_busy,
-  input  logic        search_done,
-  input  logic [7:0]  search_code,
-  input  logic        search_no_clean,
-  input  logic        search_railed,
-  input  logic        ctle_search_start,
-  input  logic [2:0]  ctle_search_code,
-  input  logic        ctle_busy,
-  input  logic        ctle_done,
-  input  logic        ctle_found,
-  input  logic [2:0]  ctle_best_code,
-  input  logic [7:0]  ctle_best_midpoint,
-  output logic        search_start,
-  output logic [1:0]  search_mode,
-  output logic [7:0]  search_start_code,
-  output logic [7:0]  search_limit,
-  output logic [1:0]  search_slicer,
-  output logic        ctle_start,
-  output logic        relock,
-  output logic [2:0]  rotation,
-  output logic [2:0]  ctle_trained,
-  output logic [7:0]  upper_trained,
-  output logic [7:0]  middle_trained,
-  output logic [7:0]  lower_trained,
-  output logic [3:0]  state,
-  output logic [3:0]  failed_state,
-  output logic        timed_out,
-  output logic        lock_failed,
-  output logic [2:0]  no_clean,
-  output logic [2:0]  railed,
-  output logic        ready,
-  output logic        fail
+  input  logic             clk_2g,
+  input  logic             reset_n,
+  input  logic             enable,
+  input  logic             restart,
+  input  logic             override_ctle,
+  input  logic             override_upper,
+  input  logic             override_middle,
+  input  logic             override_lower,
+  input  logic [15:0]      dwell,
+  input  logic [3:0]       settle,
+  input  logic [7:0]       min_span,
+  input  logic [15:0]      cm_wait,
+  input  logic             activity,
+  input  logic             locked,
+  input  logic             search_busy,
+  input  logic             search_done,
+  input  logic             search_step,
+  input  logic [7:0]       search_code,
+  input  logic [7:0]       search_low,
+  input  logic [7:0]       search_high,
+  input  logic             search_no_clean,
+  input  logic             search_railed,
+  input  logic             search_narrow,
+  input  logic             ctle_search_start,
+  input  logic [2:0]       ctle_search_code,
+  input  logic             ctle_busy,
+  input  logic             ctle_done,
+  input  logic [2:0]       ctle_best_code,
+  input  logic [7:0]       ctle_best_span,
+  output logic             abort,
+  output logic             search_start,
+  output logic             search_full_range,
+  output logic [7:0]       search_start_code,
+  output logic [1:0]       search_slicer,
+  output logic [15:0]      search_dwell,
+  output logic [3:0]       search_settle,
+  output logic [7:0]       search_min_span,
+  output logic             ctle_start,
+  output logic             relock,
+  output logic [2:0]       rotation,
+  output logic [2:0]       ctle_trained,
+  output logic [7:0]       upper_trained,
+  output logic [7:0]       middle_trained,
+  output logic [7:0]       lower_trained,
+  output logic [2:0][15:0] edges,
+  output logic [3:0]       state,
+  output logic [3:0]       failed_state,
+  output logic             timed_out,
+  output logic             lock_failed,
+  output logic [2:0]       no_clean,
+  output logic [2:0]       railed,
+  output logic [2:0]       narrow,
+  output logic             ready,
+  output logic             fail
 );
 
-  // States are one-hot inside, and their numbers are the bit indices
-  localparam int RESET   = 0;
-  localparam int CM_WAIT = 1;
-  localparam int WORDS   = 2;
-  localparam int LOCK    = 3;
-  localparam int CTLE    = 4;
-  localparam int MIDDLE  = 5;
-  localparam int UPPER   = 6;
-  localparam int LOWER   = 7;
-  localparam int DONE    = 8;
-  localparam int FAIL    = 9;
-  localparam int STATES  = 10;
-
-  localparam logic [1:0] FROM_CODE   = 2'd0;
-  localparam logic [1:0] FROM_TOP    = 2'd1;
-  localparam logic [1:0] FROM_BOTTOM = 2'd2;
+  typedef enum logic [3:0] {RESET, CM_WAIT, WORDS, LOCK, CTLE, MIDDLE, UPPER, LOWER, DONE, FAIL} state_t;
+  typedef enum logic [1:0] {ENTER, WAIT, RELOCK, RUN} sub_t;
 
   localparam int LOCK_PIPELINE   = 4;
   localparam int LOCK_WAIT_WORDS = 24;
+  localparam int ACTIVE_WORDS    = 16;
+  localparam int WORDS_PER_US    = 1000;
 
-  typedef enum logic [1:0] {ENTER, WAIT, RELOCK, RUN} sub_t;
+  // A step of a search takes at most its dwell, the settle words and a few words of
+  // pipeline, and a lock attempt at most settle + 28 words, so one slot of
+  // dwell + SLOT_MARGIN words holds either.
+  localparam logic [16:0] SLOT_MARGIN = 17'd48;
 
-  sub_t              sub;
-  logic [STATES-1:0] current, last_state;
-  logic              moved;
-  logic [3:0]        units, tens, hundreds;
-  logic              units_wrap, tens_wrap, microsecond;
-  logic [15:0]       timer;
-  logic [3:0]        timer_above, timer_level, cm_above, cm_level;
-  logic [3:0]        timer_above_now, timer_level_now, cm_above_now, cm_level_now;
-  logic              expired, waited;
-  logic [15:0]       active_history;
-  logic              all_active;
-  logic [4:0]        lock_words;
-  logic [31:0]       wait_token, lock_token;
-  logic [8:0]        sweep_above, sweep_below, sweep_above_next, sweep_below_next;
-  logic              sweep_upward, sweep_up_next, sweep_down_next, last_rotation;
-  logic [2:0]        ctle_code_reg;
-  logic [7:0]        upper_code, middle_code, lower_code;
-  logic              training, skip, searching;
-  logic              from_ctle_search;
-  logic [2:0]        from_search;
+  // Slots each state may take before it times out, as a power of two: a middle
+  // search takes at most 2 + 2 x 256 steps outward and 2 x 256 over its range,
+  // an outer search 2 x 256, the CTLE search eight middle searches, and lock
+  // 8 rotations at 33 middle codes.
+  localparam int WORDS_SLOTS  = 4;
+  localparam int LOCK_SLOTS   = 10;
+  localparam int CTLE_SLOTS   = 14;
+  localparam int MIDDLE_SLOTS = 11;
+  localparam int OUTER_SLOTS  = 10;
 
-  // Number the state for the registers, on every clk_2g edge, so that it is current
-  // again by the next word
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) begin
-      state <= 4'(RESET);
-    end else begin
-      state <= {current[DONE] || current[FAIL],
-                current[CTLE] || current[MIDDLE] || current[UPPER] || current[LOWER],
-                current[WORDS] || current[LOCK] || current[UPPER] || current[LOWER],
-                current[CM_WAIT] || current[LOCK] || current[MIDDLE] || current[LOWER] || current[FAIL]};
-    end
+  state_t      current, last_state;
+  sub_t        sub;
+  logic        moved, searching, waiting, skip, slot_end, over, time_out, flagged;
+  logic [16:0] slot_left;
+  logic [14:0] slots;
+  logic [9:0]  prescale;
+  logic [15:0] microseconds;
+  logic [4:0]  active_words;
+  logic [5:0]  lock_wait;
+  logic [8:0]  sweep_above, sweep_below, above_next, below_next;
+  logic        sweep_upward, sweep_up, sweep_down;
+  logic [2:0]  ctle_code;
+  logic [7:0]  upper_code, middle_code, lower_code;
+  logic [1:0]  slicer;
+
+  assign state     = current;
+  assign moved     = current != last_state;
+  assign searching = current == CTLE || current == MIDDLE || current == UPPER || current == LOWER;
+  assign waiting   = current == WORDS || current == LOCK;
+
+  assign skip = current == CTLE && (override_ctle || override_middle) || current == MIDDLE && override_middle
+                || current == UPPER && override_upper || current == LOWER && override_lower;
+
+  // Start the searches and drive the slicer under search
+  assign search_start      = current == CTLE ? ctle_search_start
+                                             : (current == MIDDLE || current == UPPER || current == LOWER) && sub == ENTER && !skip;
+  assign ctle_start        = current == CTLE && sub == ENTER && !skip;
+  assign search_full_range = current == UPPER || current == LOWER;
+  assign search_start_code = current == UPPER ? upper_code : current == LOWER ? lower_code : middle_code;
+  assign slicer            = current == UPPER ? 2'd0 : current == LOWER ? 2'd2 : 2'd1;
+  assign search_slicer     = slicer;
+
+  // Drive each code from the search while it runs, else from its register. A search
+  // holds its last code through its done cycle, and the register takes that code on
+  // the edge that ends the search, so no code glitches.
+  assign ctle_trained   = current == CTLE && ctle_busy ? ctle_search_code : ctle_code;
+  assign upper_trained  = current == UPPER && search_busy ? search_code : upper_code;
+  assign middle_trained = (current == CTLE || current == MIDDLE) && search_busy ? search_code : middle_code;
+  assign lower_trained  = current == LOWER && search_busy ? search_code : lower_code;
+
+  // Time out a search step that outlasts its slot, or a state that outlasts its slots
+  always_comb begin
+    case (current)
+      WORDS:   over = slots[WORDS_SLOTS];
+      LOCK:    over = slots[LOCK_SLOTS];
+      CTLE:    over = slots[CTLE_SLOTS];
+      MIDDLE:  over = slots[MIDDLE_SLOTS];
+      default: over = slots[OUTER_SLOTS];
+    endcase
   end
 
-  assign training  = current[WORDS] || current[LOCK] || current[CTLE]
-                     || current[MIDDLE] || current[UPPER] || current[LOWER];
-  assign searching = current[MIDDLE] || current[UPPER] || current[LOWER];
+  assign slot_end = slot_left == '0;
+  assign time_out = !moved && (searching && slot_end || (searching || waiting) && over);
+  assign abort    = restart || time_out;
 
-  assign skip = current[CTLE] && (override_ctle || override_middle) || current[MIDDLE] && override_middle
-                || current[UPPER] && override_upper || current[LOWER] && override_lower;
+  // Step the lock sweep out from the reset code, 8 codes at a time, alternately up and down
+  assign above_next = {sweep_above[8:3] + 6'd1, sweep_above[2:0]};
+  assign below_next = {sweep_below[8:3] - 6'd1, sweep_below[2:0]};
+  assign sweep_up   = !override_middle && !above_next[8] && (sweep_upward || below_next[8]);
+  assign sweep_down = !override_middle && !below_next[8];
 
-  // Drive the codes under search from the searches, the others from their registers.
-  // The choice is registered a cycle ahead, and a search keeps its last code after it
-  // ends, so no code glitches when a search starts or ends.
+  assign flagged = |{no_clean, railed, narrow};
+
+  // Copy the search settings once a word
   always_ff @(posedge clk_2g or negedge reset_n) begin
     if (!reset_n) begin
-      from_ctle_search <= 1'b0;
-      from_search      <= '0;
-      ctle_trained     <= RESET_CTLE;
-      upper_trained    <= RESET_UPPER;
-      middle_trained   <= RESET_MIDDLE;
-      lower_trained    <= RESET_LOWER;
-    end else begin
-      from_ctle_search <= current[CTLE] && ctle_busy;
-      from_search      <= {search_busy && current[LOWER], search_busy && (current[CTLE] || current[MIDDLE]),
-                           search_busy && current[UPPER]};
-      ctle_trained     <= from_ctle_search ? ctle_search_code : ctle_code_reg;
-      upper_trained    <= from_search[0] ? search_code : upper_code;
-      middle_trained   <= from_search[1] ? search_code : middle_code;
-      lower_trained    <= from_search[2] ? search_code : lower_code;
-    end
-  end
-
-  // Register the commands to the searches
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) begin
-      search_start      <= 1'b0;
-      search_mode       <= FROM_CODE;
-      search_start_code <= RESET_MIDDLE;
-      search_limit      <= RESET_MIDDLE;
-      search_slicer     <= 2'd1;
-      ctle_start        <= 1'b0;
+      search_dwell    <= 16'd64;
+      search_settle   <= 4'd4;
+      search_min_span <= 8'd8;
     end else if (enable) begin
-      search_start      <= current[CTLE] ? ctle_search_start : searching && sub == ENTER && !skip;
-      search_mode       <= current[UPPER] ? FROM_TOP : current[LOWER] ? FROM_BOTTOM : FROM_CODE;
-      search_start_code <= current[UPPER] ? upper_code : current[LOWER] ? lower_code : middle_code;
-      search_limit      <= override_middle ? middle_override : middle_code;
-      search_slicer     <= current[UPPER] ? 2'd0 : current[LOWER] ? 2'd2 : 2'd1;
-      ctle_start        <= current[CTLE] && sub == ENTER && !skip;
+      search_dwell    <= dwell;
+      search_settle   <= settle;
+      search_min_span <= min_span;
     end
   end
 
-  // Time each state in microseconds of 1000 words
-  nibble_counter u_timer (
-    .clk_2g, .reset_n,
-    .clear(moved), .add_valid(enable && microsecond), .add(5'd1),
-    .value(timer)
-  );
-
-  for (genvar i = 0; i < 4; i++) begin : g_compare
-    assign timer_above_now[i] = timer[4 * i +: 4] > timeout[4 * i +: 4];
-    assign timer_level_now[i] = timer[4 * i +: 4] == timeout[4 * i +: 4];
-    assign cm_above_now[i]    = timer[4 * i +: 4] > cm_wait[4 * i +: 4];
-    assign cm_level_now[i]    = timer[4 * i +: 4] == cm_wait[4 * i +: 4];
-  end
-
-  // Note a change of state on the clk_2g edge between two words, so that the next word
-  // sees it from a register, and compare the time with the waits a nibble at a time.
-  // A new state never acts on a comparison made in the last.
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) moved <= 1'b0;
-    else          moved <= current != last_state;
-  end
-
-  // Keep the number of the state that training failed in
+  // Time each state in slots, and the common-mode wait in microseconds
   always_ff @(posedge clk_2g or negedge reset_n) begin
     if (!reset_n) begin
-      failed_state <= 4'(RESET);
-    end else if (enable && current[RESET]) begin
-      failed_state <= 4'(RESET);
-    end else if (enable && moved && current[FAIL]) begin
-      failed_state <= {last_state[DONE] || last_state[FAIL],
-                       last_state[CTLE] || last_state[MIDDLE] || last_state[UPPER] || last_state[LOWER],
-                       last_state[WORDS] || last_state[LOCK] || last_state[UPPER] || last_state[LOWER],
-                       last_state[CM_WAIT] || last_state[LOCK] || last_state[MIDDLE] || last_state[LOWER]
-                       || last_state[FAIL]};
-    end
-  end
-
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) begin
-      last_state    <= STATES'(1) << RESET;
-      units         <= '0;
-      tens          <= '0;
-      hundreds      <= '0;
-      units_wrap    <= 1'b0;
-      tens_wrap     <= 1'b0;
-      microsecond   <= 1'b0;
-      timer_above   <= '0;
-      timer_level   <= '0;
-      cm_above      <= '0;
-      cm_level      <= '0;
-      expired       <= 1'b0;
-      waited        <= 1'b0;
-      lock_words    <= '0;
-      lock_token    <= '0;
+      last_state   <= RESET;
+      slot_left    <= '0;
+      slots        <= '0;
+      prescale     <= '0;
+      microseconds <= '0;
     end else if (enable) begin
       last_state <= current;
-      lock_words <= {1'b0, settle} + LOCK_PIPELINE;
-      lock_token <= 32'd1 << lock_words;
-      if (moved) begin
-        units         <= '0;
-        tens          <= '0;
-        hundreds      <= '0;
-        units_wrap    <= 1'b0;
-        tens_wrap     <= 1'b0;
-        microsecond   <= 1'b0;
-        timer_above   <= '0;
-        timer_level   <= '0;
-        cm_above      <= '0;
-        cm_level      <= '0;
-      end else begin
-        // Count words in three decades to a microsecond
-        units_wrap  <= units == 4'd9;
-        units       <= units == 4'd9 ? '0 : units + 1'b1;
-        tens_wrap   <= units_wrap && tens == 4'd9;
-        microsecond <= tens_wrap && hundreds == 4'd9;
-        if (units_wrap) tens     <= tens == 4'd9 ? '0 : tens + 1'b1;
-        if (tens_wrap)  hundreds <= hundreds == 4'd9 ? '0 : hundreds + 1'b1;
-        timer_above  <= timer_above_now;
-        timer_level  <= timer_level_now;
-        cm_above     <= cm_above_now;
-        cm_level     <= cm_level_now;
-      end
-      expired <= !moved && training && (timer_above[3] || timer_level[3] && (timer_above[2]
-                 || timer_level[2] && (timer_above[1] || timer_level[1] && (timer_above[0] || timer_level[0]))));
-      waited  <= !moved && (cm_above[3] || cm_level[3] && (cm_above[2]
-                 || cm_level[2] && (cm_above[1] || cm_level[1] && (cm_above[0] || cm_level[0]))));
-    end
-  end
 
-  // Step the middle code of the lock sweep out from its reset code, 8 codes at a time,
-  // and decide ahead which way the next step goes
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) begin
-      sweep_above_next <= '0;
-      sweep_below_next <= '0;
-      sweep_up_next    <= 1'b0;
-      sweep_down_next  <= 1'b0;
-      last_rotation    <= 1'b0;
-    end else if (enable) begin
-      sweep_above_next <= {sweep_above[8:3] + 1'b1, sweep_above[2:0]};
-      sweep_below_next <= {sweep_below[8:3] - 1'b1, sweep_below[2:0]};
-      sweep_up_next    <= !override_middle && !sweep_above_next[8] && (sweep_upward || sweep_below_next[8]);
-      sweep_down_next  <= !override_middle && !sweep_below_next[8];
-      last_rotation    <= rotation == 3'd7;
+      if (moved || searching && search_step || slot_end) slot_left <= {1'b0, search_dwell} + SLOT_MARGIN;
+      else                                                slot_left <= slot_left - 17'd1;
+
+      if (moved)                                                  slots <= '0;
+      else if (searching && search_step || waiting && slot_end)   slots <= slots + 15'd1;
+
+      if (moved || prescale == 10'(WORDS_PER_US - 1)) prescale <= '0;
+      else                                            prescale <= prescale + 10'd1;
+
+      if (moved)                                       microseconds <= '0;
+      else if (prescale == 10'(WORDS_PER_US - 1))      microseconds <= microseconds + 16'd1;
     end
   end
 
   // Step through bring-up
   always_ff @(posedge clk_2g or negedge reset_n) begin
     if (!reset_n) begin
-      current        <= STATES'(1) << RESET;
-      sub            <= ENTER;
-      timed_out      <= 1'b0;
-      lock_failed    <= 1'b0;
-      no_clean       <= '0;
-      railed         <= '0;
-      ready          <= 1'b0;
-      fail           <= 1'b0;
-      relock         <= 1'b0;
-      active_history <= '0;
-      all_active     <= 1'b0;
-      wait_token     <= '0;
-      sweep_above    <= '0;
-      sweep_below    <= '0;
-      sweep_upward   <= 1'b1;
-      rotation       <= '0;
-      ctle_code_reg  <= RESET_CTLE;
-      upper_code     <= RESET_UPPER;
-      middle_code    <= RESET_MIDDLE;
-      lower_code     <= RESET_LOWER;
+      current      <= RESET;
+      sub          <= ENTER;
+      failed_state <= RESET;
+      timed_out    <= 1'b0;
+      lock_failed  <= 1'b0;
+      no_clean     <= '0;
+      railed       <= '0;
+      narrow       <= '0;
+      edges        <= '0;
+      ready        <= 1'b0;
+      fail         <= 1'b0;
+      relock       <= 1'b0;
+      active_words <= '0;
+      lock_wait    <= '0;
+      sweep_above  <= {1'b0, RESET_MIDDLE};
+      sweep_below  <= {1'b0, RESET_MIDDLE};
+      sweep_upward <= 1'b1;
+      rotation     <= '0;
+      ctle_code    <= RESET_CTLE;
+      upper_code   <= RESET_UPPER;
+      middle_code  <= RESET_MIDDLE;
+      lower_code   <= RESET_LOWER;
     end else if (enable) begin
       relock <= 1'b0;
       if (restart) begin
-        current <= STATES'(1) << RESET;
+        current <= RESET;
         ready   <= 1'b0;
         fail    <= 1'b0;
         relock  <= 1'b1;
-      end else if (expired && !moved) begin
+      end else if (time_out) begin
+        // Return the codes to their reset values, as the searches return to idle
+        current      <= FAIL;
+        failed_state <= current;
         timed_out    <= 1'b1;
-        current      <= STATES'(1) << FAIL;
         fail         <= 1'b1;
+        ctle_code    <= RESET_CTLE;
+        upper_code   <= RESET_UPPER;
+        middle_code  <= RESET_MIDDLE;
+        lower_code   <= RESET_LOWER;
       end else begin
-        case (1'b1)
-          current[RESET]: begin
-            sub            <= ENTER;
-            timed_out      <= 1'b0;
-            lock_failed    <= 1'b0;
-            no_clean       <= '0;
-            railed         <= '0;
-            active_history <= '0;
-            all_active     <= 1'b0;
-            sweep_above    <= {1'b0, RESET_MIDDLE};
-            sweep_below    <= {1'b0, RESET_MIDDLE};
-            sweep_upward   <= 1'b1;
-            rotation       <= '0;
-            ctle_code_reg  <= RESET_CTLE;
-            upper_code     <= RESET_UPPER;
-            middle_code    <= RESET_MIDDLE;
-            lower_code     <= RESET_LOWER;
-            current        <= STATES'(1) << CM_WAIT;
+        case (current)
+          RESET: begin
+            sub          <= ENTER;
+            failed_state <= RESET;
+            timed_out    <= 1'b0;
+            lock_failed  <= 1'b0;
+            no_clean     <= '0;
+            railed       <= '0;
+            narrow       <= '0;
+            edges        <= '0;
+            active_words <= '0;
+            sweep_above  <= {1'b0, RESET_MIDDLE};
+            sweep_below  <= {1'b0, RESET_MIDDLE};
+            sweep_upward <= 1'b1;
+            rotation     <= '0;
+            ctle_code    <= RESET_CTLE;
+            upper_code   <= RESET_UPPER;
+            middle_code  <= RESET_MIDDLE;
+            lower_code   <= RESET_LOWER;
+            current      <= CM_WAIT;
           end
 
           // Wait for the input common mode to settle
-          current[CM_WAIT]: if (waited && !moved) current <= STATES'(1) << WORDS;
+          CM_WAIT: if (!moved && microseconds >= cm_wait) current <= WORDS;
 
           // Wait for 16 words in a row in which some slicer toggles
-          current[WORDS]: begin
-            active_history <= {active_history[14:0], activity};
-            all_active     <= &active_history;
-            if (all_active) begin
-              current <= STATES'(1) << LOCK;
+          WORDS: begin
+            active_words <= activity ? active_words + 5'd1 : '0;
+            if (active_words == 5'(ACTIVE_WORDS)) begin
+              current <= LOCK;
               sub     <= ENTER;
             end
           end
 
-          // Lock on the middle stream, trying each rotation, then sweeping the middle code.
-          // A wait is a single one walking down a shift register, which needs no adder.
-          current[LOCK]: begin
+          // Lock on the middle stream, trying each rotation, then sweeping the middle code
+          LOCK: begin
             case (sub)
               ENTER: begin
-                wait_token <= lock_token;
-                sub        <= WAIT;
+                lock_wait <= 6'(search_settle) + 6'(LOCK_PIPELINE);
+                sub       <= WAIT;
               end
               WAIT: begin
-                wait_token <= wait_token >> 1;
-                if (wait_token[0]) begin
+                if (lock_wait == '0) begin
                   relock <= 1'b1;
                   sub    <= RELOCK;
+                end else begin
+                  lock_wait <= lock_wait - 6'd1;
                 end
               end
               RELOCK: begin
-                wait_token <= 32'd1 << LOCK_WAIT_WORDS;
-                sub        <= RUN;
+                lock_wait <= 6'(LOCK_WAIT_WORDS);
+                sub       <= RUN;
               end
               default: begin
-                wait_token <= wait_token >> 1;
                 if (locked) begin
-                  current <= STATES'(1) << CTLE;
+                  current <= CTLE;
                   sub     <= ENTER;
-                end else if (wait_token[0] && !last_rotation) begin
-                  rotation <= rotation + 1'b1;
+                end else if (lock_wait != '0) begin
+                  lock_wait <= lock_wait - 6'd1;
+                end else if (rotation != 3'd7) begin
+                  rotation <= rotation + 3'd1;
                   sub      <= ENTER;
-                end else if (wait_token[0]) begin
+                end else begin
                   rotation <= '0;
                   sub      <= ENTER;
-                  if (sweep_up_next) begin
-                    middle_code  <= sweep_above_next[7:0];
-                    sweep_above  <= sweep_above_next;
+                  if (sweep_up) begin
+                    middle_code  <= above_next[7:0];
+                    sweep_above  <= above_next;
                     sweep_upward <= 1'b0;
-                  end else if (sweep_down_next) begin
-                    middle_code  <= sweep_below_next[7:0];
-                    sweep_below  <= sweep_below_next;
+                  end else if (sweep_down) begin
+                    middle_code  <= below_next[7:0];
+                    sweep_below  <= below_next;
                     sweep_upward <= 1'b1;
                   end else begin
                     lock_failed  <= 1'b1;
-                    current      <= STATES'(1) << FAIL;
+                    failed_state <= LOCK;
+                    current      <= FAIL;
                     fail         <= 1'b1;
                   end
                 end
@@ -381,73 +313,47 @@ module bringup #(
             endcase
           end
 
-          // Search the CTLE code on the middle slicer
-          current[CTLE]: begin
+          // Search the CTLE code on the middle slicer, keeping the reset code when no code scores
+          CTLE: begin
             if (sub == ENTER) begin
-              if (skip)           current <= STATES'(1) << MIDDLE;
+              if (skip)           current <= MIDDLE;
               else if (ctle_busy) sub     <= RUN;
             end else if (ctle_done) begin
-              sub <= ENTER;
-              if (ctle_found) begin
-                ctle_code_reg <= ctle_best_code;
-                middle_code   <= ctle_best_midpoint;
-                current       <= STATES'(1) << MIDDLE;
-              end else begin
-                no_clean[1]  <= 1'b1;
-                current      <= STATES'(1) << FAIL;
-                fail         <= 1'b1;
-              end
+              if (ctle_best_span != '0) ctle_code <= ctle_best_code;
+              current <= MIDDLE;
+              sub     <= ENTER;
             end
           end
 
-          // Search the middle threshold, then the upper and lower from their rails
-          current[MIDDLE], current[UPPER], current[LOWER]: begin
+          // Search the middle threshold outward from the lock code, then each outer one over its range
+          MIDDLE, UPPER, LOWER: begin
             if (sub == ENTER) begin
-              if (skip) begin
-                current <= current[MIDDLE] ? STATES'(1) << UPPER : current[UPPER] ? STATES'(1) << LOWER
-                           : STATES'(1) << DONE;
-                if (current[LOWER]) begin
-                  if (no_clean[0] || railed[0]) begin
-                    current      <= STATES'(1) << FAIL;
-                    fail         <= 1'b1;
-                  end else begin
-                    ready <= 1'b1;
-                  end
-                end
-              end else if (search_busy) begin
-                sub <= RUN;
-              end
-            end else if (search_done) begin
+              if (skip)             sub <= WAIT;
+              else if (search_busy) sub <= RUN;
+            end else if (sub == RUN && search_done) begin
+              sub              <= WAIT;
+              no_clean[slicer] <= search_no_clean;
+              railed[slicer]   <= search_railed;
+              narrow[slicer]   <= search_narrow;
+              edges[slicer]    <= {search_high, search_low};
+              case (current)
+                UPPER:   upper_code  <= search_code;
+                LOWER:   lower_code  <= search_code;
+                default: middle_code <= search_code;
+              endcase
+            end else if (sub == WAIT) begin
               sub <= ENTER;
-              case (1'b1)
-                current[MIDDLE]: begin
-                  railed[1] <= search_railed;
-                  if (!search_no_clean) middle_code <= search_code;
-                  if (search_no_clean || search_railed) begin
-                    no_clean[1]  <= search_no_clean;
-                    current      <= STATES'(1) << FAIL;
-                    fail         <= 1'b1;
-                  end else begin
-                    middle_code <= search_code;
-                    current     <= STATES'(1) << UPPER;
-                  end
-                end
-                current[UPPER]: begin
-                  railed[0]   <= search_railed;
-                  no_clean[0] <= search_no_clean;
-                  if (!search_no_clean) upper_code <= search_code;
-                  current <= STATES'(1) << LOWER;
-                end
+              case (current)
+                MIDDLE:  current <= UPPER;
+                UPPER:   current <= LOWER;
                 default: begin
-                  railed[2]   <= search_railed;
-                  no_clean[2] <= search_no_clean;
-                  if (!search_no_clean) lower_code <= search_code;
-                  // End in fail on a slicer with no error-free code or a railed DAC, once both outer flags are known
-                  if (search_no_clean || no_clean[0] || search_railed || railed[0]) begin
-                    current      <= STATES'(1) << FAIL;
+                  // End once every slicer's flags are known
+                  if (flagged) begin
+                    current      <= FAIL;
+                    failed_state <= LOWER;
                     fail         <= 1'b1;
                   end else begin
-                    current <= STATES'(1) << DONE;
+                    current <= DONE;
                     ready   <= 1'b1;
                   end
                 end
@@ -455,11 +361,11 @@ module bringup #(
             end
           end
 
-          current[DONE]: ready <= 1'b1;
+          DONE: ready <= 1'b1;
 
-          current[FAIL]: fail <= 1'b1;
+          FAIL: fail <= 1'b1;
 
-          default: current <= STATES'(1) << RESET;
+          default: current <= RESET;
         endcase
       end
     end

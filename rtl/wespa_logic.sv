@@ -24,35 +24,40 @@ module wespa_logic #(
   output logic [15:0] reg_rdata
 );
 
-  logic [1:0]  reset_sync;
-  logic        reset_n;
-  logic        enable;
-  logic [15:0] upper, middle, lower;
-  logic [31:0] gray_bits;
-  logic        activity;
-  logic        locked, flag_valid, count_valid, relock, error_flag;
-  logic [2:0]  error_flags;
-  logic [4:0]  errors_upper, errors_middle, errors_lower;
-  logic [2:0]  rotation;
+  // The 1 GHz part (prbs7_check, threshold_search, ctle_search, bringup) loads only
+  // when enable is high, every other clk_2g cycle, and is timed with a multicycle of
+  // two between its own registers. Everything else loads on every clk_2g edge.
+  logic [1:0]       reset_sync;
+  logic             reset_n;
+  logic             enable;
+  logic [15:0]      upper, middle, lower;
+  logic [31:0]      gray_bits;
+  logic             activity;
+  logic             locked, flag_valid, relock, error_flag;
+  logic [2:0]       error_flags;
+  logic [15:0]      count_upper, count_middle, count_lower;
+  logic [2:0]       rotation;
 
-  logic        restart, override_ctle, override_upper, override_middle, override_lower;
-  logic [7:0]  middle_override;
-  logic [3:0]  settle;
-  logic [15:0] dwell, cm_wait, timeout;
+  logic             restart, clear, override_ctle, override_upper, override_middle, override_lower;
+  logic [3:0]       settle, search_settle;
+  logic [15:0]      dwell, cm_wait, search_dwell;
+  logic [7:0]       min_span, search_min_span;
 
-  logic        search_start, search_busy, search_done, search_no_clean, search_railed;
-  logic [1:0]  search_mode, search_slicer;
-  logic [7:0]  search_start_code, search_limit, search_code, search_span;
+  logic             abort, search_start, search_full_range, search_busy, search_done, search_step;
+  logic             search_no_clean, search_railed, search_narrow;
+  logic [1:0]       search_slicer;
+  logic [7:0]       search_start_code, search_code, search_low, search_high, search_span;
 
-  logic        ctle_start, ctle_search_start, ctle_busy, ctle_done, ctle_found;
-  logic [2:0]  ctle_search_code, ctle_best_code;
-  logic [7:0]  ctle_best_midpoint, ctle_best_span;
+  logic             ctle_start, ctle_search_start, ctle_busy, ctle_done;
+  logic [2:0]       ctle_search_code, ctle_best_code;
+  logic [7:0]       ctle_best_span;
 
-  logic [2:0]  ctle_trained;
-  logic [7:0]  upper_trained, middle_trained, lower_trained;
-  logic [3:0]  state, failed_state;
-  logic        timed_out, lock_failed, training_ready;
-  logic [2:0]  no_clean, railed;
+  logic [2:0]       ctle_trained;
+  logic [7:0]       upper_trained, middle_trained, lower_trained;
+  logic [2:0][15:0] edges;
+  logic [3:0]       state, failed_state;
+  logic             timed_out, lock_failed, training_ready;
+  logic [2:0]       no_clean, railed, narrow;
 
   // Assert reset at once and release it on a clock edge
   always_ff @(posedge clk_2g or negedge rst_n) begin
@@ -69,12 +74,12 @@ module wespa_logic #(
   end
 
   deser u_deser (
-    .clk_2g, .reset_n, .d2g, .rotation,
+    .clk_2g, .d2g, .rotation,
     .upper, .middle, .lower
   );
 
   gray_decode u_gray_decode (
-    .clk_2g, .reset_n, .upper, .middle, .lower,
+    .upper, .middle, .lower,
     .bits(gray_bits)
   );
 
@@ -92,36 +97,35 @@ module wespa_logic #(
   assign ready = training_ready;
 
   // See whether any slicer toggles within the word
-  always_ff @(posedge clk_2g or negedge reset_n) begin
-    if (!reset_n) activity <= 1'b0;
-    else          activity <= |(upper ^ {upper[0], upper[15:1]}) || |(middle ^ {middle[0], middle[15:1]})
-                              || |(lower ^ {lower[0], lower[15:1]});
-  end
+  assign activity = |(upper ^ {upper[0], upper[15:1]}) || |(middle ^ {middle[0], middle[15:1]})
+                    || |(lower ^ {lower[0], lower[15:1]});
 
   prbs7_check u_prbs7_check (
-    .clk_2g, .reset_n, .enable, .relock,
+    .clk_2g, .reset_n, .enable, .relock, .clear, .counting(training_ready),
     .upper, .middle, .lower,
-    .locked, .flag_valid, .error_flags, .count_valid,
-    .errors_upper, .errors_middle, .errors_lower
+    .locked, .flag_valid, .error_flags,
+    .count_upper, .count_middle, .count_lower
   );
 
   // Pass the error flag of the slicer under search
-  assign error_flag = search_slicer == 2'd0 ? error_flags[0] : search_slicer == 2'd2 ? error_flags[2] : error_flags[1];
+  assign error_flag = error_flags[search_slicer];
 
   threshold_search u_threshold_search (
-    .clk_2g, .reset_n, .enable,
-    .start(search_start), .mode(search_mode), .start_code(search_start_code), .limit(search_limit),
-    .dwell, .settle, .flag_valid, .error_flag,
-    .code(search_code), .busy(search_busy), .done(search_done), .span(search_span),
-    .no_clean(search_no_clean), .railed(search_railed)
+    .clk_2g, .reset_n, .enable, .abort,
+    .start(search_start), .full_range(search_full_range), .start_code(search_start_code),
+    .dwell(search_dwell), .settle(search_settle), .min_span(search_min_span),
+    .flag_valid, .error_flag,
+    .code(search_code), .busy(search_busy), .done(search_done), .step(search_step),
+    .low(search_low), .high(search_high), .span(search_span),
+    .no_clean(search_no_clean), .railed(search_railed), .narrow(search_narrow)
   );
 
   ctle_search u_ctle_search (
-    .clk_2g, .reset_n, .enable, .start(ctle_start),
-    .search_busy, .search_done, .search_code, .search_span, .search_no_clean,
+    .clk_2g, .reset_n, .enable, .abort, .start(ctle_start), .min_span(search_min_span),
+    .search_busy, .search_done, .search_span, .search_no_clean,
     .code(ctle_search_code), .search_start(ctle_search_start),
-    .busy(ctle_busy), .done(ctle_done), .found(ctle_found),
-    .best_code(ctle_best_code), .best_midpoint(ctle_best_midpoint), .best_span(ctle_best_span)
+    .busy(ctle_busy), .done(ctle_done),
+    .best_code(ctle_best_code), .best_span(ctle_best_span)
   );
 
   bringup #(
@@ -129,15 +133,16 @@ module wespa_logic #(
     .RESET_MIDDLE(RESET_MIDDLE), .RESET_LOWER(RESET_LOWER)
   ) u_bringup (
     .clk_2g, .reset_n, .enable, .restart,
-    .override_ctle, .override_upper, .override_middle, .override_lower, .middle_override,
-    .cm_wait, .timeout, .settle, .activity, .locked,
-    .search_busy, .search_done, .search_code, .search_no_clean, .search_railed,
-    .ctle_search_start, .ctle_search_code, .ctle_busy, .ctle_done, .ctle_found,
-    .ctle_best_code, .ctle_best_midpoint,
-    .search_start, .search_mode, .search_start_code, .search_limit, .search_slicer,
+    .override_ctle, .override_upper, .override_middle, .override_lower,
+    .dwell, .settle, .min_span, .cm_wait, .activity, .locked,
+    .search_busy, .search_done, .search_step, .search_code, .search_low, .search_high,
+    .search_no_clean, .search_railed, .search_narrow,
+    .ctle_search_start, .ctle_search_code, .ctle_busy, .ctle_done, .ctle_best_code, .ctle_best_span,
+    .abort, .search_start, .search_full_range, .search_start_code, .search_slicer,
+    .search_dwell, .search_settle, .search_min_span,
     .ctle_start, .relock, .rotation,
-    .ctle_trained, .upper_trained, .middle_trained, .lower_trained,
-    .state, .failed_state, .timed_out, .lock_failed, .no_clean, .railed,
+    .ctle_trained, .upper_trained, .middle_trained, .lower_trained, .edges,
+    .state, .failed_state, .timed_out, .lock_failed, .no_clean, .railed, .narrow,
     .ready(training_ready), .fail
   );
 
@@ -148,11 +153,11 @@ module wespa_logic #(
     .clk_2g, .reset_n, .enable,
     .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata,
     .ctle_trained, .upper_trained, .middle_trained, .lower_trained,
-    .ready(training_ready), .fail, .locked, .timed_out, .lock_failed, .no_clean, .railed,
-    .state, .failed_state, .rotation, .best_code(ctle_best_code), .best_span(ctle_best_span),
-    .count_valid, .errors_upper, .errors_middle, .errors_lower,
-    .restart, .override_ctle, .override_upper, .override_middle, .override_lower, .middle_override,
-    .dwell, .settle, .cm_wait, .timeout,
+    .ready(training_ready), .fail, .locked, .timed_out, .lock_failed, .no_clean, .railed, .narrow,
+    .state, .failed_state, .rotation, .best_code(ctle_best_code), .best_span(ctle_best_span), .edges,
+    .count_upper, .count_middle, .count_lower,
+    .restart, .clear, .override_ctle, .override_upper, .override_middle, .override_lower,
+    .dwell, .settle, .cm_wait, .min_span,
     .ctle_code, .thr_code0, .thr_code1, .thr_code2
   );
 

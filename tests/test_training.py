@@ -236,6 +236,14 @@ def test_bench_exits_non_zero_without_a_good_table(tmp_path, content):
     assert "failures =" not in run.stdout
 
 
+def test_bench_exits_non_zero_without_the_ss_table(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "wespa.logic_bench", "--ss-table", str(tmp_path / "none.json"),
+                          "--folder", str(tmp_path / "run")], capture_output=True, text=True, cwd=training.ROOT)
+    assert run.returncode != 0
+    assert "cannot run" in run.stdout
+    assert "failures =" not in run.stdout
+
+
 def test_emulator_rejects_bad_settings():
     with pytest.raises(ValueError):
         training.SliceEmulator(known_table(), start_state=2)
@@ -243,3 +251,132 @@ def test_emulator_rejects_bad_settings():
         training.SliceEmulator(known_table(), offsets=(0.0, 0.0))
     with pytest.raises(ValueError):
         training.SliceEmulator(known_table(), latency=-1e-9)
+    with pytest.raises(ValueError):
+        training.SliceEmulator(known_table(), inverted=(True, False))
+
+
+# Stimulus tables of the logic bench
+
+def test_eye_bounds_of_a_known_table():
+    table = known_table()
+    assert logic_bench.eye_bounds(table, 0, 0) == pytest.approx((0.05, 0.15))
+    assert logic_bench.eye_bounds(table, 0, 1) == pytest.approx((-0.05, 0.05))
+    assert logic_bench.eye_bounds(table, 0, 2) == pytest.approx((-0.15, -0.05))
+
+
+def test_clean_windows_of_a_known_table():
+    table = known_table()
+    # Thresholds of 2.5 mV a code from zero codes 128, 128 and 48 against levels of +-50 and +-150 mV
+    assert logic_bench.clean_window(table, 0, 0) == (148, 187)
+    assert logic_bench.clean_window(table, 0, 1) == (108, 147)
+    assert logic_bench.clean_window(table, 0, 2) == (0, 27)
+    # An offset of +10 mV moves the window 4 codes down
+    assert logic_bench.clean_window(table, 0, 1, offset=0.01) == (104, 143)
+    table.samples[0, table.symbols == 2] = -0.06
+    assert logic_bench.clean_window(table, 0, 1) is None
+
+
+def test_closed_eyes_of_a_known_table():
+    middle = logic_bench.close_eye(known_table(), 1, depth=0.02)
+    upper = logic_bench.close_eye(known_table(), 0, depth=0.02)
+    for code in (0, 7):
+        assert middle.eye_heights(code) == pytest.approx([0.10, -0.02, 0.22])
+        assert upper.eye_heights(code) == pytest.approx([0.10, 0.10, -0.02])
+    assert "middle eye closed by 20.0 mV" in middle.source and "test" in middle.source
+
+
+def test_narrowed_eyes_of_a_known_table():
+    lower = logic_bench.narrow_eye(known_table(), 2, 0.02)
+    assert lower.eye_heights(4) == pytest.approx([0.02, 0.14, 0.10])
+    assert logic_bench.eye_bounds(lower, 4, 2) == pytest.approx((-0.11, -0.09))
+    # Only the CTLE codes given change, and a smaller eye opens to the height
+    one = logic_bench.narrow_eye(known_table(), 1, 0.02, codes=[3])
+    assert one.eye_heights(3) == pytest.approx([0.14, 0.02, 0.14])
+    assert one.eye_heights(2) == pytest.approx([0.10, 0.10, 0.10])
+    wide = logic_bench.narrow_eye(known_table(), 1, 0.12)
+    assert wide.eye_heights(0) == pytest.approx([0.09, 0.12, 0.09])
+
+
+def test_scaled_and_shifted_dacs_of_a_known_table():
+    scaled = logic_bench.scale_dac(known_table(), 1, 255, 0.04)
+    assert scaled.thresholds[1][[0, 128, 255]] == pytest.approx([-0.04 * 128 / 127, 0.0, 0.04])
+    assert np.array_equal(scaled.thresholds[0], known_table().thresholds[0])
+    lower = logic_bench.scale_dac(known_table(), 2, 0, -0.12)
+    assert lower.thresholds[2][[0, 48]] == pytest.approx([-0.12, 0.0])
+    shifted = logic_bench.shift_dac(known_table(), 1, 0.057)
+    assert shifted.thresholds[1][[0, 128]] == pytest.approx([-0.32 + 0.057, 0.057])
+    assert np.array_equal(shifted.thresholds[2], known_table().thresholds[2])
+
+
+def test_stepped_dac_of_a_known_table():
+    table = logic_bench.step_dac(known_table(), 2, 0, code=64, fall=11.2e-3, gap=0.6e-3)
+    lower = table.thresholds[2]
+    # Code 61 sits 0.6 mV above the level at -150 mV, and code 64 falls 11.2 mV below code 63
+    assert lower[[61, 62, 63, 64, 65, 66, 67]] == pytest.approx(
+        [-0.1494, -0.1469, -0.1444, -0.1556, -0.1531, -0.1506, -0.1481])
+    steps = np.diff(lower)
+    assert steps[63] == pytest.approx(-11.2e-3)
+    assert np.delete(steps, 63) == pytest.approx(np.full(254, 2.5e-3))
+    # The codes below the step make the narrower clean run, 61 to 63
+    assert logic_bench.clean_window(table, 0, 2) == (67, 106)
+    assert np.array_equal(table.thresholds[:2], known_table().thresholds[:2])
+
+
+def test_noiseless_table_keeps_the_samples():
+    quiet = logic_bench.noiseless(known_table(noise_rms=1e-3, jitter_rms=1e-12, slope=1e9))
+    assert quiet.noise_rms == 0.0 and quiet.jitter_rms == 0.0
+    assert np.array_equal(quiet.samples, known_table().samples)
+
+
+def test_widest_ctle_code_takes_the_lower_code_on_a_tie():
+    table = known_table()
+    assert logic_bench.widest_ctle(table) == 0
+    table.samples[5, table.symbols == 2] += 0.01
+    table.samples[6, table.symbols == 2] += 0.01
+    assert logic_bench.widest_ctle(table) == 5
+
+
+def test_opposite_offsets_cut_the_outer_eye():
+    assert logic_bench.opposite_offsets(0) == pytest.approx([0.057, -0.057, 0.0])
+    assert logic_bench.opposite_offsets(2) == pytest.approx([0.0, 0.057, -0.057])
+
+
+def test_lock_sweep_codes_go_out_by_eight_alternately():
+    codes = logic_bench.lock_sweep_codes(128)
+    assert codes[:5] == [128, 136, 120, 144, 112]
+    assert codes[-3:] == [248, 8, 0]
+    assert len(codes) == 32 and sorted(codes) == list(range(0, 256, 8))
+    assert logic_bench.lock_sweep_codes(250) == [250, 242, 234] + list(range(226, -1, -8))
+
+
+def test_trace_measures():
+    trace = [[0, "ctle", 0, 166, 128, 89], [10, "ctle", 0, 166, 0, 89], [20, "ctle", 1, 166, 128, 89],
+             [30, "middle", 2, 166, 128, 89], [52, "middle", 2, 166, 129, 89], [74, "middle", 2, 166, 130, 89],
+             [96, "middle", 2, 166, 131, 89], [130, "middle", 2, 166, 127, 89]]
+    assert logic_bench.scanned_ctle_codes(trace) == [0]
+    assert logic_bench.clean_step_cycles(trace) == 22
+
+
+def test_inverted_slicer_gives_the_complement():
+    emulator = training.SliceEmulator(known_table(), inverted=(False, True, False))
+    for cycle in range(20):
+        decisions = emulator.decisions((0, *CENTRE_CODES))
+        expected = expected_decisions(cycle)
+        assert np.array_equal(decisions[1], 1 - expected[1])
+        assert np.array_equal(decisions[[0, 2]], expected[[0, 2]])
+    blocked = training.SliceEmulator(known_table(), inverted=(True, False, False))
+    direct = training.SliceEmulator(known_table(), inverted=(True, False, False))
+    assert [blocked.word((0, *CENTRE_CODES)) for _ in range(70)] == \
+        [direct.word_direct((0, *CENTRE_CODES)) for _ in range(70)]
+
+
+def test_a_replaced_table_takes_over():
+    emulator = training.SliceEmulator(known_table())
+    for cycle in range(5):
+        assert np.array_equal(emulator.decisions((0, *CENTRE_CODES)), expected_decisions(cycle))
+    emulator.replace_table(logic_bench.close_eye(known_table(), 1))
+    decisions = np.concatenate([emulator.decisions((0, *CENTRE_CODES)) for _ in range(16)], axis=1)
+    levels = pam4.compared_symbols()[(40 + np.arange(128)) % pam4.PERIOD]
+    # Level 2 now sits at -70 mV, below the middle threshold at 0 mV and above the lower one at -100 mV
+    assert np.array_equal(decisions[1], (levels == 3).astype(np.int8))
+    assert np.array_equal(decisions[2], (levels != 0).astype(np.int8))

@@ -26,32 +26,39 @@ def write_wrdata(path, time, waves):
 
 # Search on synthetic threshold curves
 
-def carry_curve(step=0.0, offset=7.5 * MV, lsb=2.5 * MV):
-    """Return a linear threshold curve with an offset and an extra step of step at the 127 to 128 carry."""
+def carry_curve(step=0.0, offset=7.5 * MV, lsb=2.5 * MV, carry=128):
+    """Return a linear threshold curve with an offset and an extra step of step from code carry."""
     codes = np.arange(trim.THRESHOLD_CODES)
-    return lsb * (codes - 127.5) + offset + np.where(codes >= 128, step, 0.0)
+    return lsb * (codes - 127.5) + offset + np.where(codes >= carry, step, 0.0)
 
 
 def clean_on(curve, upper, lower, offsets=(0.0,)):
     return lambda code: trim.error_free(curve[code] + np.asarray(offsets), upper, lower)
 
 
-def test_middle_search_of_a_curve_with_a_carry_step():
+def codes(first, last):
+    """Return codes first to last, stepping down when last lies below first."""
+    return list(range(first, last + 1)) if last >= first else list(range(first, last - 1, -1))
+
+
+def test_middle_search_steps_up_then_down_from_its_start():
     # T(k) = 2.5 mV (k - 127.5) + 7.5 mV, plus 5 mV from code 128, so T(127) = 6.25 mV and
     # T(128) = 13.75 mV. The eye is -40 to +40 mV: T(108) = -41.25, T(109) = -38.75,
     # T(138) = 38.75 and T(139) = 41.25 mV, so the edges are 109 and 138, the midpoint
-    # 247 // 2 = 123 and T(123) = -3.75 mV against the centre at 0.
+    # 247 // 2 = 123 and T(123) = -3.75 mV against the centre at 0. Each edge's error is
+    # dwelt on twice.
     curve = carry_curve(step=5 * MV)
-    found = trim.search(clean_on(curve, 40 * MV, -40 * MV), trim.FROM_CODE, 128, 128)
+    found = trim.search(clean_on(curve, 40 * MV, -40 * MV), 128, False)
     report(f"carry step: edges {found.low} and {found.high}, code {found.code}, "
-           f"threshold {curve[found.code] / MV:.2f} mV")
+           f"threshold {curve[found.code] / MV:.2f} mV, {len(found.visited)} dwells")
     assert (found.low, found.high, found.code, found.span) == (109, 138, 123, 29)
-    assert not found.no_clean and not found.railed
+    assert found.visited == codes(128, 139) + [139] + codes(127, 108) + [108]
+    assert not (found.no_clean or found.railed or found.narrow)
     assert trim.threshold_errors(curve[found.code], 40 * MV, -40 * MV) == pytest.approx(-3.75 * MV, abs=1e-12)
 
     # Without the step the upper edge is 140, the midpoint 124 and the error -1.25 mV
     linear = carry_curve()
-    found = trim.search(clean_on(linear, 40 * MV, -40 * MV), trim.FROM_CODE, 128, 128)
+    found = trim.search(clean_on(linear, 40 * MV, -40 * MV), 128, False)
     assert (found.low, found.high, found.code) == (109, 140, 124)
     assert trim.threshold_errors(linear[found.code], 40 * MV, -40 * MV) == pytest.approx(-1.25 * MV, abs=1e-12)
 
@@ -62,82 +69,162 @@ def test_latch_offsets_enter_the_window_and_the_error():
     # and the other -4.25 mV.
     curve = carry_curve(step=5 * MV)
     offsets = np.array([1.75, -0.5]) * MV
-    found = trim.search(clean_on(curve, 40 * MV, -40 * MV, offsets), trim.FROM_CODE, 128, 128)
+    found = trim.search(clean_on(curve, 40 * MV, -40 * MV, offsets), 128, False)
     assert (found.low, found.high, found.code) == (109, 137, 123)
     errors = trim.threshold_errors(curve[found.code] + offsets, 40 * MV, -40 * MV)
     assert errors == pytest.approx(np.array([-2.0, -4.25]) * MV, abs=1e-12)
 
 
-def test_middle_search_tries_codes_alternately_about_its_start():
-    curve = carry_curve(offset=-30 * MV)
-    # With 30 mV less, T(k) = 2.5 mV (k - 127.5) - 30 mV crosses -40 mV above code 123 and
-    # 40 mV below code 156, so 128 is clean at once; with 70 mV less the window starts at 139
-    found = trim.search(clean_on(curve, 40 * MV, -40 * MV), trim.FROM_CODE, 128, 128)
-    assert found.visited[0] == 128 and (found.low, found.high) == (124, 155)
-    shifted = carry_curve(offset=-70 * MV)
-    found = trim.search(clean_on(shifted, 40 * MV, -40 * MV), trim.FROM_CODE, 128, 128)
-    report(f"start outside the window: first codes tried {found.visited[:7]}, edges {found.low} and {found.high}")
-    assert found.visited[:7] == [128, 129, 127, 130, 126, 131, 125]
+def test_outer_search_keeps_the_widest_window_past_a_falling_carry():
+    # A lower DAC that falls 13 mV from code 63 to 64, next to the eye's lower edge, with
+    # 17.5 mV of offset: T(60) = -151.25, T(61) = -148.75, T(63) = -143.75, T(64) = -154.25,
+    # T(65) = -151.75, T(66) = -149.25, T(105) = -51.75 and T(106) = -49.25 mV against the
+    # eye from -150 to -50 mV. The clean runs are 61 to 63 and 66 to 105, and the scan keeps
+    # the second, sets (66 + 105) // 2 = 85 and reads T(85) = -101.75 mV, 1.75 mV below the
+    # centre. The first run would have set 62, 46.25 mV below it.
+    curve = carry_curve(step=-13 * MV, offset=17.5 * MV, carry=64)
+    found = trim.search(clean_on(curve, -50 * MV, -150 * MV), 89, True)
+    report(f"falling carry: window {found.low} to {found.high}, code {found.code}, "
+           f"threshold {curve[found.code] / MV:.2f} mV")
+    assert (found.low, found.high, found.span, found.code) == (66, 105, 39, 85)
+    assert found.visited == codes(0, 64) + [64] + codes(65, 106) + [106] + codes(107, 255)
+    assert not (found.no_clean or found.railed or found.narrow)
+    assert trim.threshold_errors(curve[found.code], -50 * MV, -150 * MV) == pytest.approx(-1.75 * MV, abs=1e-12)
+
+
+def bumped(first, last):
+    """Return the linear curve 2.5 mV (k - 127.5) with codes first to last raised by 200 mV."""
+    curve = carry_curve(offset=0.0)
+    curve[first:last + 1] += 200 * MV
+    return curve
+
+
+def test_outer_search_keeps_the_lower_of_equal_windows():
+    # On 2.5 mV (k - 127.5) the upper eye from 50 to 150 mV holds codes 148 to 187. Raising
+    # codes 158 to 177 out of it leaves two runs of span 9, 148 to 157 and 178 to 187, and
+    # the first stays. Raising 158 to 176 makes the second run one code wider, and it wins.
+    found = trim.search(clean_on(bumped(158, 177), 150 * MV, 50 * MV), 166, True)
+    assert (found.low, found.high, found.code, found.span) == (148, 157, 152, 9)
+    assert found.visited == codes(0, 158) + [158] + codes(159, 188) + [188] + codes(189, 255)
+    assert not found.narrow
+    found = trim.search(clean_on(bumped(158, 176), 150 * MV, 50 * MV), 166, True)
+    assert (found.low, found.high, found.code, found.span) == (177, 187, 182, 10)
+
+
+def test_middle_search_scans_the_whole_range_when_its_start_errs():
+    # With 70 mV less, T(k) = 2.5 mV (k - 127.5) - 70 mV lies in the eye from code 140
+    # (-38.75 mV) to code 171 (38.75 mV). Code 128 errs twice, then the scan runs from code
+    # 0 and dwells twice only on code 172, the error that closes the run.
+    curve = carry_curve(offset=-70 * MV)
+    found = trim.search(clean_on(curve, 40 * MV, -40 * MV), 128, False)
+    report(f"start outside the window: first dwells {found.visited[:5]}, window {found.low} to {found.high}")
+    assert found.visited == [128, 128] + codes(0, 172) + [172] + codes(173, 255)
     assert (found.low, found.high, found.code) == (140, 171, 155)
-    assert found.visited[22] == 117 and found.visited[23] == 140
+    assert not (found.no_clean or found.railed or found.narrow)
 
 
-def test_outer_searches_scan_in_from_their_rails():
+def test_an_error_that_the_second_dwell_denies_keeps_the_run():
+    # A code whose first dwell errs and second is clean stays in its run, as the logic
+    # takes the second dwell
+    linear = carry_curve(offset=0.0)
+    first_dwell = {160: True}
+
+    def clean(code):
+        if first_dwell.pop(code, False):
+            return False
+        return trim.error_free(linear[code], 150 * MV, 50 * MV)
+
+    found = trim.search(clean, 166, True)
+    assert (found.low, found.high) == (148, 187) and found.visited.count(160) == 2
+    first_dwell = {128: True}
+    middle = trim.search(lambda code: False if first_dwell.pop(code, False) else
+                         trim.error_free(linear[code], 40 * MV, -40 * MV), 128, False)
+    assert middle.visited[:3] == [128, 128, 129] and (middle.low, middle.high) == (112, 143)
+
+
+def test_search_flags_a_window_on_a_rail():
+    # T(k) = 2.5 mV (k - 124.5)
     curve = carry_curve()
-    # Upper eye 60 to 140 mV: T(k) > 60 mV from code 149 and < 140 mV up to code 180
-    upper = trim.search(clean_on(curve, 140 * MV, 60 * MV), trim.FROM_TOP, 166, 128)
-    assert upper.visited[:3] == [255, 254, 253] and upper.visited[255 - 180] == 180
-    assert (upper.low, upper.high, upper.code) == (149, 180, 164)
-    # Lower eye -140 to -60 mV: from code 69 to code 100
-    lower = trim.search(clean_on(curve, -60 * MV, -140 * MV), trim.FROM_BOTTOM, 89, 128)
-    assert lower.visited[:3] == [0, 1, 2] and lower.visited[69] == 69
-    assert (lower.low, lower.high, lower.code) == (69, 100, 84)
-
-
-def test_outer_search_stops_at_the_middle_code():
-    # No code of the upper slicer is clean above code 140, the middle's code: the scan tests
-    # 255 down to 141, flags no_clean and leaves the start code
-    curve = carry_curve()
-    found = trim.search(clean_on(curve, 30 * MV, 20 * MV), trim.FROM_TOP, 166, 140)
-    assert found.no_clean and found.code == 166 and found.visited[-1] == 141
-    assert len(found.visited) == 255 - 141 + 1
-    found = trim.search(clean_on(curve, -20 * MV, -30 * MV), trim.FROM_BOTTOM, 89, 100)
-    assert found.no_clean and found.code == 89 and found.visited[-1] == 99
-
-
-def test_search_flags_a_railed_dac():
-    curve = carry_curve()
-    # An upper eye reaching past code 255 ends the upward step on the rail
-    found = trim.search(clean_on(curve, 400 * MV, 60 * MV), trim.FROM_TOP, 166, 128)
+    # An upper eye reaching past code 255: T(148) = 58.75 and T(149) = 61.25 mV
+    found = trim.search(clean_on(curve, 400 * MV, 60 * MV), 166, True)
     assert found.railed and (found.low, found.high, found.code) == (149, 255, 202)
-    found = trim.search(clean_on(curve, -60 * MV, -400 * MV), trim.FROM_BOTTOM, 89, 128)
+    assert found.visited == codes(0, 255)
+    # A lower eye below code 0: T(100) = -61.25 and T(101) = -58.75 mV
+    found = trim.search(clean_on(curve, -60 * MV, -400 * MV), 89, True)
     assert found.railed and (found.low, found.high, found.code) == (0, 100, 50)
-    # A closed eye with no clean code flags no_clean
-    found = trim.search(clean_on(curve, 1.0 * MV, 0.5 * MV), trim.FROM_CODE, 128, 128)
-    assert found.no_clean and found.code == 128 and not found.railed
+    assert found.visited == codes(0, 101) + [101] + codes(102, 255)
+    # A middle window from T(109) = -38.75 mV to the top rail, from code 128 and from code 255
+    found = trim.search(clean_on(curve, 400 * MV, -40 * MV), 128, False)
+    assert found.railed and (found.low, found.high, found.code) == (109, 255, 182)
+    assert found.visited == codes(128, 255) + codes(127, 108) + [108]
+    found = trim.search(clean_on(curve, 400 * MV, -40 * MV), 255, False)
+    assert found.visited == codes(255, 108) + [108] and (found.low, found.high) == (109, 255)
+    # A middle window from code 0 to T(140) = 38.75 mV, started at code 0, steps up only
+    found = trim.search(clean_on(curve, 40 * MV, -400 * MV), 0, False)
+    assert found.railed and (found.low, found.high, found.code) == (0, 140, 70)
+    assert found.visited == codes(0, 141) + [141]
 
 
-def test_bring_up_takes_the_middle_code_as_the_outer_limit():
+def test_search_flags_a_narrow_window():
+    # On 2.5 mV (k - 127.5) an eye from -10 to 10 mV holds codes 124 to 131, a span of 7,
+    # and one from -11.5 to 10 mV holds 123 to 131, a span of 8
+    linear = carry_curve(offset=0.0)
+    found = trim.search(clean_on(linear, 10 * MV, -10 * MV), 128, False)
+    assert (found.low, found.high, found.code, found.span) == (124, 131, 127, 7) and found.narrow
+    assert not (found.railed or found.no_clean)
+    found = trim.search(clean_on(linear, 10 * MV, -11.5 * MV), 128, False)
+    assert (found.low, found.high, found.span) == (123, 131, 8) and not found.narrow
+    assert trim.search(clean_on(linear, 10 * MV, -11.5 * MV), 128, False, min_span=9).narrow
+    outer = trim.search(clean_on(linear, 10 * MV, -10 * MV), 166, True)
+    assert (outer.low, outer.high, outer.narrow) == (124, 131, True)
+
+
+def test_search_with_no_clean_code_returns_to_its_start():
+    # T(k) = 2.5 mV (k - 124.5) never lies between 0.5 and 1 mV
+    curve = carry_curve()
+    found = trim.search(clean_on(curve, 1.0 * MV, 0.5 * MV), 128, False)
+    assert found.no_clean and found.code == 128 and (found.low, found.high, found.span) == (0, 0, 0)
+    assert not (found.railed or found.narrow)
+    assert found.visited == [128, 128] + codes(0, 255)
+    found = trim.search(clean_on(curve, 1.0 * MV, 0.5 * MV), 166, True)
+    assert found.no_clean and found.code == 166 and found.visited == codes(0, 255) and not found.railed
+
+
+def test_bring_up_scans_each_outer_slicer_whatever_the_middle_code():
     curve = carry_curve()
     eyes = [(140 * MV, 60 * MV), (40 * MV, -40 * MV), (-60 * MV, -140 * MV)]
-    upper, middle, lower = trim.bring_up(lambda slicer, code: trim.error_free(curve[code], *eyes[slicer]),
-                                         trim.reset_codes())
-    assert (upper.code, middle.code, lower.code) == (164, 124, 84)
-    # With 150 mV less the middle window runs from 169 to 200, so the middle code 184 lies
-    # above the upper window and leaves the upper scan no clean code
+    searches = trim.bring_up(lambda slicer, code: trim.error_free(curve[code], *eyes[slicer]), trim.reset_codes())
+    assert [found.code for found in searches] == [164, 124, 84]
+    assert [(found.low, found.high) for found in searches] == [(149, 180), (109, 140), (69, 100)]
+    assert not trim.ends_in_fail(searches)
+    # With 150 mV less the middle's start errs and its scan finds 169 to 200, above the whole
+    # upper window, which the upper scan still finds
     def clean(slicer, code):
         return trim.error_free(curve[code] - (150 * MV if slicer == 1 else 0.0), *eyes[slicer])
     upper, middle, lower = trim.bring_up(clean, trim.reset_codes())
-    assert middle.code == 184 and upper.no_clean and upper.code == 166 and upper.visited[-1] == 185
+    assert middle.visited[:3] == [128, 128, 0] and (middle.low, middle.high, middle.code) == (169, 200, 184)
+    assert (upper.low, upper.high, upper.code) == (149, 180, 164) and upper.visited[0] == 0
     assert lower.code == 84
+    # A narrow lower window fails the bring-up
+    narrow = [eyes[0], eyes[1], (-120 * MV, -140 * MV)]
+    searches = trim.bring_up(lambda slicer, code: trim.error_free(curve[code], *narrow[slicer]), trim.reset_codes())
+    assert searches[2].narrow and trim.ends_in_fail(searches)
 
 
-def test_reset_codes_come_from_the_rtl(tmp_path):
+def test_reset_codes_and_min_span_come_from_the_rtl(tmp_path):
     assert trim.reset_codes() == (166, 128, 89)
+    assert trim.reset_min_span() == trim.MIN_SPAN == 8
     garbled = tmp_path / "bringup.sv"
     garbled.write_text("parameter logic [7:0] RESET_UPPER = 8'd166,\nparameter logic [7:0] RESET_LOWER = 8'd89\n")
     with pytest.raises(trim.TrimError):
         trim.reset_codes(garbled)
+    with pytest.raises(trim.TrimError):
+        trim.reset_min_span(garbled)
+
+
+def changes(sequence):
+    """Return a sequence without its repeats in a row."""
+    return [value for index, value in enumerate(sequence) if index == 0 or value != sequence[index - 1]]
 
 
 def rtl_table(thresholds):
@@ -150,27 +237,77 @@ def rtl_table(thresholds):
                                   latency=1e-9, noise_rms=0.0, jitter_rms=0.0)
 
 
-def test_search_matches_the_rtl_bring_up(tmp_path):
-    # Each slicer steps 2.5 mV a code with a carry step of its own and an offset, and the
-    # RTL runs its whole bring-up on those decisions in Icarus without noise or jitter
-    codes = np.arange(trim.THRESHOLD_CODES)
-    thresholds = np.array([2.5 * MV * (codes - 127.5) + np.where(codes >= carry, step, 0.0)
-                           for carry, step in ((160, -4 * MV), (128, 6 * MV), (96, 3 * MV))])
-    offsets = np.array([9.0, -11.0, 4.0]) * MV
+def rtl_cases():
+    """Return (name, thresholds, offsets, expected) of the tables that the RTL's bring-up runs on.
+
+    Slicers are upper, middle, lower, and the eyes run from -150 to -50, -50 to 50 and
+    50 to 150 mV.
+    """
+    lsb = 2.5 * MV
+    ramp = lsb * (np.arange(trim.THRESHOLD_CODES) - 127.5)
+
+    def steps(carry, step):
+        return np.where(np.arange(trim.THRESHOLD_CODES) >= carry, step, 0.0)
+
+    def expected(codes, edges, no_clean=(0, 0, 0), railed=(0, 0, 0), narrow=(0, 0, 0)):
+        return {"thr_codes": codes, "edges": edges, "no_clean": list(no_clean), "railed": list(railed),
+                "narrow": list(narrow), "fail": int(any(no_clean + railed + narrow))}
+
+    # Each slicer with a carry step of its own and an offset: the upper window runs from
+    # T(144) = 50.25 to T(185) = 148.75 mV, the middle from T(112) = -49.75 to
+    # T(149) = 48.75 mV and the lower from T(66) = -149.75 to T(104) = -51.75 mV
+    carries = (np.array([ramp + steps(160, -4 * MV), ramp + steps(128, 6 * MV), ramp + steps(96, 3 * MV)]),
+               np.array([9.0, -11.0, 4.0]) * MV,
+               expected([164, 130, 85], [[144, 185], [112, 149], [66, 104]]))
+    # The lower DAC falls 13 mV at 63 to 64 beside its eye's lower edge, leaving the runs
+    # 61 to 63 and 66 to 105, and the upper has two runs of span 9, 148 to 157 and 178 to 187
+    falling = (np.array([ramp + steps(158, 200 * MV) - steps(178, 200 * MV), ramp, ramp + steps(64, -13 * MV)]),
+               np.array([0.0, 3.0, 17.5]) * MV,
+               expected([152, 126, 85], [[148, 157], [107, 146], [66, 105]]))
+    # The upper window reaches code 255, the middle one spans codes 125 to 130 at 15 mV a
+    # code, and the lower slicer errs at every code
+    flagged = (np.array([ramp, 15 * MV * (np.arange(trim.THRESHOLD_CODES) - 127.5), ramp]),
+               np.array([-180.0, 2.0, 300.0]) * MV,
+               expected([237, 127, 89], [[220, 255], [125, 130], [0, 0]], no_clean=(0, 0, 1), railed=(1, 0, 0),
+                        narrow=(0, 1, 0)))
+    return [("carry steps", *carries), ("falling carry and equal runs", *falling),
+            ("railed, narrow and no clean code", *flagged)]
+
+
+@pytest.mark.parametrize("name, thresholds, offsets, expected", rtl_cases(), ids=[case[0] for case in rtl_cases()])
+def test_search_matches_the_rtl_bring_up(tmp_path, name, thresholds, offsets, expected):
+    # The RTL runs its whole bring-up on each table in Icarus without noise or jitter, and
+    # the twin must give its codes, edges and flags
     table = rtl_table(thresholds)
     table.write(tmp_path / "table.json")
     upper, lower = trim.eye_edges(table.samples[0], table.symbols)
-    report(f"running the bring-up in Icarus on eyes {np.round(lower / MV)} to {np.round(upper / MV)} mV")
+    report(f"{name}: running the bring-up in Icarus on eyes {np.round(lower / MV)} to {np.round(upper / MV)} mV")
     trained = training.train(tmp_path / "table.json", tmp_path / "run", offsets=offsets.tolist(),
                              writes=[[training.DWELL, 4]])
-    assert trained["ready"] and not trained["fail"]
+    assert trained["ready"] != trained["fail"] and not trained["timed_out"] and not trained["lock_failed"]
 
     def clean(slicer, code):
         return trim.error_free(thresholds[slicer, code] + offsets[slicer], upper[slicer], lower[slicer])
 
-    twin = [found.code for found in trim.bring_up(clean, trim.reset_codes())]
-    report(f"RTL codes {trained['thr_codes']}, twin codes {twin}")
-    assert trained["thr_codes"] == twin
+    searches = trim.bring_up(clean, trim.reset_codes())
+    twin = {"thr_codes": [found.code for found in searches],
+            "edges": [[found.low, found.high] for found in searches],
+            "no_clean": [int(found.no_clean) for found in searches],
+            "railed": [int(found.railed) for found in searches],
+            "narrow": [int(found.narrow) for found in searches],
+            "fail": int(trim.ends_in_fail(searches))}
+    rtl = {key: trained[key] for key in twin}
+    report(f"{name}: RTL {rtl}")
+    report(f"{name}: twin {twin}")
+    assert twin == expected
+    assert rtl == twin
+
+    # Check the order of the dwells against the codes that the RTL drives in each slicer's state
+    for slicer, found in enumerate(searches):
+        driven = changes([row[3 + slicer] for row in trained["trace"] if row[1] == trim.SLICER_NAMES[slicer]])
+        report(f"{name}: {trim.SLICER_NAMES[slicer]} slicer drove {len(driven)} codes, the twin dwelt "
+               f"{len(found.visited)} times")
+        assert driven == changes([trim.reset_codes()[slicer]] + found.visited + [found.code])
 
 
 # Ramp offset
@@ -431,9 +568,10 @@ def test_blocks_cover_the_codes_between_a_window_and_a_rail():
     assert trim.blocks(161)[-1] == (0, 255)
     assert trim.aligned_cover(177, 255) == [(177, 177), (178, 179), (180, 183), (184, 191), (192, 255)]
     assert trim.aligned_cover(0, 77) == [(0, 63), (64, 71), (72, 75), (76, 77)]
-    assert trim.bound_codes(0, [150, 176]) == [177, 178, 180, 184, 192]
-    assert trim.bound_codes(2, [78, 109]) == [63, 71, 75, 77]
-    assert trim.bound_codes(1, [116, 147]) == []
+    assert trim.bound_codes([150, 176]) == [127, 143, 147, 149, 177, 178, 180, 184, 192]
+    assert trim.bound_codes([78, 109]) == [63, 71, 75, 77, 110, 112, 128]
+    assert trim.bound_codes([0, 40]) == [41, 42, 44, 48, 64, 128]
+    assert trim.bound_codes([200, 255]) == [127, 191, 199]
 
 
 def test_decider_errs_on_bounded_blocks_only():
@@ -451,6 +589,35 @@ def test_decider_errs_on_bounded_blocks_only():
     curve[192] = 139 * MV
     with pytest.raises(trim.Unmeasured):
         trim.decider(np.array([curve] * 3), offsets, np.full(3, 140 * MV), np.full(3, 60 * MV))(0, 200)
+
+
+def test_bring_up_decides_every_code_from_the_windows_and_block_bounds():
+    # The upper slicer is linear with the eye from 60 to 140 mV, the middle one has the
+    # eye from -40 to 40 mV and the lower one falls 13 mV at its 63 to 64 carry. Each
+    # slicer's DAC is run over its window estimated on a line, 6 LSB either side, and an
+    # outer slicer's also at its block bounds, which the lower one's scan needs at codes
+    # 31, 47, 51, 53, 54, 107, 108, 112 and 128 only.
+    full = np.array([carry_curve(), carry_curve(), carry_curve(step=-13 * MV, offset=17.5 * MV, carry=64)])
+    estimates = [carry_curve(), carry_curve(), carry_curve(offset=17.5 * MV)]
+    upper, lower = np.array([140, 40, -50]) * MV, np.array([60, -40, -150]) * MV
+    offsets = np.array([[[0.5, -0.25], [0.75, 0.0]]] * 3) * MV
+    sparse = np.full(full.shape, np.nan)
+    for slicer in range(trim.SLICERS):
+        window = trim.window_codes(estimates[slicer], upper[slicer], lower[slicer], 2.5 * MV)
+        run = window + (trim.bound_codes(window) if slicer != 1 else [])
+        sparse[slicer, run] = full[slicer, run]
+        report(f"{trim.SLICER_NAMES[slicer]} slicer: {len(run)} codes run, window {window[0]} to {window[-1]}")
+    assert sorted(set(np.nonzero(np.isfinite(sparse[2]))[0]) - set(range(55, 107))) == [31, 47, 51, 53, 54, 107,
+                                                                                         108, 112, 128]
+    found = trim.bring_up(trim.decider(sparse, offsets, upper, lower), trim.reset_codes())
+    known = trim.bring_up(trim.decider(full, offsets, upper, lower), trim.reset_codes())
+    assert found == known
+    assert [(search.low, search.high) for search in found] == [(149, 180), (109, 140), (66, 105)]
+    # The middle scan that follows an erring start code needs more than its window
+    shifted = np.array([full[0], full[1] - 150 * MV, full[2]])
+    sparse[1] = np.where(np.isfinite(sparse[1]), shifted[1], np.nan)
+    with pytest.raises(trim.Unmeasured):
+        trim.bring_up(trim.decider(sparse, offsets, upper, lower), trim.reset_codes())
 
 
 def test_check_blocks_catches_a_code_below_its_block():
@@ -509,16 +676,19 @@ def test_error_figure_sign_scale_and_levels():
 def test_figures_take_the_worst_slicer_and_seed():
     base = {"dac_span_mv": 680.0, "dac_lsb_mv": 2.67, "dac_dnl_lsb": 0.2, "preamp_cm_v": 0.58, "read_vds_v": 0.13,
             "preamp_offset_mv": 1.0, "sampler_offset_even_mv": 0.1, "sampler_offset_odd_mv": -0.1,
-            "sampler_hysteresis_even_mv": 0.4, "sampler_hysteresis_odd_mv": 1.1, "no_clean": 0, "railed": 0}
+            "sampler_hysteresis_even_mv": 0.4, "sampler_hysteresis_odd_mv": 1.1, "no_clean": 0, "railed": 0,
+            "narrow": 0, "bring_up_fail": 0}
     rows = [dict(base, seed=1, slicer="upper", error_mv=2.0), dict(base, seed=1, slicer="middle", error_mv=-6.5),
-            dict(base, seed=2, slicer="lower", error_mv=3.0, dac_span_mv=650.0, preamp_offset_mv=-3.0),
-            dict(base, seed=2, slicer="middle", error_mv=6.0, dac_dnl_lsb=2.4, read_vds_v=0.12)]
+            dict(base, seed=2, slicer="lower", error_mv=3.0, dac_span_mv=650.0, preamp_offset_mv=-3.0, narrow=1,
+                 bring_up_fail=1),
+            dict(base, seed=2, slicer="middle", error_mv=6.0, dac_dnl_lsb=2.4, read_vds_v=0.12, bring_up_fail=1)]
     choice = type("Choice", (), {"code": 2, "phase": 450e-12})
     found = dict(trim.figures(rows, choice, np.array([0.14, 0.04, -0.06]), np.array([0.06, -0.04, -0.14])))
     assert found["threshold_error_mv"] == 6.5 and (found["worst_slicer"], found["worst_seed"]) == (1, 1)
     assert found["threshold_error_middle_mv"] == 6.5 and found["threshold_error_upper_mv"] == 2.0
     assert found["dac_span_mv"] == 650.0 and found["dac_dnl_lsb"] == 2.4 and found["read_vds_v"] == 0.12
     assert found["eye_middle_mv"] == pytest.approx(80.0) and found["sampler_hysteresis_mv"] == 1.1
+    assert (found["narrow_searches"], found["failed_bring_ups"], found["railed_searches"]) == (1, 1, 0)
     reordered = dict(trim.figures(rows[::-1], choice, np.array([0.14, 0.04, -0.06]), np.array([0.06, -0.04, -0.14])))
     assert reordered["threshold_error_mv"] == 6.5 and reordered["worst_seed"] == 1
 

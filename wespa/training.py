@@ -28,7 +28,8 @@ BLOCK_CYCLES = 64
 # Register addresses, as in the logic's register table
 CONTROL, STATUS, STATE, CTLE, UPPER, MIDDLE, LOWER = range(7)
 ERRORS = (7, 8, 9)
-DWELL, SETTLE, CM_WAIT, TIMEOUT, SPAN = range(10, 15)
+DWELL, SETTLE, CM_WAIT, MIN_SPAN, SPAN = range(10, 15)
+EDGES = (15, 16, 17)
 READ_LATENCY = 2
 
 STATE_NAMES = ("reset", "cm_wait", "words", "lock", "ctle", "middle", "upper", "lower", "done", "fail")
@@ -44,15 +45,19 @@ class SliceEmulator:
     Slicer s decides 1 when samples[c, n] + slopes[c, n] * jitter + noise lies above
     thresholds[s, code_s] + offset_s. Jitter is shared by the three slicers of a symbol,
     noise is drawn for each slicer, and both are drawn for every symbol whatever the
-    codes, so that two runs with one seed see the same noise.
+    codes, so that two runs with one seed see the same noise. An inverted slicer gives
+    the complement of its decisions, as a slicer with its outputs swapped would.
     """
 
     def __init__(self, table, seed=1, offsets=(0.0, 0.0, 0.0), latency=None, start_state=0,
-                 stream_rotation=0, pattern_start=0, random_transition=False):
+                 stream_rotation=0, pattern_start=0, random_transition=False, inverted=(False, False, False)):
         self.table = table
         self.offsets = np.asarray(offsets, dtype=float)
         if self.offsets.shape != (3,):
             raise ValueError(f"offsets have shape {self.offsets.shape}, not (3,)")
+        self.inverted = np.asarray(inverted, dtype=np.int8)
+        if self.inverted.shape != (3,):
+            raise ValueError(f"inverted has shape {self.inverted.shape}, not (3,)")
         latency = table.latency if latency is None else latency
         if latency < 0:
             raise ValueError(f"latency of {latency} s is negative")
@@ -102,7 +107,13 @@ class SliceEmulator:
         symbols = self.symbol_indices(np.arange(first, first + count))
         values = self.table.samples[ctle][symbols] + self.table.slopes[ctle][symbols] * self.jitter[rows]
         levels = self.table.thresholds[[0, 1, 2], thresholds] + self.offsets
-        return (values[:, None, :] + self.noise[rows] > levels[None, :, None]).astype(np.int8)
+        decisions = (values[:, None, :] + self.noise[rows] > levels[None, :, None]).astype(np.int8)
+        return decisions ^ self.inverted[None, :, None]
+
+    def replace_table(self, table):
+        """Put another table in place of the slice from the next cycle on, as a slice that changes would."""
+        self.table = table
+        self.cached = None
 
     def advance(self, codes):
         """Take the codes of this cycle and return those that the slice decides with.
@@ -286,29 +297,51 @@ class SliceDriver:
             self.cycle += 1
 
 
-async def bringup_case(dut, config):
-    """Run one bring-up closed around the model and return its result as a dictionary."""
+async def start_bringup(dut, config):
+    """Reset the logic, start the model in place of the slice and write the registers that config gives.
+
+    Returns the driver, whose trace and cycle count the caller reads.
+    """
     table = slice_table.read(config["table"])
     emulator = SliceEmulator(table, seed=config.get("seed", 1), offsets=config.get("offsets", (0, 0, 0)),
                              latency=config.get("latency"), start_state=config.get("start_state", 0),
                              stream_rotation=config.get("stream_rotation", 0),
                              pattern_start=config.get("pattern_start", 0),
-                             random_transition=config.get("random_transition", False))
+                             random_transition=config.get("random_transition", False),
+                             inverted=config.get("inverted", (False, False, False)))
     await reset_logic(dut)
     driver = SliceDriver(dut, emulator, dead=config.get("dead", False))
     cocotb.start_soon(driver.run())
+    if config.get("table_after_lock"):
+        cocotb.start_soon(replace_after_lock(dut, emulator, slice_table.read(config["table_after_lock"])))
 
     # Write the waits in microseconds and the search settings
     for address, value in config.get("writes", []):
         await write_register(dut, address, value)
+    return driver
 
-    # Run until ready or fail, or until the cycle limit
-    limit = config.get("max_cycles", 2_000_000)
+
+async def replace_after_lock(dut, emulator, table):
+    """Swap the slice's table on the first edge at which the sequencer has left lock for the CTLE search."""
+    state = dut.u_bringup.state
+    ctle = STATE_NAMES.index("ctle")
+    while True:
+        await RisingEdge(dut.clk_2g)
+        if state.value.to_unsigned() == ctle:
+            emulator.replace_table(table)
+            return
+
+
+async def run_to_end(dut, driver, limit):
+    """Run until ready or fail, or until the driver has run limit cycles."""
     while driver.cycle < limit:
         await ClockCycles(dut.clk_2g, 64)
         if int(dut.ready.value) or int(dut.fail.value):
             break
 
+
+async def read_result(dut, driver, config):
+    """Read the status, codes, span and edges through the port, and the words once trained."""
     result = {"ready": int(dut.ready.value), "fail": int(dut.fail.value), "cycles": driver.cycle}
     status = await read_register(dut, STATUS)
     state = await read_register(dut, STATE)
@@ -320,13 +353,17 @@ async def bringup_case(dut, config):
         "lock_failed": status >> 4 & 1,
         "no_clean": [status >> 5 & 1, status >> 6 & 1, status >> 7 & 1],
         "railed": [status >> 8 & 1, status >> 9 & 1, status >> 10 & 1],
+        "narrow": [status >> 11 & 1, status >> 12 & 1, status >> 13 & 1],
         "state": STATE_NAMES[state & 15],
         "failed_state": STATE_NAMES[state >> 4 & 15],
         "rotation": state >> 8 & 7,
         "span": span & 255,
+        "span_code": span >> 8 & 7,
         "ctle_code": (await read_register(dut, CTLE)) >> 8 & 7,
         "thr_codes": [(await read_register(dut, address)) >> 8 for address in (UPPER, MIDDLE, LOWER)],
     })
+    edges = [await read_register(dut, address) for address in EDGES]
+    result["edges"] = [[edge & 255, edge >> 8] for edge in edges]
 
     # Collect words once trained and compare them with the pattern
     if result["ready"]:
@@ -342,6 +379,13 @@ async def bringup_case(dut, config):
         result["slicer_errors"] = [await read_register(dut, address) for address in ERRORS]
     result["trace"] = driver.trace
     return result
+
+
+async def bringup_case(dut, config):
+    """Run one bring-up closed around the model and return its result as a dictionary."""
+    driver = await start_bringup(dut, config)
+    await run_to_end(dut, driver, config.get("max_cycles", 2_000_000))
+    return await read_result(dut, driver, config)
 
 
 def run_cocotb(folder, module, testcase, config, parameters=None, name="run"):
@@ -389,8 +433,8 @@ def train(table_path, folder, seed=1, settle_us=2, parameters=None, **case):
 
     The common-mode wait is written as settle_us microseconds through the register port,
     because the default of 10 ms is 2 x 10^7 clk_2g cycles. Returns ready, fail, the CTLE
-    code, the three threshold codes (upper, middle, lower), the status flags and the trace,
-    and writes them to folder/training.json.
+    code, the three threshold codes and edges (upper, middle, lower), the status flags and
+    the trace, and writes them to folder/training.json.
     """
     slice_table.read(table_path)
     folder = pathlib.Path(folder)
@@ -429,6 +473,8 @@ def main():
     print(f"fail = {result['fail']}")
     print(f"ctle_code = {result['ctle_code']}")
     print("thr_codes = " + " ".join(str(code) for code in result["thr_codes"]))
+    print("edges = " + " ".join(f"{low} {high}" for low, high in result["edges"]))
+    print(f"status = {result['status']:#06x}")
     print(f"cycles = {result['cycles']}")
     print(f"cpu_seconds = {result['cpu_seconds'] + time.process_time() - start:.1f}")
     return 0

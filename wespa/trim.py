@@ -20,6 +20,7 @@ from wespa.slice_table import SLICERS, THRESHOLD_CODES
 
 ROOT = corners.ROOT
 BRINGUP = ROOT / "rtl" / "bringup.sv"
+REGISTERS = ROOT / "rtl" / "regs.sv"
 LEAVES = ("rx_term", "ctle", "preamp", "offset_dac", "cl_pair", "ckbuf_cml", "clock_load_bias", "bias_gen")
 SLICER_NAMES = ("upper", "middle", "lower")
 CODE_WIDTH = 8
@@ -31,12 +32,13 @@ ONE_FIN_SIGMA = 12e-3
 SLICER_CELLS = ("preamp", "offset_dac", "cl_pair")
 SAMPLER_PARAMETERS = {"size": 1, "holdfins": 8}
 
-# Search modes of threshold_search.sv
-FROM_CODE, FROM_TOP, FROM_BOTTOM = range(3)
+# Reset value of the logic's minimum span register
+MIN_SPAN = 8
 
 # DAC operating points
-# A search that reaches a code with no decision yet has that code's group run, for
-# at most ROUNDS groups a seed.
+# A search that reaches a code with no decision yet has the block bounds about its
+# slicer's window run, or when those are run already that code's group, for at most
+# ROUNDS runs a seed.
 WINDOW_MARGIN = 6
 GROUP = 16
 ROUNDS = 8
@@ -509,74 +511,75 @@ def error_free(thresholds, upper, lower):
 
 @dataclasses.dataclass
 class Search:
-    """What threshold_search.sv leaves: the code, the two edges, their span and the flags."""
+    """What threshold_search.sv leaves: the code, the window's edges and span, the flags and the dwells.
+
+    A search with no clean code leaves both edges at 0, as the logic's edge register
+    reads. visited holds every dwell's code in the logic's order, so a confirmed error
+    appears twice.
+    """
 
     code: int
-    high: int | None
-    low: int | None
+    low: int
+    high: int
     span: int
     no_clean: bool
     railed: bool
+    narrow: bool
     visited: list
 
 
-def search(clean, mode, start, limit):
+def search(clean, start, full_range, min_span=MIN_SPAN):
     """Run the logic's threshold search on a slicer whose error-free codes clean(code) tells.
 
-    A FROM_CODE search starts at start and tries codes alternately above and below it
-    until one is error-free. A FROM_TOP or FROM_BOTTOM search starts at the rail and
-    steps inward while the next code stays beyond limit. From the error-free code
-    the search steps up until errors, then down from below it until errors, and sets
-    the midpoint of the last error-free codes, rounded down. A search that ends on a
-    rail flags railed; one with no error-free code flags no_clean and leaves start.
+    A middle search (full_range false) dwells at start. When it is clean the search
+    steps up until an error or code 255, then down from start - 1 until an error or
+    code 0, and the window is that run. When start errs the search scans codes 0 to
+    255 as an outer search does, keeping the widest run of clean codes and the lowest
+    of equal runs. An error that would end an open run, or at start, is taken from a
+    second dwell at the same code. The code is the window's midpoint rounded down, or
+    start when no code is clean.
     """
     visited = []
 
-    def test(code):
+    # Dwell at a code, and once more on an error when confirm is set
+    def dwell(code, confirm):
+        visited.append(code)
+        if clean(code):
+            return True
+        if not confirm:
+            return False
         visited.append(code)
         return clean(code)
 
-    code = TOP_CODE if mode == FROM_TOP else 0 if mode == FROM_BOTTOM else start
-    above = below = start
-    upward = True
-
-    # Find an error-free code
-    while not test(code):
-        if mode == FROM_TOP and code - 1 > limit:
-            code -= 1
-        elif mode == FROM_BOTTOM and code + 1 < limit:
-            code += 1
-        elif mode == FROM_CODE and above < TOP_CODE and (upward or below == 0):
-            above += 1
-            code, upward = above, False
-        elif mode == FROM_CODE and below > 0:
-            below -= 1
-            code, upward = below, True
-        else:
-            return Search(start, None, None, 0, True, False, visited)
-    found = code
-    railed = False
-
-    # Step up until errors
-    if found == TOP_CODE:
-        high, railed = TOP_CODE, True
+    window = None
+    if not full_range and dwell(start, confirm=True):
+        # Step up from the start code, then down from below it
+        high = start
+        while high < TOP_CODE and dwell(high + 1, confirm=True):
+            high += 1
+        low = start
+        while low > 0 and dwell(low - 1, confirm=True):
+            low -= 1
+        window = (low, high)
     else:
-        code = found + 1
-        while (clean_here := test(code)) and code != TOP_CODE:
-            code += 1
-        high = code if clean_here else code - 1
-        railed |= clean_here
+        # Scan the whole range and keep the widest run
+        opened = None
+        for code in range(THRESHOLD_CODES):
+            if dwell(code, confirm=opened is not None):
+                opened = code if opened is None else opened
+                closed = code if code == TOP_CODE else None
+            else:
+                closed = None if opened is None else code - 1
+            if closed is not None:
+                if window is None or closed - opened > window[1] - window[0]:
+                    window = (opened, closed)
+                opened = None
 
-    # Step down until errors
-    if found == 0:
-        low, railed = 0, True
-    else:
-        code = found - 1
-        while (clean_here := test(code)) and code != 0:
-            code -= 1
-        low = code if clean_here else code + 1
-        railed |= clean_here
-    return Search((high + low) // 2, high, low, high - low, False, railed, visited)
+    if window is None:
+        return Search(code=start, low=0, high=0, span=0, no_clean=True, railed=False, narrow=False, visited=visited)
+    low, high = window
+    return Search(code=(low + high) // 2, low=low, high=high, span=high - low, no_clean=False,
+                  railed=low == 0 or high == TOP_CODE, narrow=high - low < min_span, visited=visited)
 
 
 def reset_codes(path=BRINGUP):
@@ -591,17 +594,30 @@ def reset_codes(path=BRINGUP):
     return tuple(codes)
 
 
-def bring_up(clean, resets):
+def reset_min_span(path=REGISTERS):
+    """Return the minimum span register's reset value from the RTL."""
+    match = re.search(r"\bmin_span\s*<=\s*8'd(\d+)\s*;", pathlib.Path(path).read_text())
+    if match is None:
+        raise TrimError(f"{path} resets no min_span")
+    return int(match.group(1))
+
+
+def bring_up(clean, resets, min_span=MIN_SPAN):
     """Run the searches in the bring-up's order and return them upper, middle, lower.
 
-    The middle slicer searches from its reset code, and each outer slicer from its rail
-    down to the middle slicer's code. The logic would stop in fail after a middle search
-    with a flag. Here the outer searches run all the same, from the middle's code.
+    The middle slicer searches from its reset code, taken as the code at which lock
+    came, and each outer slicer over its whole range. An outer search's start code is
+    the one it returns to when no code is clean.
     """
-    middle = search(lambda code: clean(1, code), FROM_CODE, resets[1], resets[1])
-    upper = search(lambda code: clean(0, code), FROM_TOP, resets[0], middle.code)
-    lower = search(lambda code: clean(2, code), FROM_BOTTOM, resets[2], middle.code)
+    middle = search(lambda code: clean(1, code), resets[1], False, min_span)
+    upper = search(lambda code: clean(0, code), resets[0], True, min_span)
+    lower = search(lambda code: clean(2, code), resets[2], True, min_span)
     return upper, middle, lower
+
+
+def ends_in_fail(searches):
+    """Return whether the bring-up ends in fail after these searches: any slicer with a flag."""
+    return any(found.no_clean or found.railed or found.narrow for found in searches)
 
 
 class Unmeasured(Exception):
@@ -681,13 +697,15 @@ def window_codes(estimate, upper, lower, lsb, margin=WINDOW_MARGIN):
     return list(range(int(inside.min()), int(inside.max()) + 1))
 
 
-def bound_codes(slicer, window):
-    """Return the codes that bound the blocks between an outer slicer's window and its rail."""
-    if slicer == 0:
-        return [first for first, _ in aligned_cover(window[-1] + 1, TOP_CODE)]
-    if slicer == 2:
-        return [last for _, last in aligned_cover(0, window[0] - 1)]
-    return []
+def bound_codes(window):
+    """Return the codes that bound the blocks between a window and each rail.
+
+    They are the last code of each block from code 0 to the window and the first code
+    of each block from the window to code 255.
+    """
+    below = [last for _, last in aligned_cover(0, window[0] - 1)]
+    above = [first for first, _ in aligned_cover(window[-1] + 1, TOP_CODE)]
+    return below + above
 
 
 def dnl(dac, low, high, lsb):
@@ -753,7 +771,7 @@ def run_dac(folder, name, header, includes, supply, cells, requests, dac, cost):
     return len(schedule)
 
 
-def run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, seed, resets, cost):
+def run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, seed, resets, min_span, cost):
     """Run one mismatch seed: balance, DAC operating points, ramp and the logic's search."""
     folder = pathlib.Path(folder) / f"seed{seed}"
     corners.prepare_run_folder(folder)
@@ -772,13 +790,15 @@ def run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, se
     preamp_offsets = np.array([balance[slicer, nominal[slicer]] - dac[slicer, nominal[slicer]]
                                for slicer in range(SLICERS)])
 
-    # Run the DAC about each predicted window and at the outer rails' block bounds
-    requests = []
+    # Run the DAC about each predicted window, and at the block bounds of the outer slicers,
+    # whose searches scan the whole range
+    windows = []
     for slicer in range(SLICERS):
         ends = np.linspace(dac[slicer, 0], dac[slicer, TOP_CODE], THRESHOLD_CODES)
         lsb = (dac[slicer, TOP_CODE] - dac[slicer, 0]) / TOP_CODE
-        window = window_codes(ends + preamp_offsets[slicer], upper[slicer], lower[slicer], lsb)
-        requests.append(window + bound_codes(slicer, window))
+        windows.append(window_codes(ends + preamp_offsets[slicer], upper[slicer], lower[slicer], lsb))
+    bounded = {0, 2}
+    requests = [window + (bound_codes(window) if slicer in bounded else []) for slicer, window in enumerate(windows)]
     operating_points = run_dac(folder, "dac", header, includes, supply, cells, requests, dac, cost)
     curves = np.array([threshold_curve(dac, balance, slicer) for slicer in range(SLICERS)])
 
@@ -792,13 +812,19 @@ def run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, se
     # Search, running any code reached without a decision
     for round_number in range(ROUNDS):
         try:
-            searches = bring_up(decider(curves, sampler_offsets, upper, lower), resets)
+            searches = bring_up(decider(curves, sampler_offsets, upper, lower), resets, min_span)
             break
         except Unmeasured as missing:
-            say(f"  seed {seed}: the search reached {missing}, which is run now")
-            first = missing.code - missing.code % GROUP
+            name = SLICER_NAMES[missing.slicer]
             requests = [[] for _ in range(SLICERS)]
-            requests[missing.slicer] = list(range(first, first + GROUP))
+            if missing.slicer in bounded:
+                say(f"  seed {seed}: the {name} search reached code {missing.code}, whose group is run now")
+                first = missing.code - missing.code % GROUP
+                requests[missing.slicer] = list(range(first, first + GROUP))
+            else:
+                say(f"  seed {seed}: the {name} search reached code {missing.code}, so its block bounds are run now")
+                requests[missing.slicer] = bound_codes(windows[missing.slicer])
+                bounded.add(missing.slicer)
             operating_points += run_dac(folder, f"dac{round_number + 1}", header, includes, supply, cells, requests,
                                         dac, cost)
             curves = np.array([threshold_curve(dac, balance, slicer) for slicer in range(SLICERS)])
@@ -831,8 +857,9 @@ def seed_rows(result, upper, lower):
         worst = errors[np.argmax(np.abs(errors))]
         rows.append({
             "seed": result.seed, "slicer": SLICER_NAMES[slicer], "code": found.code,
-            "low_code": found.low, "high_code": found.high, "no_clean": int(found.no_clean),
-            "railed": int(found.railed), "codes_visited": len(found.visited),
+            "low_code": found.low, "high_code": found.high, "span": found.span, "no_clean": int(found.no_clean),
+            "railed": int(found.railed), "narrow": int(found.narrow), "dwells": len(found.visited),
+            "bring_up_fail": int(ends_in_fail(result.searches)),
             "eye_lower_mv": lower[slicer] * 1e3, "eye_upper_mv": upper[slicer] * 1e3,
             "centre_mv": (upper[slicer] + lower[slicer]) / 2 * 1e3,
             "threshold_even_mv": thresholds[0] * 1e3, "threshold_odd_mv": thresholds[1] * 1e3,
@@ -881,6 +908,8 @@ def figures(rows, choice, upper, lower):
                                           for row in rows)),
             ("no_clean_searches", sum(row["no_clean"] for row in rows)),
             ("railed_searches", sum(row["railed"] for row in rows)),
+            ("narrow_searches", sum(row["narrow"] for row in rows)),
+            ("failed_bring_ups", len({row["seed"] for row in rows if row["bring_up_fail"]})),
             ("ctle_code", choice.code), ("phase_ps", choice.phase * 1e12)]
     for name, high, low in zip(SLICER_NAMES, upper, lower):
         out.append((f"eye_{name}_mv", (high - low) * 1e3))
@@ -900,6 +929,7 @@ def main(argv=None):
     supply = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[args.corner]["vdd"])
     leaves = leaf_includes(LEAVES, ())
     resets = reset_codes()
+    min_span = reset_min_span()
     say(f"corner {args.corner}, folder {folder}, seeds {', '.join(map(str, args.seeds))}")
     cost = {}
 
@@ -907,10 +937,13 @@ def main(argv=None):
     rows = []
     for seed in args.seeds:
         say(f"seed {seed}")
-        result = run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, seed, resets, cost)
+        result = run_seed(folder, header, leaves, supply, common_mode, line, upper, lower, seed, resets, min_span,
+                          cost)
         rows += seed_rows(result, upper, lower)
         for row in rows[-SLICERS:]:
-            say(f"  {row['slicer']}: code {row['code']} ({row['low_code']} to {row['high_code']}), error "
+            flags = [name for name in ("no_clean", "railed", "narrow") if row[name]]
+            say(f"  {row['slicer']}: code {row['code']}, window {row['low_code']} to {row['high_code']} "
+                f"(span {row['span']}{', ' + ', '.join(flags) if flags else ''}), error "
                 f"{row['error_mv']:+.2f} mV, preamp offset {row['preamp_offset_mv']:+.1f} mV, sampler "
                 f"{row['sampler_offset_even_mv']:+.2f} and {row['sampler_offset_odd_mv']:+.2f} mV")
     write_table(folder / "trim.csv", rows)

@@ -14,6 +14,7 @@ WORDS_STATE = training.STATE_NAMES.index("words")
 CM_WAIT_STATE = training.STATE_NAMES.index("cm_wait")
 RESET_STATE = training.STATE_NAMES.index("reset")
 CYCLES_PER_US = 2000
+OVERRIDES = (training.UPPER, training.MIDDLE, training.LOWER)
 
 
 class Checks:
@@ -62,14 +63,33 @@ async def read_in_phase(dut, phase, address):
     return early, data
 
 
+async def write_burst(dut, writes):
+    """Write registers on consecutive clk_2g edges, one request a cycle."""
+    for address, value in writes:
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_write.value = 1
+        await RisingEdge(dut.clk_2g)
+    dut.reg_write.value = 0
+
+
 @cocotb.test()
 async def register_port_case(dut):
     """Write and read in both enable phases, one clk_2g cycle a request."""
     checks = Checks(dut)
     await training.reset_logic(dut)
 
+    # Read every writable register's reset value
+    defaults = {training.CONTROL: 0, training.CTLE: 3, training.UPPER: 166, training.MIDDLE: 128,
+                training.LOWER: 89, training.DWELL: 64, training.SETTLE: 4, training.CM_WAIT: 10000,
+                training.MIN_SPAN: 8}
+    read = {address: (await training.read_register(dut, address)) & (0x7 if address == training.CTLE else
+                                                                      0xff if address in OVERRIDES else 0xffff)
+            for address in defaults}
+    checks.check("reset values", read == defaults, f"read {read}")
+
     # Write a register in each phase and read each back in each phase
-    values = {0: (training.DWELL, 0x1234), 1: (training.TIMEOUT, 0x0bcd)}
+    values = {0: (training.DWELL, 0x1234), 1: (training.CM_WAIT, 0x0bcd)}
     for phase, (address, value) in values.items():
         await write_in_phase(dut, phase, address, value)
     for write_phase, (address, value) in values.items():
@@ -79,19 +99,22 @@ async def register_port_case(dut):
             checks.check(f"write in phase {write_phase}, read in phase {read_phase}",
                          data == value and early != value, f"read {data:#06x} two edges on, {early:#06x} one edge on")
 
-    # Write in consecutive cycles, so that one request falls in each phase
-    dut.reg_addr.value = training.SETTLE
-    dut.reg_wdata.value = 7
-    dut.reg_write.value = 1
-    await RisingEdge(dut.clk_2g)
-    dut.reg_addr.value = training.CM_WAIT
-    dut.reg_wdata.value = 4321
-    await RisingEdge(dut.clk_2g)
-    dut.reg_write.value = 0
-    settle = await training.read_register(dut, training.SETTLE)
-    cm_wait = await training.read_register(dut, training.CM_WAIT)
-    checks.check("writes in consecutive cycles", settle == 7 and cm_wait == 4321,
-                 f"settle {settle}, cm_wait {cm_wait}")
+    # Write three registers on consecutive edges, starting in each phase
+    for phase, (settle, cm_wait, min_span) in ((0, (7, 4321, 13)), (1, (9, 1234, 21))):
+        await align(dut, phase)
+        await write_burst(dut, [(training.SETTLE, settle), (training.CM_WAIT, cm_wait), (training.MIN_SPAN, min_span)])
+        found = [await training.read_register(dut, address)
+                 for address in (training.SETTLE, training.CM_WAIT, training.MIN_SPAN)]
+        checks.check(f"three writes on consecutive edges from phase {phase}", found == [settle, cm_wait, min_span],
+                     f"read {found} against {[settle, cm_wait, min_span]}")
+
+    # Read on the edge after a write, in each phase
+    for phase, value in ((0, 0x0155), (1, 0x02aa)):
+        await align(dut, phase)
+        await write_burst(dut, [(training.DWELL, value)])
+        data = await training.read_register(dut, training.DWELL)
+        checks.check(f"read on the edge after a write in phase {phase}", data == value,
+                     f"read {data:#06x} against {value:#06x}")
 
     # Restart in each phase and see the sequencer pass through reset exactly once
     for phase in (0, 1):
@@ -115,6 +138,8 @@ async def register_port_case(dut):
         await ClockCycles(dut.clk_2g, 4)
         seen = getattr(dut, port).value.to_unsigned()
         checks.check(f"override written in phase {phase}", seen == value, f"{port} = {seen}")
+    control = await training.read_register(dut, training.CONTROL)
+    checks.check("control reads back the overrides", control == 0b101000, f"reads {control:#06b}")
     await training.write_register(dut, training.CONTROL, 0)
     await ClockCycles(dut.clk_2g, 4)
     released = [dut.thr_code0.value.to_unsigned(), dut.thr_code2.value.to_unsigned()]

@@ -4,7 +4,7 @@
 
 The trim bench measures how far from its eye centre each slicer's threshold lands once the logic's threshold search has trimmed it, with device mismatch in every block that sets the threshold. `wespa/trim.py` runs it at one corner over mismatch seeds 1 to 10 and prints the worst of the three slicers over the ten seeds as `threshold_error_mv`, the figure of the specification's threshold error row (8 mV at most).
 
-Each seed gives every FinFET of `bias_gen` and of each slicer's `preamp`, `offset_dac` and sampler's first coupled stage a `delvtrand`. The bench then finds each slicer's DC threshold against DAC code from operating points, measures the sampler's offset with one input ramp, and runs the logic's search on the decisions that these thresholds give about the model's eye at the corner. No transient runs at a search code, which the design review found too costly over ten seeds, so a seed costs about 20 CPU seconds at tt.
+Each seed gives every FinFET of `bias_gen` and of each slicer's `preamp`, `offset_dac` and sampler's first coupled stage a `delvtrand`. The bench then finds each slicer's DC threshold against DAC code from operating points, measures the sampler's offset with one input ramp, and runs the logic's search on the decisions that these thresholds give about the model's eye at the corner. No transient runs at a search code, which the design review found too costly over ten seeds, so a seed costs about 30 CPU seconds at tt.
 
 | Run | Circuit | What it gives |
 |---|---|---|
@@ -34,7 +34,9 @@ A positive `delvtrand` lowers a FinFET's threshold in the kit's BSIM-CMG. A one-
 
 A slicer's DC threshold at a code is the preamp input at which its output crosses zero. It is found as the model bench finds it, from the DAC's output at the code and the balance error (balance point less DAC output), interpolated in DAC output between the balanced codes. The balance deck sweeps each preamp input over 60 mV either side of its own DAC's output in 2 mV steps at codes 0, 255 and the code nearest the eye centre on the DAC's nominal line.
 
-The DAC deck runs one operating point a code, each from a reparsed circuit straight into gmin stepping, with the codes set through the project's static code drivers (`blocksim.static_codes`) and the DAC's ports taken from the nets those drivers drive. It runs every code within 6 LSB of each eye on a line through the DAC's own ends and the preamp's offset. An outer slicer's search also passes every code between its rail and its eye. Those codes are not run one by one. The codes of an aligned block of 2, 4, ... 256 codes share every bit above the low ones, and setting a bit only adds its cell's current, so the block's first code has its lowest output and its last code its highest. The bench runs the first code of each block between the upper eye and code 255 and the last code of each block between code 0 and the lower eye. A block whose first code already lies above the eye's upper level errs at every code, and one whose last code lies below the lower level errs as well. The bench checks the premise against every code it runs. A search that reaches a code that neither a run nor a block decides has that code's group of 16 run, and the search starts again.
+The DAC deck runs one operating point a code, each from a reparsed circuit straight into gmin stepping, with the codes set through the project's static code drivers (`blocksim.static_codes`) and the DAC's ports taken from the nets those drivers drive. It runs every code within 6 LSB of each eye on a line through the DAC's own ends and the preamp's offset. An outer slicer's search dwells on every code from 0 to 255, and those outside the window are not run one by one. The codes of an aligned block of 2, 4, ... 256 codes share every bit above the low ones, and setting a bit only adds its cell's current, so the block's first code has its lowest output and its last code its highest. For each outer slicer the bench runs the last code of each block between code 0 and the window and the first code of each block between the window and code 255, at most 16 codes. A block whose last code lies below the eye's lower level errs at every code, and one whose first code already lies above the upper level errs as well. The bench checks the premise against every code it runs.
+
+A search that reaches a code that neither a run nor a block decides has the block bounds of that slicer run, or that code's group of 16 codes when its bounds are run already, in `seedN/dac1` and on, and the search starts again. The middle slicer needs its bounds when its start code errs and it scans the whole range.
 
 ### Sampler offset
 
@@ -46,7 +48,25 @@ A latch's decision depends on the other latch's previous one, whose regeneration
 
 The eye is the model's, at the corner. The model takes the transfer and the settled levels from the runs above (`Model.front_end`), chooses the CTLE code and sampling phase as the model bench does, and samples the lane's 127 symbols there. Each slicer's eye runs from the highest sample of the level below to the lowest sample of the level above, and its centre lies midway. This is the eye that the logic's error counting sees without noise, and it costs the transfer run and about 13 CPU seconds of model.
 
-The search is a Python copy of `rtl/threshold_search.sv` run in the bring-up's order. The middle slicer starts from its reset code in `rtl/bringup.sv` and tries codes alternately above and below it until one is error-free. Each outer slicer scans in from its rail and stops before the middle slicer's code. From the first error-free code the search steps up until errors, then down from below that code until errors, and sets the midpoint of the last error-free codes, rounded down. It flags a railed DAC or a slicer with no error-free code. `tests/test_trim.py` runs the RTL's whole bring-up in Icarus on a noiseless table with carry steps and offsets, and the copy's codes equal the RTL's.
+The search is a Python copy of `rtl/threshold_search.sv`, run in the bring-up's order on the decisions that the thresholds give about the eye. The middle slicer searches first, then the upper and the lower.
+
+| Search | Start | Codes it dwells on | Window |
+|---|---|---|---|
+| middle | the code at which lock came, taken here as the reset code of `rtl/bringup.sv`, 128 | the start code, then up one code at a time until an error or code 255, then down from one below the start code until an error or code 0 | the clean run about the start code |
+| middle whose start code errs | as above | codes 0 to 255 once | the widest run of clean codes, the lowest of equal runs |
+| upper and lower | | codes 0 to 255 | the widest run of clean codes, the lowest of equal runs |
+
+An error that would end an open run, or an error at the middle's start code, is confirmed by a second dwell at the same code. The bench's decisions are noiseless, so the second dwell always agrees, but the copy dwells twice all the same and lists every dwell in the logic's order. The code is the window's midpoint, (low + high) / 2 rounded down.
+
+| Flag | Set when | Code left |
+|---|---|---|
+| `no_clean` | no code is clean | the start code, with both edges 0 |
+| `railed` | the window touches code 0 or 255 | the midpoint |
+| `narrow` | high - low is less than the minimum span register, 8 at reset in `rtl/regs.sv` | the midpoint |
+
+The bring-up ends in fail when any slicer has a flag. An outer slicer scans its whole range because every code outside its own eye errs for it, whatever the middle slicer's code. Keeping the widest window matters where a DAC falls at a carry next to an eye edge. The clean codes then split into a short run before the carry and the true window after it, and a search that took the first run it met set its threshold beside the edge.
+
+`tests/test_trim.py` checks the copy against known answers on synthetic curves, among them a falling carry next to an edge, equal runs, a start code that errs, both rails, the narrow boundary and a closed eye. It also runs the RTL's whole bring-up in Icarus on three noiseless tables, one with carry steps and offsets, one with a falling carry at the lower eye's edge and equal runs on the upper slicer, and one with a railed, a narrow and a closed slicer. The copy's codes, edges, flags and fail equal the RTL's, and its dwells follow the codes that the RTL drives in each slicer's state.
 
 ## Figures
 
@@ -61,11 +81,12 @@ The search is a Python copy of `rtl/threshold_search.sv` run in the bring-up's o
 | `read_vds_v` | smallest Vds of the reading latch's two read devices in the sampler's first stage at that operating point |
 | `preamp_offset_sigma_mv`, `preamp_offset_mean_mv` | sigma and mean over the 30 slicers of the preamp's balance point less its DAC output near the eye centre |
 | `sampler_offset_sigma_mv`, `sampler_hysteresis_mv` | sigma of the 60 latch offsets, and the largest flip up less flip down |
-| `no_clean_searches`, `railed_searches` | searches that ended with a flag |
+| `no_clean_searches`, `railed_searches`, `narrow_searches` | searches that ended with each flag |
+| `failed_bring_ups` | seeds whose bring-up ends in fail, because some slicer has a flag |
 | `ctle_code`, `phase_ps`, `eye_upper_mv` and the like | the model's choice and eyes |
 | `operating_points`, `seeds`, `cpu_seconds` | DAC operating points over all seeds, seeds run, CPU time of the bench and its ngspice runs |
 
-`trim.csv` in the run folder holds a row for each seed and slicer with the edges, the searched code, both latches' thresholds and offsets, the error, the DNL and the DAC's span.
+`trim.csv` in the run folder holds a row for each seed and slicer with the window's edges (`low_code`, `high_code`) and `span`, the flags, the number of dwells, the searched code, both latches' thresholds and offsets, the error, the DNL and the DAC's span.
 
 ## Running it
 
@@ -74,37 +95,44 @@ The search is a Python copy of `rtl/threshold_search.sv` run in the bring-up's o
 | `make trim CORNER=ss` | runs seeds 1 to 10 at one corner in `build/runs/trim-ss` |
 | `build/venv/bin/python -m wespa.trim --corner tt --seeds 4` | runs the seeds given |
 | `signoff sim signoff/wespa.toml trim --corner tt` | runs the bench as sign-off does, in `build/signoff/wespa.sim.trim/spec/trim/tt` |
-| `build/venv/bin/python -m pytest -q tests/test_trim.py` | the search, ramp, writer and error figure against known answers, about 8 s |
+| `build/venv/bin/python -m pytest -q tests/test_trim.py` | the search, ramp, writer and error figure against known answers, and the RTL's bring-up on three tables, about 17 s |
 
 The bench exits non-zero when a run fails or a reader finds a missing, short or garbled result.
 
 ## Results
 
-These figures come from the schematic for the thresholds and from the model for the eye, one run at each corner of the command that `make trim` runs, in `build/runs/trim-tt`, `trim-ss` and `trim-ff`. Every seed ran on the present binary DAC.
+These figures come from one run at each corner of the command that `make trim` runs, with the run folder at the head of each column. The thresholds are schematic operating points and ramps with mismatch, and the eyes are the model's. Every seed ran on the present binary DAC.
 
-| Figure | Limit | tt | ss | ff |
+| Figure | Limit | tt, `build/runs/trim-tt` | ss, `build/runs/trim-ss` | ff, `build/runs/trim-ff` |
 |---|---|---|---|---|
-| `threshold_error_mv` | 8 | 5.47 | 5.80 | 34.90 |
+| `threshold_error_mv` | 8 | 5.47 | 5.80 | 4.95 |
 | `threshold_error_upper_mv` | | 2.75 | 3.75 | 2.80 |
 | `threshold_error_middle_mv` | | 3.69 | 5.32 | 4.22 |
-| `threshold_error_lower_mv` | | 5.47 | 5.80 | 34.90 |
-| worst slicer and seed | | lower, 4 | lower, 4 | lower, 4 |
+| `threshold_error_lower_mv` | | 5.47 | 5.80 | 4.95 |
+| worst slicer and seed | | lower, 4 | lower, 4 | lower, 1 |
+| narrowest window, upper, middle, lower (codes) | | 27, 31, 28 | 30, 31, 28 | 26, 29, 27 |
 | `dac_span_mv` | | 635.1 | 634.2 | 636.0 |
 | `dac_lsb_mv` | | 2.87 | 2.81 | 2.91 |
-| `dac_dnl_lsb` | | 4.67 | 4.11 | 5.24 |
+| `dac_dnl_lsb` | | 4.67 | 4.11 | 2.91 |
 | `preamp_cm_v` | | 0.559 | 0.533 | 0.585 |
 | `read_vds_v` | | 0.119 | 0.147 | 0.067 |
 | `preamp_offset_sigma_mv` | | 14.4 | 13.6 | 16.2 |
 | `preamp_offset_mean_mv` | | -3.45 | -3.10 | -3.98 |
 | `sampler_offset_sigma_mv` | | 0.66 | 1.69 | 0.32 |
 | `sampler_hysteresis_mv` | | 2.00 | 1.37 | 1.37 |
-| flagged searches | | 0 | 0 | 0 |
+| flagged searches, failed bring-ups | | 0, 0 | 0, 0 | 0, 0 |
 | model's CTLE code and phase (ps) | | 2, 450.5 | 2, 437.4 | 3, 449.6 |
 | model's eyes, upper, middle, lower (mV) | | 83.1, 91.4, 84.1 | 92.0, 96.1, 86.5 | 81.3, 88.5, 81.0 |
-| DAC operating points | | 465 | 495 | 454 |
-| `cpu_seconds` | | 247 | 232 | 403 |
+| DAC operating points | | 504 | 534 | 499 |
+| `cpu_seconds` | | 341 | 338 | 343 |
 
-The row is met at tt and ss and missed at ff. At every corner the worst slicer is the lower one of seed 4, whose preamp offset of +27 to +30 mV puts its eye on codes 58 to 94, across the DAC's 63 to 64 carry. There bit 6 replaces bits 0 to 5, and seed 4's lower DAC falls by 11.2 mV at ff, 4.2 LSB below code 63. At tt and ss the threshold at code 64 stays inside the eye, the search passes it, and the carry's DNL (4.67 and 4.11 LSB) costs 5.47 and 5.80 mV. At ff the threshold at code 64 falls below the eye's lower level. The lower slicer's scan from code 0 then finds codes 61 to 63 error-free, steps up into the error at code 64 and sets code 62, 34.90 mV below the eye centre. The middle slicer's window holds the mid-scale carry in every run, and its worst error is 5.32 mV at ss. The segmented DAC, in which no step switches more than about 8 units, removes both carries.
+`trim.csv` in each run folder gives every seed's three windows. The row is met at all three corners, and no search raised a flag.
+
+At tt and ss the worst slicer is the lower one of seed 4, whose preamp offset of +27.8 and +26.5 mV puts its window on codes 60 to 94 and 58 to 92, across the DAC's 63 to 64 carry. There bit 6 replaces bits 0 to 5 and the DAC falls, but the threshold at code 64 stays inside the eye. The window holds the carry, whose DNL of 4.67 and 4.11 LSB costs 5.47 and 5.80 mV.
+
+At ff the same DAC falls 11.2 mV, 4.2 LSB, from code 63 to 64, and the preamp offset is +29.5 mV. The thresholds at codes 64 and 65 then lie below the eye's lower level while codes 61 to 63 stay clean. The search keeps the window 66 to 94 over the run 61 to 63, sets code 80 and lands 0.48 mV below the eye centre, where the previous search took the first run, set code 62 and missed by 34.90 mV. The worst at ff is then seed 1's lower slicer, whose window 80 to 110 holds the 95 to 96 carry with 2.22 LSB of DNL and which lands 4.95 mV above the centre. `dac_dnl_lsb` at ff, 2.91 LSB, is the mid-scale carry in seed 1's middle window. The middle slicer's window holds that carry in every run, and its worst error is 5.32 mV at ss. The segmented DAC, in which no step switches more than about 8 units, removes both carries.
+
+At ff the middle preamp of seed 7 is 45.5 mV off, so code 128 lies outside the middle eye. The bench's middle search therefore scanned the whole range, with its block bounds run in `trim-ff/seed7/dac1`, and found 130 to 159. The logic locks on the middle stream, and when lock does not come at code 128 its sweep moves the middle code to 136, inside the same window, from which the search finds the same window and code 144.
 
 The smallest DAC span over the seeds, 634 to 636 mV, comes from seed 6, whose three DACs all span about 635 mV at tt. A single `bias_gen` sets all three, so its own mismatch moves every DAC's span together, from 635 mV (seed 6) to 732 mV (seed 7) at tt. The DAC's span row (640 mV) holds on the nominal DAC in its own bench.
 
@@ -117,13 +145,13 @@ The CPU seconds of each run at tt, `trim-tt`, summed over the ten seeds, on one 
 | Run | CPU s |
 |---|---|
 | `levels`, `nominal` | 1 |
-| `transfer` | 32 |
-| `balance` | 34 |
-| `dac` (465 operating points) | 85 |
-| `ramp` (4.35 ns each) | 80 |
-| whole bench, model and Python included | 247 |
+| `transfer` | 29 |
+| `balance` | 52 |
+| `dac` (504 operating points) | 127 |
+| `ramp` (4.35 ns each) | 115 |
+| whole bench, model and Python included | 341 |
 
-The same bench at tt under `signoff sim` took 352 CPU s with the ff run beside it, and gave the same figures. The ff run took 403 CPU s, most of it in slower ramps and operating points.
+The ss and ff runs took 338 and 343 CPU s, so every corner stays within 600 CPU s. The same bench at tt under `signoff sim`, in `build/signoff/wespa.sim.trim/spec/trim/tt` with no other trim run beside it, took 325 CPU s and gave the same figures. The machine carried other jobs during these runs, and the balance and ramp decks, which the search leaves unchanged, took 52 and 115 CPU s against 34 and 80 s in the run of the previous search. The search's own cost is therefore better read from the operating points. Block bounds on both sides of each outer window take them from 465 to 504 at tt, from 495 to 534 at ss and from 454 to 499 at ff.
 
 ## Failures met
 
@@ -133,13 +161,14 @@ The same bench at tt under `signoff sim` took 352 CPU s with the ff run beside i
 | The ramp deck with the sampler's second stage as the first stage's load took 3,900 to 4,300 iterations for its operating point, after gmin stepping and true gmin stepping failed. | Not found. | The deck carries the first stage alone, which holds every read and hold pair that decides. |
 | A `.dc` sweep of the code ran gmin stepping at every point and stopped at code 145 with "trouble with node iref". | Plain Newton does not converge from one code's solution to the next on the DAC's stacks of single fins, as the model bench found. | One operating point a code. |
 | The first DNL figure at ff read 0.19 LSB for the slicer whose search stopped at the 63 to 64 carry. | It took the steps between the edges only, and the step that ended the search lay beyond them. | Take the steps from the code below the lower edge to the code above the upper edge. |
-| The lower slicer of seed 4 misses the row at ff by 26.9 mV. | The binary DAC falls 4.2 LSB at its 63 to 64 carry, so the search from the rail stops in a three-code window. | Segment the DAC, which is not built yet. The row stands in `signoff/pending`. |
+| The lower slicer of seed 4 missed the row at ff by 26.9 mV with the previous search. | The binary DAC falls 4.2 LSB at its 63 to 64 carry, so the search from the rail stopped in the three-code run before the carry. | The logic's search keeps the widest clean window over the whole range, and so does the copy. The slicer now sets code 80, 0.48 mV from the centre (`trim-ff`). The carry's DNL still costs up to 5.80 mV inside a window until the DAC is segmented. |
+| The Icarus test of the bring-up passed with the previous copy of the search against the new RTL. | On that test's table every slicer has a single run of clean codes and the middle's start code lies inside it, so both searches find the same windows, and the test compared codes alone. | The test also runs a table with a falling carry at an eye edge and equal runs, and one with every flag, and compares edges, flags, fail and the order of the codes driven. |
 
 A step bound of 10 ps on the ramp gave the same decisions as 5 ps on seed 1 at tt with 24% fewer transient iterations (`trim-dev/tt2/seed1`). Balance steps of 2 mV moved seed 1's balance points at tt by at most 0.02 mV against steps of 1 mV (`trim-dev/tt1`, `trim-dev/tt2`), and the interpolated threshold at each searched code lay within 0.06 mV of a direct balance sweep there (`trim-dev/tt1/check1`).
 
 ## Limits
 
-The decisions are noiseless, so the search noise of the eye budget (2 mV) is not in the figure, and the model's 1 mV rms noise and 1 ps rms jitter do not close the eye here. The eye is the model's same-pattern eye, not the transistor lane's.
+The bench takes lock at the reset middle code, as the logic does when the middle threshold there lies inside the eye. The decisions are noiseless, so the search noise of the eye budget (2 mV) is not in the figure, and the model's 1 mV rms noise and 1 ps rms jitter do not close the eye here. The eye is the model's same-pattern eye, not the transistor lane's.
 
 The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the preamp's delay of about 9 ps, under 0.05 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
 
