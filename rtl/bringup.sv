@@ -88,6 +88,7 @@ module bringup #(
   state_t      current, last_state;
   sub_t        sub;
   logic        moved, searching, waiting, skip, slot_end, over, time_out, flagged;
+  logic [15:0] wait_us;
   logic [16:0] slot_left;
   logic [14:0] slots;
   logic [9:0]  prescale;
@@ -136,7 +137,6 @@ module bringup #(
     endcase
   end
 
-  assign slot_end = slot_left == '0;
   assign time_out = !moved && (searching && slot_end || (searching || waiting) && over);
   assign abort    = restart || time_out;
 
@@ -148,16 +148,18 @@ module bringup #(
 
   assign flagged = |{no_clean, railed, narrow};
 
-  // Copy the search settings once a word
+  // Copy the settings once a word, so that every path from them is a 1 GHz path
   always_ff @(posedge clk_2g or negedge reset_n) begin
     if (!reset_n) begin
       search_dwell    <= 16'd64;
       search_settle   <= 4'd4;
       search_min_span <= 8'd8;
+      wait_us         <= 16'd10000;
     end else if (enable) begin
       search_dwell    <= dwell;
       search_settle   <= settle;
       search_min_span <= min_span;
+      wait_us         <= cm_wait;
     end
   end
 
@@ -166,14 +168,21 @@ module bringup #(
     if (!reset_n) begin
       last_state   <= RESET;
       slot_left    <= '0;
+      slot_end     <= 1'b1;
       slots        <= '0;
       prescale     <= '0;
       microseconds <= '0;
     end else if (enable) begin
       last_state <= current;
 
-      if (moved || searching && search_step || slot_end) slot_left <= {1'b0, search_dwell} + SLOT_MARGIN;
-      else                                                slot_left <= slot_left - 17'd1;
+      // Flag the slot's last word a word ahead, which keeps the decrement's carry chain off the time-out
+      if (moved || searching && search_step || slot_end) begin
+        slot_left <= {1'b0, search_dwell} + SLOT_MARGIN;
+        slot_end  <= 1'b0;
+      end else begin
+        slot_left <= slot_left - 17'd1;
+        slot_end  <= slot_left == 17'd1;
+      end
 
       if (moved)                                                  slots <= '0;
       else if (searching && search_step || waiting && slot_end)   slots <= slots + 15'd1;
@@ -252,7 +261,7 @@ module bringup #(
           end
 
           // Wait for the input common mode to settle
-          CM_WAIT: if (!moved && microseconds >= cm_wait) current <= WORDS;
+          CM_WAIT: if (!moved && microseconds >= wait_us) current <= WORDS;
 
           // Wait for 16 words in a row in which some slicer toggles
           WORDS: begin

@@ -38,7 +38,7 @@ module threshold_search (
   logic        scan_all, confirming, open, found, clean;
   logic [7:0]  origin, run_low, run_high;
   logic [4:0]  wait_left;
-  logic [15:0] counted;
+  logic [15:0] remaining;
   logic        last_word, confirm, at_top, at_bottom;
   logic [7:0]  run_start, close_high, run_span;
   logic        wider;
@@ -49,8 +49,8 @@ module threshold_search (
   assign step = state == DECIDE;
   assign span = high - low;
 
-  // A dwell of 0 counts one word
-  assign last_word = {1'b0, counted} + 17'd1 >= {1'b0, dwell};
+  // Count a dwell down, so that a dwell of 0 counts one word
+  assign last_word = remaining[15:1] == '0;
 
   // Confirm an error with a second dwell where it would end a window or the probe
   assign confirm   = !clean && !confirming && (open || phase == PROBE);
@@ -77,7 +77,7 @@ module threshold_search (
       run_low    <= '0;
       run_high   <= '0;
       wait_left  <= '0;
-      counted    <= '0;
+      remaining  <= '0;
       code       <= '0;
       low        <= '0;
       high       <= '0;
@@ -121,7 +121,7 @@ module threshold_search (
 
           // Wait out the slice's latency and the logic's pipeline
           SETTLE: begin
-            counted <= '0;
+            remaining <= dwell;
             if (wait_left == 5'd0) state <= COUNT;
             else                   wait_left <= wait_left - 5'd1;
           end
@@ -129,7 +129,7 @@ module threshold_search (
           // Count words over one dwell, ending at the first error
           COUNT: begin
             if (flag_valid) begin
-              counted <= counted + 16'd1;
+              remaining <= remaining - 16'd1;
               if (error_flag) begin
                 clean <= 1'b0;
                 state <= DECIDE;
@@ -142,7 +142,7 @@ module threshold_search (
 
           // Take the dwell's result and choose the next code
           DECIDE: begin
-            counted   <= '0;
+            remaining <= dwell;
             wait_left <= settle + 5'(PIPELINE_WORDS);
             state     <= SETTLE;
 

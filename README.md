@@ -45,15 +45,15 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Smallest peak-distortion eye (mVppd) | model | | 54.9 | 60.7 | 51.8 |
 | 4 GHz clock from the centre of the 1:2 data, signed, late positive (ps) | schematic | 15 | +0.15 | +0.97 | +1.06 |
 | Error-free window of the 1:2 data on the clock bench (ps) | schematic | | 123.6 | 123.6 | 123.9 |
-| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 (mV) | schematic, model's eye | 8 | 5.47 | 5.80 | 34.90, missed |
+| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 (mV) | schematic, model's eye | 8 | 5.47 | 5.80 | 4.95 |
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 4bac72a, each lane took 804 to 888 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 208 to 228 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model takes 46,784 to 49,280 clk_2g cycles and about 15 CPU seconds in Icarus.
+The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 4bac72a, each lane took 804 to 888 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 208 to 228 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model at tt takes 48,192 clk_2g cycles and about 7 CPU seconds in Icarus (run `logic-training-tt`).
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
-The threshold error after trim misses its 8 mV at ff, where the binary DAC of one seed's lower slicer falls 4.2 LSB at its 63 to 64 carry and the search stops in a three-code window, as the trim bench's note explains. The trim bench takes 247 CPU seconds at tt for its ten seeds.
+The threshold error after trim meets its 8 mV at every corner on the binary DAC, because the search keeps the widest error-free window. At ff one seed's lower DAC falls 4.2 LSB at its 63 to 64 carry next to the eye's edge, and the search now sets that slicer 0.48 mV from its eye centre, as the trim bench's note explains. The DAC's DNL over the seeds still misses 0.5 LSB and stands in `signoff/pending`. The trim bench took 338 to 343 CPU seconds a corner for its ten seeds in runs `trim-tt`, `trim-ss` and `trim-ff`.
 
 `signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
 
@@ -110,7 +110,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make logic` | Runs the logic bench: cocotb cases around the model and the Icarus reset test |
 | `make flow` | Runs the logic through the kit's OpenROAD flow to a routed layout in `build/runs/flow` and prints its slack at both corners, route violations, derate and clock period |
 | `make datasheet RUN=build/signoff/wespa` | Writes `doc/datasheet.md` and its plots from one sign-off run folder, and stops naming every bench folder, figure or file that the run lacks |
-| `make slice-table` | Regenerates `tests/cases/slice_table_tt.json`, the model's table at tt that the logic bench trains on |
+| `make slice-table CORNER=ss` | Regenerates `tests/cases/slice_table_ss.json` (tt by default), a model's table that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
 The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 66b654f in a fresh clone with an empty HOME took 2,860 s (48 minutes) on 8 cores and ended SIGNOFF OPEN, with the four lanes side by side and, for part of the run, a flow and a preamp bench outside CI on the same machine. The sign-off's spec rows took 2,400 s, the logic's flow on 2 threads being the longest bench at 1,892 s, and its three faults 344 s. That is beyond the 45 minutes that a run should take, so a faster flow comes before its layout fault joins the run.
@@ -134,7 +134,7 @@ The eye is measured on the CTLE output at the lane's own sampling instants, the 
 
 The model reads like its equations and is described in `doc/notes/model.md`, and its block simulations and bench in `doc/notes/model_bench.md`. It also reads a channel from a Touchstone file (`python -m wespa.model RESULTS.json --touchstone FILE`), so that you can try a channel of your own in place of the project's.
 
-The logic bench (`wespa/logic_bench.py`, `doc/notes/logic.md`) runs 14 cases in run `logic`, closed around the model's table at tt: nominal training, reset codes outside the eyes, three-sigma slicer offsets, a closed eye that ends in fail with its flag, a railed DAC that ends in fail with its flag, register writes and reads in both enable phases, the settling wait, both divider start states, the slice's latency, rotated streams, a dead slice and the reset test. It ended with no failure and no unknown output after reset. `tests/cases/slice_table_tt.json` is generated by `make slice-table` from the model bench at tt (run `blocksim-model-tt`), and its `source` field names that command.
+The logic bench (`wespa/logic_bench.py`, `doc/notes/logic.md`) runs 31 cases in run `logic`, closed around the model's tables at tt and ss: nominal training, reset codes outside the eyes, three-sigma offsets on every slicer, on the middle alone and opposite on an outer and the middle slicer, a DAC that falls at an eye edge, the ss table whose lowest CTLE code closes the middle eye, each slicer's flags for no error-free code, a railed and a narrow window, the minimum span, the lock-failed path, a restart and a time-out in each search state against an undisturbed run, register writes and reads in both enable phases, the settling wait, a dwell of 0, both divider start states, the slice's latency, rotated streams, a dead slice and the reset test. It ended with no failure and no unknown output after reset in 243 CPU seconds. `tests/cases/slice_table_tt.json` and `tests/cases/slice_table_ss.json` are generated by `make slice-table` from the model bench (runs `blocksim-model-tt` and `model-table-ss`), and each table's `source` field names its command.
 
 ## The logic's layout
 

@@ -20,6 +20,22 @@ The middle slicer sees every other bit of PRBS7, which is itself PRBS7 with the 
 
 Each 2 GHz word is rotated before pairing, by a rotation that the lock search sets, so that streams in any rotated order reach the checker in time order. A word on `word` holds 16 consecutive symbols, symbol 0 earliest, symbol i in bits 2i+1 (first sent) and 2i. The divider's two start states shift the symbols by four, which keeps them in time order, so either state locks at rotation 0. The bit map is the architecture's, `d2g[8*s+k]` for slicer s and stream k, as in `wespa/d2g_table.py`.
 
+## Size
+
+The logic holds 736 registers, 559 of them with an asynchronous reset. The logic of commit a866f4c held 1,282, every one with a reset, because it timed its 1 GHz part at the full 500 ps and pipelined every 8-bit step and compare to meet it, with counters that passed carries between nibbles a cycle apart. The table counts the registers of each module after `yosys -p "read_slang rtl/*.sv --top wespa_logic; synth -top wespa_logic -flatten"`, grouped by the source file of each register, with the nibble counters of the earlier logic counted in the module that used them. Yosys leaves a few registers without a source file, and the last row but one holds them.
+
+| Module | Before | After | Where the change comes from |
+|---|---|---|---|
+| `bringup` | 316 | 213 | a binary state and plain counters, the time-outs in slots, and the three edges and narrow flags added |
+| `prbs7_check` | 277 | 161 | no pipelined adder tree, and the three error counters moved in from `regs` |
+| `regs` | 280 | 143 | the request registered raw, and the error counters moved out |
+| `threshold_search` | 251 | 80 | no precomputed sums and compares |
+| `ctle_search` | 46 | 25 | |
+| `deser`, `gray_decode`, `wespa_logic` and no source | 112 | 114 | the capture, 1:2 and word registers, now without reset in `deser` |
+| total | 1,282 | 736 | |
+
+The flow prints `flops` from the routed netlist, and `doc/notes/flow.md` gives it.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -155,8 +171,8 @@ The results below come from the model of the schematic at tt (the table of run `
 | middle_reset_outside | middle reset code 156 at +99 mV, outside the middle eye | ready after 5 lock settings, the same codes |
 | offsets_plus | offsets of +57, -57 and +57 mV (three sigma of the preamp's 19 mV) | ready, codes 148, 143, 74 against 148, 144, 74 |
 | offsets_minus | offsets of -57, +57 and -57 mV | ready, codes 181, 111, 107 against 181, 111, 107 |
-| opposite_offsets | +57 mV on the upper and -57 mV on the middle slicer, then -57 mV on the lower and +57 mV on the middle, where a search ending at the middle code would cut the outer eye (finding 40), code within 1 LSB, dwell 8 | upper 148 with edges 134 to 163 against 133 to 162, though the middle threshold sits at upper code 111, and lower 107 with edges 92 to 122 against 93 to 122, both at their centres |
-| dac_step | noiseless table whose lower DAC falls 11.2 mV from code 63 to 64, with codes 61 to 63 just inside the lower eye's lower edge and 64 and 65 below it (finding 26), edges exact, dwell 8 | ready, lower edges 66 to 95 as the table's widest clean run, code 80 at -128.9 mV against the centre at -126.9 mV |
+| opposite_offsets | +57 mV on the upper and -57 mV on the middle slicer, then -57 mV on the lower and +57 mV on the middle, where a search ending at the middle code would cut the outer eye (the design review's case 40), code within 1 LSB, dwell 8 | upper 148 with edges 134 to 163 against 133 to 162, though the middle threshold sits at upper code 111, and lower 107 with edges 92 to 122 against 93 to 122, both at their centres |
+| dac_step | noiseless table whose lower DAC falls 11.2 mV from code 63 to 64, with codes 61 to 63 just inside the lower eye's lower edge and 64 and 65 below it (the design review's case 26), edges exact, dwell 8 | ready, lower edges 66 to 95 as the table's widest clean run, code 80 at -128.9 mV against the centre at -126.9 mV |
 | ss_table | the ss table, whose CTLE code 0 closes the middle eye (-22.2 mV) while code 1 opens 53.6 mV, and so a copy whose code 1 middle eye is narrowed to 6 LSB, below the minimum span (dwell 8) | both ready at CTLE 2 (the widest) with codes 168, 128, 86 on their centres and no flag |
 | middle_offset | +57 mV on the middle slicer, and the same offset arriving once the sequencer leaves lock, so that the lock code errs at every CTLE code and every middle search scans its range | ready with codes 164, 111, 90 within the time-outs, the first scanning at CTLE codes 0, 1, 5, 6 and 7 in 76,864 cycles, the second at all 8 codes in 95,232 cycles |
 | closed_eye | upper level lowered 20 mV below the level under it at every CTLE code | fail, upper flagged with no error-free code and nothing else |
