@@ -127,7 +127,7 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
      - The preamp's input offset has a sigma of 19 mV, and the DAC's binary mid-scale carry under the middle slicer has up to 3.3 LSB of DNL over mismatch seeds, which moves the searched midpoint by 5.2 mV of the 8 mV row.
      - serious
      - The DAC is segmented, and the outer slicers' threshold pairs stay in saturation to about 190 mV.
-     - The trim bench (``wespa/trim.py``) over mismatch seeds 1 to 10 with the real CTLE common mode and the logic's search on the sampler's decisions, row ``threshold_error``. On the binary DAC it is met at tt and ss and missed at ff, and the row stands in ``signoff/pending`` until the DAC is segmented.
+     - The trim bench (``wespa/trim.py``) over mismatch seeds 1 to 10 with the real CTLE common mode and the logic's search on the sampler's decisions, row ``threshold_error``. With the search that keeps the widest window it is met at every corner on the binary DAC, 5.47, 5.80 and 4.95 mV at tt, ss and ff (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``), while the DAC's DNL stands in ``signoff/pending`` as ``dac_mismatch_dnl`` until the DAC is segmented.
    * - 18
      - The block benches biased from an ideal reference that does not follow the resistors, so they showed ss better than it is, and some loaded their block with estimates of blocks that exist.
      - serious
@@ -175,9 +175,137 @@ Review of the revised plan
      - Three unary DAC bits still switch 63 units at the mid-scale carry, which leaves about 1.6 LSB of DNL under the middle slicer.
      - serious
      - Segment until no step switches more than about 8 units, or enlarge the unit devices.
-     - The segmentation is not built yet and ``dac_mismatch_dnl`` stands in ``signoff/pending``. The trim bench prints ``dac_dnl_lsb`` over the steps that each search takes, 4.1 to 5.2 LSB on the binary DAC at tt, ss and ff.
+     - The segmentation is not built yet and ``dac_mismatch_dnl`` stands in ``signoff/pending``. The trim bench prints ``dac_dnl_lsb`` over the steps within each searched window, 4.67, 4.11 and 2.91 LSB on the binary DAC at tt, ss and ff (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``).
    * - 25
      - A CML clock swing of 0.45 VDD is below 0.3 V at the low supply, and a chain that follows the resistors spends more of the 15 ps than the budget holds.
      - serious
      - Clocks that drive coupled latches or the divider swing at least 0.47 VDD, and the divider, minimum buffers and chain take PMOS triode loads fed from ``iref``.
      - ``clock_load_bias`` holds the swing of the divider, the minimum buffers, the chain and ``ckbuf_cml`` on loads fed from ``nbias``. The rows ``clock_swing`` and ``clock_edge`` at every corner and ``clock_swing_ss_low_rc`` and ``clock_swing_ff_hot_low`` on the clock chain bench, and ``clock_centre``.
+
+Review of the trained lane over corners
+---------------------------------------
+
+The slice as it stood after the training loop, the corners work, the logic's flow, the trim bench and the datasheet was reviewed by reading its netlists, benches, RTL and flow, and by short runs on copies of the tree outside the project's CI: block decks at ``ss_low_rc`` and ``ss_cold``, the RTL in Icarus on noiseless tables with a DAC step and with a restart, a count of the logic's registers after synthesis, and the step logs of a whole clean-clone CI run of 58 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The threshold search took the first error-free run of codes that it met. At ff, seed 4's lower DAC falls 4.2 LSB from code 63 to 64 next to the eye's lower edge, so the clean codes were 61 to 63 and 66 to 105, the search set code 62, and on a noiseless table with that step the RTL left the lower threshold 45 mV from the eye centre, inside the level, and ended ready with no flag.
+     - fatal
+     - The search keeps the widest error-free window, confirms each edge with a second dwell, flags a window that touches a rail or is narrower than ``min_span``, and reports each slicer's edges in the register block.
+     - The logic bench's case ``dac_step``, which the previous RTL failed with the lower code 49.3 mV from the centre and which now ends on the widest window, 66 to 95, with the code 2 mV from the centre (run ``logic``). The trim bench's ``threshold_error`` at tt, ss and ff, where seed 4's lower slicer at ff now sits 0.48 mV from its centre (run ``trim-ff``). ``tests/test_trim.py`` runs the RTL's bring-up in Icarus on a table with a falling step at an eye edge and compares codes, edges and flags with the Python copy of the search.
+   * - 27
+     - A restart or a time-out left both searches running, so a restart during the CTLE search resumed on the spans from before and chose CTLE code 3 instead of 2, and ended ready with no flag.
+     - serious
+     - A restart or a time-out returns both searches to idle and clears their results, and a time-out returns the codes to their reset values.
+     - The logic bench's cases ``restart_ctle``, ``restart_middle``, ``restart_upper`` and ``restart_lower``, and ``time_out_ctle`` to ``time_out_lower``, each against an undisturbed run. The previous RTL ended at CTLE 3 or 0 in every one of them (run ``logic-old``). The present RTL ends each as the undisturbed run (run ``logic``).
+   * - 28
+     - The binary DAC is not monotonic over mismatch, and the segmented DAC that met 0.42 LSB took the lane from 783 to 2,115 CPU seconds, so it was never run in the trim bench.
+     - serious
+     - A DAC that is monotonic with DNL within 0.5 LSB over the seeds, segmented within about 100 instances a slicer, matching bought with fins.
+     - Not covered yet. The DAC stands in ``signoff/pending`` as ``dac_mismatch_dnl``. With the widest-window search the threshold error is met on the binary DAC at every corner (row 17).
+   * - 29
+     - The logic held 1,282 registers where about 500 serve, because its 1 GHz part was timed at the full 500 ps and every step and compare was pipelined, and with the tie cells of its reset registers the routed flow took 2,430 s, the critical path of a 58-minute CI run, so its layout fault stayed out of the sign-off run.
+     - serious
+     - The 1 GHz part loads on an enable and is timed with a multicycle of two on exactly the paths among its own registers, the data path has no reset, and the flow runs within 10 minutes on up to 4 threads.
+     - The flow bench prints ``flops`` and its wall time, 753 registers routed in 528 s on 4 threads with every slack row met (run ``build/runs/flow``), and ``multicycle_registers``, the 502 registers under the multicycle. The layout fault ``flow_dont_use_override.patch`` now runs in the sign-off run. ``tests/test_rtl_clocking.py`` checks that every register block of the four 1 GHz modules loads on the enable alone. The logic note gives the register count by module before and after, and the README the CI time.
+   * - 30
+     - Every register had an asynchronous reset, so synthesis mapped the 24 capture registers to DFFASRHQNx1 while the lane and the CMOS stage bench measure the hand-off on DFFHQNx1 with an INVx1.
+     - serious
+     - The data path has no reset, so the capture registers map to the cell that the lane measures.
+     - The flow bench's row ``capture_cell``, the registers driven from ``d2g`` that are not DFFHQNx1, 0 in run ``build/runs/flow``. The layout fault ``flow_dont_use_override.patch`` drops the list of cells kept out of use, maps the 24 to DFFHQx4 and must fail that row (24 in run ``build/runs/flow-fault-dont-use``). The routed cell is the LVT DFFHQNx1 while the lane's is the RVT one, which ``capture_register_flavour`` in ``signoff/pending`` records.
+   * - 31
+     - ``bias_gen``'s amplifier drives ``ncml`` itself, so its PMOS pair and tail sit in triode, and its unit misses 3% by 7.0% at ``ss_low_rc``, which flatters every row there.
+     - serious
+     - The amplifier drives a source into an ``ncml`` diode at the unit density and compares at taps where its pair has room, and it starts from a supply ramp with a mismatch seed.
+     - Not covered yet. ``bias_gen_headroom`` and ``bias_unit_ss_low_rc`` stand in ``signoff/pending``.
+   * - 32
+     - The ``iref`` pin sits 0.133 V below VDD at ss and 0.169 V at ``ss_low_rc``, where no cascoded PMOS source of the SoC can work, and the bench's ideal 10 Mohm source hides it.
+     - serious
+     - A wide-swing cascoded mirror puts the pin at least 0.25 V below VDD at ss and every crossing.
+     - Not covered yet. ``iref_headroom`` stands in ``signoff/pending``.
+   * - 33
+     - The coupled-latch bench took the tails' saturation only with the clocks settled. At ``ss_low_rc`` the 4 GHz read and hold tails keep 30 mV settled but 3.9 and 4.2 mV at the clock crossing, where the latch begins to regenerate.
+     - serious
+     - The headroom rule holds at the clock crossing too, and the tails run at a lower density where needed.
+     - Not covered yet. ``latch_headroom_clock_crossing`` stands in ``signoff/pending``.
+   * - 34
+     - The clock-chain, CMOS stage and coupled-latch benches load the 4 GHz trunk with 3.0 fF a side for each stage, while the clock bench measures 3.2 to 4.3 fF, so ``clock_edge`` is judged on about a fifth too little load.
+     - serious
+     - Benches load the trunk with its real stages, or the clock rows are judged on the clock bench.
+     - Not covered yet. ``trunk_real_loads`` stands in ``signoff/pending``.
+   * - 35
+     - The logic bench never ran the cases of rows 26 and 27, the lock-failed path or the middle and lower slicers' flags, and its case with the outer reset codes outside the eyes could not differ from the nominal one.
+     - serious
+     - Each path of the sequencer and each flag has a case that can fail.
+     - The logic bench's 31 cases (run ``logic``), among them ``lock_failed``, ``middle_flags`` and ``lower_flags`` with each flag alone, ``min_span_edge`` and ``dwell_zero``. ``outer_reset_outside`` stays as the check that the trained codes do not depend on the outer reset codes, and it now matches the nominal run cycle for cycle. The logic note lists which cases the previous RTL failed.
+
+Review of the plan revised for rows 26 to 35
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - At ss the lowest CTLE codes leave the middle eye closed or narrower than the minimum span, so a CTLE search that flags each middle search would fail a slice whose best code meets every row, and with a middle offset of three sigma the reset code errs at every CTLE code, so every middle search scans its range and a fixed time-out expires.
+     - serious
+     - The CTLE search scores a closed or narrow code as zero without a flag, the middle search starts at the code at which lock came and scans its range once if that code errs, and each state's time-out is sized from the dwells that it may take.
+     - The logic bench's case ``ss_table`` on the model's ss table, whose CTLE code 0 closes the middle eye, and on a copy whose code 1 is narrowed below ``min_span``, both ready at CTLE 2 with no flag. The case ``middle_offset``, ready within its time-outs with every middle search scanning its range. The case ``dead_slice`` checks the words state's time-out against its 16 slots (run ``logic``).
+   * - 37
+     - The register port held one request, so a write followed by a request on the next clk_2g edge could be lost, depending on the divider's phase.
+     - serious
+     - Every request is registered on the edge that samples it and applied on the next, whatever the phase, and a read on the edge after a write returns the written value.
+     - The logic bench's case ``register_port`` writes three registers on consecutive edges from each phase and reads on the edge after a write in each phase (run ``logic``). The previous RTL also passed these checks (run ``logic-old``), so the loss was not reproduced on it.
+   * - 38
+     - The chain's delay follows ``iref``, which had no stated tolerance, and a reference made on an untrimmed resistor would move the 62.5 ps by about 9.4 ps.
+     - serious
+     - ``iref`` is 20 uA +/-5% from a bandgap over a trimmed resistor, and the clock bench runs at both ends.
+     - Not covered yet. ``clock_centre_iref_tolerance`` stands in ``signoff/pending``.
+   * - 39
+     - The lane's budget of 900 CPU seconds was below the lane without the new DAC under load, and the plan's own segmented DAC would take each lane to about 2,500 s and the whole run to about 61 minutes.
+     - serious
+     - The DAC is chosen within about 100 instances a slicer, the lane's budget is 1,100 CPU seconds alone on the machine, and the run's time is written down with the flow fault in it.
+     - The README gives the CI time with the flow fault in the sign-off run. The DAC is not built yet (``dac_mismatch_dnl`` in ``signoff/pending``).
+   * - 40
+     - An outer search that ended at the middle slicer's code ended at a different threshold in its own DAC, so with opposite three-sigma offsets the upper window was cut and its midpoint landed 13 to 18 mV high, in ready with no flag.
+     - serious
+     - An outer slicer scans its whole range, and a window that touches a rail is flagged.
+     - The logic bench's case ``opposite_offsets`` puts each outer threshold at its own eye centre with its window's edges within a code of the eye's (run ``logic``). The previous RTL passed it too in the model (run ``logic-old``), so the cut window was not reproduced there. ``railed_dac``, ``middle_flags`` and ``lower_flags`` check the rail flag.
+
+Held-out checks of the trained lane
+-----------------------------------
+
+An independent link model of the same front end, the lane through a second, dielectric-dominated channel at 6 and 9 dB at tt, and the trim bench over mismatch seeds beyond its own ten were run on the same tree. The link model agreed with the project's model within 5%, the lane made no error through the second channel, and two faults followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The model chose the sampling phase that maximises the 1e-12 eye, which lies 1 to 2 ps from a flank where that eye falls 3 to 4 mV per ps, so a few ps of phase error cost about 10 mV of that eye while the clock-centre row allows 15 ps.
+     - serious
+     - The model chooses the phase whose worst 1e-12 eye over +/-5 ps of phase error is largest and prints the eye at both ends of that window.
+     - Not covered yet. ``sampling_phase_margin`` stands in ``signoff/pending``.
+   * - 42
+     - Beyond seeds 1 to 10 the trim bench stopped on a fair share of seeds, where its balance sweep found no crossing or its ramp's time step collapsed at ff, and two of 26 finished seeds at tt missed 8 mV.
+     - serious
+     - The trim bench widens its sweep until it finds the crossing and runs on any seed, and a make target runs thirty more seeds at tt and ff.
+     - Not covered yet. ``trim_any_seed`` stands in ``signoff/pending``. One of the two misses came from the mechanism of row 26, which the widest-window search now covers.

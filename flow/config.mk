@@ -9,6 +9,15 @@ export VERILOG_FILES = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/wespa_logic.sdc
 
+# Map adders as plain logic, which synthesis can restructure
+# The kit's adder map builds every adder as a ripple of half and full adder cells that abc cannot reshape.
+export ADDER_MAP_FILE =
+
+# Keep the registers without reset on the kit's DFFHQNx1, the capture cell that the lane measures
+# Synthesis picked DFFHQx4 for them, and repair may size a flop up. The platform sets DONT_USE_CELLS after
+# this file, so its own list is repeated here under override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4* DFFHQNx2* DFFHQNx3*
+
 # Synthesise at the slow corner, repair and report at both
 export CORNER = WC
 export CORNERS = slow fast
@@ -19,8 +28,14 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(DESIGN_DIR)/pins.tcl
+
+# Pad each cell by one site on both sides
+# Cells that abut give the router many pin patterns to access, which took it 39 s in global and 33 s in
+# detailed routing. The padding needs the higher density to fit.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY = 0.70
 
 # Repair once the tree is built, with the SoC's port budgets following it
 export HOLD_SLACK_MARGIN = 15
@@ -32,7 +47,15 @@ export LOGIC_SDC = $(SDC_FILE)
 # Report each corner alone after the final step
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_reports.tcl
 
-# Use RVT cells, and LVT where repair needs them on a critical path
-export ASAP7_USE_VT = RVT LVT
+# Use LVT cells alone
+# RVT missed setup on the one-cycle paths into the 1 GHz part, and RVT with LVT for repair reads twice the
+# Liberty files in every step.
+export ASAP7_USE_VT = LVT
 
-export NUM_CORES = 2
+# Leave out the flow's own metrics and IR drop reports, which no figure reads
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
+# Run on four threads
+export NUM_CORES = 4

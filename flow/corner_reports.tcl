@@ -7,7 +7,13 @@ set timing_script [file join [file dirname [info script]] corner_timing.tcl]
 foreach corner $::env(CORNERS) {
   set ::env(TIMING_CORNER) $corner
   puts "Timing corner $corner alone"
-  exec $::env(OPENROAD_EXE) -no_init -threads 1 -exit $timing_script >& $::env(LOG_DIR)/6_report_$corner.log
+  set sessions($corner) [open "|$::env(OPENROAD_EXE) -no_init -threads 1 -exit $timing_script\
+    >& $::env(LOG_DIR)/6_report_$corner.log" w]
+}
+# Wait for both sessions, which run side by side
+# Closing the pipe raises an error when the session fails.
+foreach corner $::env(CORNERS) {
+  close $sessions($corner)
 }
 
 # Count the logic cells, leaving out fill, taps and end caps

@@ -1,6 +1,7 @@
 """Logic flow: wespa_logic through the kit's OpenROAD flow for asap7"""
 
 import argparse
+import gzip
 import os
 import pathlib
 import re
@@ -22,6 +23,11 @@ TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
 IMAGE_PIXELS = 640
 ROUTING_COLOURS = {20: 0x4060ff, 30: 0xff4040, 40: 0x40d040, 50: 0xffd000, 60: 0xff40ff, 70: 0x40e0e0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CAPTURE_PORT = "d2g"
+CAPTURE_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_L")
+# Every register and every buffer of the kit, at each threshold flavour
+KIT_LIBERTY = ("asap7sc7p5t_SEQ_*_SS_nldm_*.lib", "asap7sc7p5t_INVBUF_*_SS_nldm_*.lib.gz")
+VERILOG_TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|[()\[\]{}:;,.=]")
 
 
 class FlowError(Exception):
@@ -122,8 +128,246 @@ def parse_design_report(text):
     return int(cells), width * height
 
 
-def figures(folder):
-    """Read every figure from the flow's own reports in folder."""
+def parse_liberty_cells(text):
+    """Return the registers and buffers of a Liberty text.
+
+    Registers map to their data inputs, the pins that their ff or latch group reads as data. Buffers map
+    to their input pin.
+    """
+    registers = {}
+    buffers = {}
+
+    def close(cell):
+        if cell is None:
+            return
+        if cell["sequential"]:
+            registers[cell["name"]] = frozenset(cell["data"])
+            return
+        inputs = [pin for pin, direction in cell["directions"].items() if direction == "input"]
+        outputs = [pin for pin, direction in cell["directions"].items() if direction == "output"]
+        if len(inputs) == 1 and len(outputs) == 1:
+            if cell["functions"].get(outputs[0], "").strip("() ") == inputs[0]:
+                buffers[cell["name"]] = inputs[0]
+
+    cell = None
+    pin = None
+    for line in text.splitlines():
+        opened = re.match(r'\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', line)
+        if opened:
+            close(cell)
+            cell = {"name": opened.group(1), "sequential": False, "data": set(), "directions": {}, "functions": {}}
+            pin = None
+            continue
+        if cell is None:
+            continue
+        named = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
+        if named:
+            pin = named.group(1)
+            continue
+        if re.match(r"\s*(ff|latch|ff_bank|latch_bank|statetable)\s*\(", line):
+            cell["sequential"] = True
+            pin = None
+            continue
+        attribute = re.match(r'\s*(direction|function|next_state|data_in)\s*:\s*"?([^";]*)"?\s*;', line)
+        if not attribute:
+            continue
+        key, value = attribute.groups()
+        if key in ("next_state", "data_in"):
+            cell["data"].update(re.findall(r"[A-Za-z_]\w*", value))
+        elif pin is not None:
+            cell["directions" if key == "direction" else "functions"][pin] = value.strip()
+    close(cell)
+    return registers, buffers
+
+
+def read_liberty_cells(paths):
+    """Return the registers and buffers of the Liberty files at paths, which must name some of each."""
+    registers = {}
+    buffers = {}
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise FlowError(f"missing Liberty {path}")
+        opener = gzip.open if path.suffix == ".gz" else open
+        with opener(path, "rt", errors="replace") as handle:
+            found = parse_liberty_cells(handle.read())
+        registers.update(found[0])
+        buffers.update(found[1])
+    if not registers or not buffers:
+        raise FlowError(f"the Liberty files name {len(registers)} registers and {len(buffers)} buffers")
+    return registers, buffers
+
+
+def kit_liberty(flow_home):
+    """Return the kit's Liberty files that hold its registers and buffers."""
+    folder = pathlib.Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
+    paths = []
+    for pattern in KIT_LIBERTY:
+        found = sorted(folder.glob(pattern))
+        if not found:
+            raise FlowError(f"no Liberty {pattern} in {folder}")
+        paths += found
+    return paths
+
+
+def verilog_net(tokens, index, statement):
+    """Return the net name at tokens[index] and the index after it, a bit select joined to its name."""
+    if index >= len(tokens):
+        raise FlowError(f"netlist statement ends early: {statement}")
+    token = tokens[index]
+    if token.startswith("\\"):
+        return token[1:], index + 1
+    if not re.match(r"[A-Za-z_]|\d+'", token):
+        raise FlowError(f"netlist net not read at '{token}': {statement}")
+    if index + 3 < len(tokens) and tokens[index + 1] == "[" and tokens[index + 3] == "]":
+        return f"{token}[{tokens[index + 2]}]", index + 4
+    return token, index + 1
+
+
+def parse_netlist(text):
+    """Return the ports and instances of a flat structural Verilog netlist.
+
+    Ports map a name to its direction and bits, and each instance is its cell, its name and a mapping
+    of pin to net. An assign joins two nets as a buffer would, its right side driving its left.
+    """
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+    tokens = VERILOG_TOKEN.findall(text)
+    if "module" not in tokens or "endmodule" not in tokens:
+        raise FlowError("the netlist holds no whole module")
+    ports = {}
+    instances = []
+    statement = []
+    for token in tokens[tokens.index("module"):]:
+        if token == "endmodule":
+            break
+        if token != ";":
+            statement.append(token)
+            continue
+        words, statement = statement, []
+        line = " ".join(words)
+        if not words or words[0] in ("module", "wire", "supply0", "supply1"):
+            continue
+        if words[0] in ("input", "output", "inout"):
+            names = words[1:]
+            if names[:1] == ["["]:
+                if len(names) < 5 or names[2] != ":" or names[4] != "]":
+                    raise FlowError(f"netlist port width not read: {line}")
+                high, low = int(names[1]), int(names[3])
+                names = names[5:]
+                bits = [f"[{bit}]" for bit in range(min(high, low), max(high, low) + 1)]
+            else:
+                bits = [""]
+            for name in (name for name in names if name != ","):
+                ports[name.lstrip("\\")] = (words[0], [name.lstrip("\\") + bit for bit in bits])
+            continue
+        if words[0] == "assign":
+            left, index = verilog_net(words, 1, line)
+            if index >= len(words) or words[index] != "=":
+                raise FlowError(f"netlist assign not read: {line}")
+            right, index = verilog_net(words, index + 1, line)
+            if index != len(words):
+                raise FlowError(f"netlist assign not read: {line}")
+            instances.append(("assign", f"assign {left}", {"A": right, "Y": left}))
+            continue
+        if len(words) < 4 or words[2] != "(" or words[-1] != ")":
+            raise FlowError(f"netlist statement not read: {line}")
+        cell, name = words[0], words[1].lstrip("\\")
+        pins = {}
+        index = 3
+        while index < len(words) - 1:
+            if words[index] == ",":
+                index += 1
+                continue
+            if words[index] != "." or index + 3 >= len(words) or words[index + 2] != "(":
+                raise FlowError(f"netlist pin not read in {name}: {line}")
+            pin = words[index + 1]
+            if words[index + 3] == ")":
+                index += 4
+                continue
+            net, index = verilog_net(words, index + 3, line)
+            if index >= len(words) or words[index] != ")":
+                raise FlowError(f"netlist pin {pin} of {name} is not one net: {line}")
+            pins[pin] = net
+            index += 1
+        instances.append((cell, name, pins))
+    else:
+        raise FlowError("the netlist's module has no end")
+    if statement:
+        raise FlowError("the netlist ends inside a statement")
+    return ports, instances
+
+
+def count_flops(instances, registers):
+    """Return the number of sequential cells among the instances."""
+    flops = sum(1 for cell, _, _ in instances if cell in registers)
+    if not flops:
+        raise FlowError("the netlist holds no register of the kit")
+    return flops
+
+
+def capture_mismatches(ports, instances, registers, buffers, port=CAPTURE_PORT, cells=CAPTURE_CELLS):
+    """Return the capture registers of port that are not of the measured cell, with the reasons.
+
+    A capture register has its data input on a bit of port, directly or through buffers. A bit that
+    reaches no register that way counts as a mismatch too, since its capture is not the measured cell.
+    """
+    if port not in ports or ports[port][0] != "input":
+        raise FlowError(f"the netlist has no input port {port}")
+    loads = {}
+    for cell, name, pins in instances:
+        for pin, net in pins.items():
+            loads.setdefault(net, []).append((cell, name, pin, pins))
+    mismatches = []
+    for bit in ports[port][1]:
+        captured = []
+        nets = [bit]
+        seen = set(nets)
+        while nets:
+            net = nets.pop()
+            for cell, name, pin, pins in loads.get(net, []):
+                if cell == "assign" and pin == "A":
+                    after = pins["Y"]
+                elif cell in buffers and pin == buffers[cell]:
+                    outputs = [other for other in pins if other != pin]
+                    if len(outputs) != 1:
+                        raise FlowError(f"buffer {name} has pins {sorted(pins)}")
+                    after = pins[outputs[0]]
+                else:
+                    if cell in registers and pin in registers[cell]:
+                        captured.append((cell, name))
+                    continue
+                if after not in seen:
+                    seen.add(after)
+                    nets.append(after)
+        if not captured:
+            mismatches.append(f"{bit} reaches no register through buffers alone")
+        mismatches += [f"{name} on {bit} is {cell}" for cell, name in captured if cell not in cells]
+    return mismatches
+
+
+def read_netlist_figures(netlist, liberty):
+    """Return the flop count and the capture registers that are not the measured cell."""
+    registers, buffers = liberty
+    ports, instances = parse_netlist(netlist)
+    flops = count_flops(instances, registers)
+    mismatches = capture_mismatches(ports, instances, registers, buffers)
+    return flops, mismatches
+
+
+def parse_multicycle(log):
+    """Return how many registers the multicycle of two covers, from the flow's log of the SDC's first read."""
+    found = re.findall(r"^Multicycle of two on the paths among (\d+) registers of ", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the multicycle's register count: expected one line, found {len(found)}")
+    return int(found[0])
+
+
+def figures(folder, liberty):
+    """Read every figure from the flow's own reports and netlist in folder.
+
+    liberty is the registers and buffers of the kit, from read_liberty_cells.
+    """
     reports = folder / "reports" / PLATFORM_PATH
     results = {}
     periods = []
@@ -143,6 +387,14 @@ def figures(folder):
     cells, area = parse_design_report(read_report(reports / "6_finish_design.rpt"))
     results["cell_count"] = cells
     results["core_area_um2"] = area
+    flops, mismatches = read_netlist_figures(
+        read_report(folder / "results" / PLATFORM_PATH / "6_final.v"), liberty)
+    for mismatch in mismatches:
+        say(f"capture register mismatch: {mismatch}")
+    results["flops"] = flops
+    results["capture_cell_mismatches"] = len(mismatches)
+    log = read_report(folder / "logs" / PLATFORM_PATH / "1_synth.log")
+    results["multicycle_registers"] = parse_multicycle(log)
     return results
 
 
@@ -170,6 +422,7 @@ def run_flow(flow_home, folder):
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    text=True, errors="replace")
         stage = None
+        timed = set()
         for line in process.stdout:
             log.write(line)
             # Report each stage as it starts and ends
@@ -177,8 +430,10 @@ def run_flow(flow_home, folder):
             if started:
                 stage = started.group(2)
                 say(f"stage {stage} started")
+            # Skip the stages that the flow's closing table of times repeats
             ended = re.match(r"(\d_\S+)\s+(\d+)\s+\d+", line)
-            if ended:
+            if ended and ended.group(1) not in timed:
+                timed.add(ended.group(1))
                 say(f"stage {ended.group(1)} took {ended.group(2)} s")
         code = process.wait()
     if code:
@@ -235,8 +490,9 @@ def main():
     start = time.monotonic()
     try:
         flow_home, python = check_tools()
+        liberty = read_liberty_cells(kit_liberty(flow_home))
         run_flow(flow_home, folder)
-        results = figures(folder)
+        results = figures(folder, liberty)
         save_image(python, flow_home, folder)
     except FlowError as error:
         say(f"failed: {error}")

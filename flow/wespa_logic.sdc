@@ -11,9 +11,12 @@ set_clock_uncertainty -hold 5 [get_clocks clk_2g]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Drive and load the ports
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+# Drive and load the ports, with the kit's BUFx2 of the threshold flavour that the flow reads
+set_driving_cell -lib_cell [get_name [lindex [get_lib_cells BUFx2_ASAP7_75t_*] 0]] -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
+
+# Limit fanout, so that repair builds a tree for the enable, which loads every register of the 1 GHz part
+set_max_fanout 20 [current_design]
 
 # Take d2g as the slice's CMOS 1:2 stages hand it over
 # They launch it from clk_2g ahead of this block's clock tree, so its budget counts from the clk_2g port.
@@ -62,6 +65,28 @@ set_input_delay -min 0 {*}[register_clock $register_inputs in] [get_ports $regis
 set soc_outputs {word[*] word_valid ready fail reg_rdata[*]}
 set_output_delay -max 100 {*}[register_clock $soc_outputs out] [get_ports $soc_outputs]
 set_output_delay -min 0 {*}[register_clock $soc_outputs out] [get_ports $soc_outputs]
+
+# Give the 1 GHz part two cycles
+# Every register of these four instances loads only when enable is high, on every other clk_2g edge, so a
+# path between two of them has two cycles to settle. The hold companion keeps hold at the launch edge,
+# since the register one cycle later does not load. Paths to or from any other register keep one cycle.
+set enabled_instances {u_prbs7_check u_threshold_search u_ctle_search u_bringup}
+set enabled_registers {}
+foreach register [all_registers -cells] {
+  set name [get_full_name $register]
+  foreach instance $enabled_instances {
+    if {[string match "$instance.*" $name]} {
+      lappend enabled_registers $register
+      break
+    }
+  }
+}
+if {![llength $enabled_registers]} {
+  error "no register of $enabled_instances found for the multicycle"
+}
+puts "Multicycle of two on the paths among [llength $enabled_registers] registers of $enabled_instances"
+set_multicycle_path 2 -setup -from $enabled_registers -to $enabled_registers
+set_multicycle_path 1 -hold -from $enabled_registers -to $enabled_registers
 
 # Leave rst_n untimed
 # It clears the synchroniser at once, and its release reaches the logic through the synchroniser's two stages.

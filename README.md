@@ -147,9 +147,12 @@ The logic bench (`wespa/logic_bench.py`, `doc/notes/logic.md`) runs 31 cases in 
 | `derate_pct` | smaller of the early and late derate on cells and nets in the final SDC |
 | `clock_period_ps` | period of `clk_2g` as constrained |
 | `cell_count`, `core_area_um2` | logic cells and core area of the routed block |
+| `flops` | registers of the routed netlist |
+| `capture_cell_mismatches` | registers driven from `d2g` that are not the DFFHQNx1 that the lane measures, a row of the project's own (`capture_cell`) |
+| `multicycle_registers` | registers of the 1 GHz part, whose paths among themselves have two cycles |
 | `wall_s`, `cpu_s` | wall and CPU time of the run |
 
-In the sign-off run of the clean-clone CI of commit 66b654f the flow met every row with 13.87 ps of setup and 47.83 ps of hold slack at the slow corner, 199.70 ps of setup and 17.99 ps of hold slack at the fast corner, and no route violation, with 6,588 cells in a core of 2,378 um2, in 1,892 s of wall time and 2,661 s of CPU on 2 threads. `doc/routed_logic.png` shows the routing of run `build/runs/flow`, M2 to M7. The fault `tests/faults/flow_hold_margin_sign.patch`, a hold margin with its sign slipped, left -8.46 ps of hold slack at the fast corner in a run of a patched copy, but it is not yet a fault of the sign-off run, because it would repeat the flow after the benches.
+The 1 GHz part of the logic loads on an enable that is high every other `clk_2g` cycle, and the flow gives the paths among its 502 registers two cycles and every other path one. The data path has no reset, so the capture registers map to DFFHQNx1. Run alone with 4 threads (run `build/runs/flow`), the flow met every row with 3.68 ps of setup and 34.52 ps of hold slack at the slow corner, 202.17 ps of setup and 14.46 ps of hold slack at the fast corner, no route violation and no capture register off DFFHQNx1, with 753 registers and 4,982 cells in a core of 1,629 um2, in 528 s of wall time and 1,313 s of CPU. `doc/routed_logic.png` shows the routing of that run, M2 to M7. The layout fault `tests/faults/flow_dont_use_override.patch` adds to the list of cells kept out of use where the platform replaces that list, so the capture registers map to DFFHQx4, and the sign-off run reruns the flow on it, which must fail `capture_cell` (24 mismatches in run `build/runs/flow-fault-dont-use`).
 
 ## Repository
 
