@@ -1014,7 +1014,7 @@ def write_page(page, report, specification, plots, command, pending, config):
         "the table of conditions.", "",
         *block_table(run), "",
         "## Logic", "",
-        "The logic bench runs its cases closed around the model's table at tt, with the reset test in Icarus.", "",
+        "The logic bench runs its cases closed around the model's tables at tt and ss, with the reset test in Icarus.", "",
         *figure_table(run, LOGIC), "",
         f"![Bring-up trace]({training_plot})", "",
         f"The bring-up of case `{TRAINING_CASE}` in `spec/logic/tt` ({RTL}). It ended "

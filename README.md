@@ -23,7 +23,7 @@ d2g + clk_2g -> wespa_logic (last 1:2, Gray decode, PRBS7 checker, searches, bri
 
 ## Results
 
-Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane runs are `lane-tt` and `lane-ff` (`make lane CORNER=...`) and, at ss, `wires2x/lane-ss-wires1x` from `make wires2x`, all in `build/runs`. The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The threshold error after trim comes from the trim bench runs `trim-tt`, `trim-ss` and `trim-ff` (`make trim CORNER=...`), whose thresholds are schematic operating points and ramps with mismatch and whose eyes are the model's. The same benches run in `signoff run` at every corner.
+Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane figures come from the sign-off run of the clean-clone CI of commit 93b724e, in its folders `spec/lane/tt`, `spec/lane/ss` and `spec/lane/ff` (`make lane CORNER=...` runs the same bench). The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The threshold error after trim comes from the trim bench runs `trim-tt`, `trim-ss` and `trim-ff` (`make trim CORNER=...`), whose thresholds are schematic operating points and ramps with mismatch and whose eyes are the model's. The same benches run in `signoff run` at every corner.
 
 | Figure | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Energy from pads to the CMOS 1:2 outputs (pJ/bit) | schematic | 1.5 at tt | 0.434 | 0.351 | 0.546 |
 | CMOS 1:2 input setup and hold to clk_2g (ps) | schematic | 60 planned | 100, 147 | 114, 135 | 91, 154 |
 | CTLE code found by the logic on the model | model | | 2 | 2 | 3 |
-| Threshold codes found by the logic, upper, middle, lower | model | | 166, 127, 88 | 168, 128, 86 | 165, 128, 89 |
-| Thresholds on transistors at those codes (mV) | schematic | | 104.5, -1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -105.3 |
+| Threshold codes found by the logic, upper, middle, lower | model | | 166, 128, 88 | 168, 128, 86 | 165, 128, 90 |
+| Thresholds on transistors at those codes (mV) | schematic | | 104.5, 1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -102.6 |
 | Model's threshold less the transistors' at those codes, worst (mV) | model, schematic | | 0.00 | 0.00 | 0.00 |
 | Sampling phase chosen by the model, after each symbol's launch (ps) | model | | 450.5 | 437.4 | 449.6 |
 | Smallest eye at a 1e-12 symbol error estimate (mVppd) | model | 16 at ss | 53.4 | 56.1 | 50.4 |
@@ -49,7 +49,7 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 4bac72a, each lane took 804 to 888 CPU seconds on one thread, of which its preparation (steps 1 to 3) took 208 to 228 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model at tt takes 48,192 clk_2g cycles and about 7 CPU seconds in Icarus (run `logic-training-tt`).
+The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 93b724e, each lane took 855 to 906 CPU seconds on one thread with the machine fully loaded, of which its preparation (steps 1 to 3) took 221 to 235 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model took 51,968 to 55,808 clk_2g cycles in those lanes, with noise and jitter, and 48,192 cycles and about 7 CPU seconds in Icarus on the tt table alone (run `logic-training-tt`).
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
@@ -113,7 +113,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table CORNER=ss` | Regenerates `tests/cases/slice_table_ss.json` (tt by default), a model's table that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 66b654f in a fresh clone with an empty HOME took 2,860 s (48 minutes) on 8 cores and ended SIGNOFF OPEN, with the four lanes side by side and, for part of the run, a flow and a preamp bench outside CI on the same machine. The sign-off's spec rows took 2,400 s, the logic's flow on 2 threads being the longest bench at 1,892 s, and its three faults 344 s. That is beyond the 45 minutes that a run should take, so a faster flow comes before its layout fault joins the run.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 93b724e in a fresh clone with an empty HOME took 1,856 s (31 minutes) on 8 cores, with nothing else on the machine, and ended SIGNOFF OPEN. Installing packages, building the virtual environment and the 470 unit tests took about 115 s. The sign-off's spec rows took 1,285 s, with the four lanes side by side as the critical path (855 to 906 CPU s each) and the flow on 4 threads at 635 s of wall time beside them. Its four faults took 456 s, the longest being the layout fault's second run of the flow.
 
 ## The lane bench
 

@@ -62,15 +62,15 @@ The rows below are the specification's and the project's own, with each limit as
 | `model_agreement` | Model against transistors on the smallest eye height at the preamp inputs | `lane` | at most 20 % | tt 0.03, ss 2.51, ff 0.08 | model, schematic | pass |
 | `ctle_boost` | CTLE boost at 8 GHz over DC, largest code (transistors) | `ctle` | at least 5 dB | ss 8.471 | schematic | pass |
 | `clock_centre` | 4 GHz clock from the centre of the 1:2 data (transistors) | `clock` | at most 15 ps | tt 0.1457, ss 0.9658, ff 1.063 | schematic | pass |
-| `threshold_error` | Threshold error after trim at the searched code, worst of three slicers over mismatch seeds (preamp and sampler block bench) | `trim` | at most 8 mV | tt 5.468, ss 5.796, ff 34.9 | schematic | fail, on the pending list |
+| `threshold_error` | Threshold error after trim at the searched code, worst of three slicers over mismatch seeds (preamp and sampler block bench) | `trim` | at most 8 mV | tt 5.468, ss 5.796, ff 4.952 | schematic | pass |
 | `model_eye_1e12` | Smallest vertical eye at a 1e-12 symbol error estimate, 1 mV rms noise and 1 ps rms jitter, before threshold error (model) | `model` | at least 16 mV | ss 56.09 | model | pass |
 | `logic_bench` | Failed checks of the self-checking logic bench, loops closed around the model | `logic` | at most 0 | tt 0 | RTL on the model | pass |
-| `logic_cases` | Cases run by the logic bench, one of which cannot calibrate | `logic` | at least 6 | tt 14 | RTL on the model | pass |
+| `logic_cases` | Cases run by the logic bench, one of which cannot calibrate | `logic` | at least 6 | tt 31 | RTL on the model | pass |
 | `reset_unknowns` | Outputs unknown after reset in Icarus | `logic` | at most 0 | tt 0 | RTL on the model | pass |
-| `setup_slack_slow` | Setup slack at the slow corner with a 5% derate, routed | `flow` | at least 0 ps | tt 13.87 | flow | pass |
-| `hold_slack_slow` | Hold slack at the slow corner with a 5% derate, routed | `flow` | at least 0 ps | tt 47.83 | flow | pass |
-| `setup_slack_fast` | Setup slack at the fast corner with a 5% derate, routed | `flow` | at least 0 ps | tt 199.7 | flow | pass |
-| `hold_slack_fast` | Hold slack at the fast corner with a 5% derate, routed | `flow` | at least 0 ps | tt 17.99 | flow | pass |
+| `setup_slack_slow` | Setup slack at the slow corner with a 5% derate, routed | `flow` | at least 0 ps | tt 3.68 | flow | pass |
+| `hold_slack_slow` | Hold slack at the slow corner with a 5% derate, routed | `flow` | at least 0 ps | tt 34.52 | flow | pass |
+| `setup_slack_fast` | Setup slack at the fast corner with a 5% derate, routed | `flow` | at least 0 ps | tt 202.2 | flow | pass |
+| `hold_slack_fast` | Hold slack at the fast corner with a 5% derate, routed | `flow` | at least 0 ps | tt 14.46 | flow | pass |
 | `route_violations` | Violations left by the detailed router | `flow` | at most 0 | tt 0 | flow | pass |
 | `flow_derate` | Timing derate applied early and late in the flow | `flow` | at least 5 % | tt 5 | flow | pass |
 | `flow_period` | Period of clk_2g as constrained in the flow | `flow` | at most 500 ps | tt 500 | flow | pass |
@@ -81,6 +81,7 @@ The rows below are the specification's and the project's own, with each limit as
 | `dac_span` | Threshold DAC span, code 255 less code 0, at least +/-320 mV (transistors) | `offset_dac` | at least 640 mV | tt 685.7, ss 677.6, ff 691.9 | schematic | pass |
 | `dac_lsb` | Threshold DAC step (transistors) | `offset_dac` | at most 4 mV | tt 2.689, ss 2.657, ff 2.713 | schematic | pass |
 | `input_settling` | Pads within 20 mV of 0.6 VDD after power-up with empty coupling capacitors (transistors) | `cm_settling` | at most 10 ms | tt 5.141, ss 5.811, ff 4.442 | schematic | pass |
+| `capture_cell` | Capture registers of d2g in the routed netlist that are not DFFHQNx1 | `flow` | at most 0 | tt 0 | flow | pass |
 | `bias_unit` | Largest error of the ncml unit against VDD / (70 x 1 kohm x rscale) (transistors) | `bias_gen` | at most 3 % | tt 0.7267, ss 0.8655, ff 1.602 | schematic | pass |
 | `bias_unit_ss_low_rc` | ncml unit error at ss with passives 15% low (transistors) | `bias_gen` | at most 3 % | ss_low_rc 7.04 | schematic | fail, on the pending list |
 | `ctle_headroom_ss_low_rc` | Worst saturation margin of the CTLE on every PAM4 level at ss with passives 15% low (transistors) | `ctle` | at least 20 mV | ss_low_rc 47.75 | schematic | pass |
@@ -113,14 +114,14 @@ The lane bench runs the block simulations, the model built on them, the logic's 
 | Model against transistors on that eye | % | model, schematic | 0.03 | 2.51 | 0.08 | 2.49 |
 | Supply current over the compared symbols | mA | schematic | 19.84 | 16.89 | 23.75 | 16.93 |
 | Energy from the pads to the CMOS 1:2 outputs | pJ/bit | schematic | 0.434 | 0.351 | 0.546 | 0.352 |
-| CMOS 1:2 input setup and hold to clk_2g | ps | schematic | 100.0, 146.9 | 113.9, 135.1 | 91.1, 153.5 | 129.4, 119.9 |
+| CMOS 1:2 input setup and hold to clk_2g | ps | schematic | 100.0, 146.9 | 113.9, 135.1 | 91.2, 153.5 | 129.4, 119.9 |
 | CTLE code found by the logic |  | RTL on the model | 2 | 2 | 3 | 2 |
-| Threshold codes found by the logic, upper, middle, lower |  | RTL on the model | 166, 127, 88 | 168, 128, 86 | 165, 128, 89 | 168, 128, 86 |
-| Thresholds on transistors at those codes | mV | schematic | 104.5, -1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -105.3 | 109.2, 1.3, -111.9 |
+| Threshold codes found by the logic, upper, middle, lower |  | RTL on the model | 166, 128, 88 | 168, 128, 86 | 165, 128, 90 | 168, 128, 86 |
+| Thresholds on transistors at those codes | mV | schematic | 104.5, 1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -102.6 | 109.2, 1.3, -111.9 |
 | Model's threshold less the transistors', worst | mV | model, schematic | 0.00 | 0.00 | 0.00 | 0.00 |
 | CTLE code chosen by the model |  | model | 2 | 2 | 3 | 2 |
 | Sampling phase chosen by the model, after each symbol's launch | ps | model | 450.5 | 437.4 | 449.6 | 438.4 |
-| clk_2g cycles of the logic's bring-up |  | RTL on the model | 48576 | 49280 | 46784 | 50240 |
+| clk_2g cycles of the logic's bring-up |  | RTL on the model | 54272 | 55744 | 51968 | 55808 |
 | Time step bound of the transient | ps | schematic | 2.0 | 2.0 | 2.0 | 2.0 |
 | FinFETs in the lane |  | schematic | 1615 | 1615 | 1615 | 1615 |
 
@@ -187,24 +188,24 @@ Every block bench biases from `bias_gen` on a 20 uA reference and loads its bloc
 
 ## Logic
 
-The logic bench runs its cases closed around the model's table at tt, with the reset test in Icarus.
+The logic bench runs its cases closed around the model's tables at tt and ss, with the reset test in Icarus.
 
 | Figure | Unit | Source | `logic/tt` |
 |---|---|---|---|
-| Cases run |  | RTL on the model | 14 |
+| Cases run |  | RTL on the model | 31 |
 | Failed checks |  | RTL on the model | 0 |
 | Outputs unknown after reset |  | RTL on the model | 0 |
 
 ![Bring-up trace](datasheet_training.png)
 
-The bring-up of case `nominal` in `spec/logic/tt` (RTL on the model). It ended ready after 42176 clk_2g cycles at CTLE code 2 and threshold codes 164, 127, 90, and its last code changed at 21.1 us.
+The bring-up of case `nominal` in `spec/logic/tt` (RTL on the model). It ended ready after 48192 clk_2g cycles at CTLE code 2 and threshold codes 164, 127, 91, and its last code changed at 24.1 us.
 
 ## Flow
 
 | Figure | Unit | Source | `flow/tt` |
 |---|---|---|---|
-| Setup and hold slack at the slow corner | ps | flow | 13.9, 47.8 |
-| Setup and hold slack at the fast corner | ps | flow | 199.7, 18.0 |
+| Setup and hold slack at the slow corner | ps | flow | 3.7, 34.5 |
+| Setup and hold slack at the fast corner | ps | flow | 202.2, 14.5 |
 | Violations left by the detailed router |  | flow | 0 |
 | Timing derate, early and late | % | flow | 5.0 |
 | Period of clk_2g as constrained | ps | flow | 500 |
@@ -219,8 +220,8 @@ The trim bench draws mismatch over fixed seeds and runs the logic's threshold se
 
 | Figure | Unit | Source | `trim/tt` | `trim/ss` | `trim/ff` |
 |---|---|---|---|---|---|
-| Threshold error after trim, worst of three slicers over the seeds | mV | schematic | 5.47 | 5.80 | 34.90 |
-| Threshold DAC DNL, worst over the seeds | LSB | schematic | 4.67 | 4.11 | 5.24 |
+| Threshold error after trim, worst of three slicers over the seeds | mV | schematic | 5.47 | 5.80 | 4.95 |
+| Threshold DAC DNL, worst over the seeds | LSB | schematic | 4.67 | 4.11 | 2.91 |
 
 ## Channel
 
@@ -254,12 +255,17 @@ The pending list of the project, with each item's state in this run, and the run
 
 | Item | In this run | Reason |
 |---|---|---|
-| `wespa:spec:threshold_error` | fail: 34.9043 mV (at most 8) at ff; 3 values from 5.468 to 34.904, 1 outside | met at tt (5.47 mV) and ss (5.80 mV) and missed at ff with 34.90 mV, where the binary DAC of seed 4's lower slicer falls 4.2 LSB at its 63 to 64 carry; a segmented DAC met 0.42 LSB of DNL and the lane at tt and ss, but it takes the lane from 783 to 2,115 CPU s, so it is not in the slice yet; three attempts are recorded in the offset_dac note |
 | `wespa:spec:bias_unit_ss_low_rc` | fail: 7.03974 % (at most 3) at ss cscale=0.85 rscale=0.85 | bias_gen misses its unit by 7.0% at ss_low_rc; a two-loop design met 3% on its bench but the whole slice found no operating point with it, and four attempts are recorded in the bias_gen note |
-| `fault_layout` | not a row or check of the run | the hold-margin slip in the flow is caught (hold slack -8.46 ps at the fast corner in a run of the patched copy, recorded in the flow note), but each planted run repeats the 24-minute flow after the lanes and would take CI past 45 minutes on 8 cores, so it is not yet a [[fault]] of the sign-off run |
-| `dac_mismatch_dnl` | not a row or check of the run | the binary DAC misses 0.5 LSB DNL over mismatch seeds, with 4.1 to 5.2 LSB at the searched codes in the trim bench at tt, ss and ff; the segmented DAC that met 0.42 LSB is not in the slice yet, as the offset_dac note records |
+| `dac_mismatch_dnl` | not a row or check of the run | the binary DAC misses 0.5 LSB DNL over mismatch seeds, with 4.67, 4.11 and 2.91 LSB within the searched windows in the trim bench at tt, ss and ff; it is not monotonic over every seed, which the widest-window search now rides out, and the segmented DAC that met 0.42 LSB is not in the slice yet, as the offset_dac note records |
 | `bench_measure_tests` | not a row or check of the run | the deck measures saturation_margin_mv of the bias, CTLE, preamp and DAC benches and unit_error_pct of the bias bench have no known-answer test yet |
 | `wespa:spec:dac_common_mode_ss_low_rc` | fail: 35.5893 mV (at most 30) at ss cscale=0.85 rscale=0.85 | the DAC's common mode sits 35.6 mV from the CTLE's at ss_low_rc against 30 mV, where its stacks carry more current than the unit fin; three attempts are recorded in the offset_dac note |
 | `bias_gen_headroom` | not a row or check of the run | bias_gen's own amplifier keeps its PMOS pair and tail in triode, with -28 mV of saturation margin at tt, -124 mV at ss, -140 mV at ss_low_rc and -57 mV at ss_cold, so the headroom rule is not met inside the bias generator; the two-loop design that met it left the slice with no operating point, as the bias_gen note records |
 | `preamp_bench_ff_crossings` | not a row or check of the run | the preamp bench stops at ff_hot_low and ff_high_rc after its DAC code search, where an operating point fails in every stepping method; its figures at those two crossings are missing from doc/crossings.md and the preamp note |
 | `preamp_gain_ss_low_rc` | not a row or check of the run | the preamp's gain at 8 GHz with a +/-250 mV threshold is 4.19 dB at ss_low_rc against the 6 dB that its rows ask at tt, ss and ff, because the hot crossing with passives 15% low lowers gm/Id and the loads in every stage; the attempts on the gain, made at ss, are recorded in the preamp note |
+| `iref_headroom` | not a row or check of the run | the iref pin sits at nbias plus 20 uA x 6.9 kohm, 0.133 V below VDD at ss, where a cascoded PMOS source of the SoC has no room; the wide-swing mirror that puts it at least 0.25 V below VDD, the bias bench's row for it and the benches' own PMOS cascode source are not built yet |
+| `clock_centre_iref_tolerance` | not a row or check of the run | the clock bench runs at 20 uA alone; its runs at both ends of iref's +/-5% at tt, ss and ff, with the centre error as rows, are not built yet |
+| `latch_headroom_clock_crossing` | not a row or check of the run | the coupled-latch bench takes the tails' saturation margin with the clocks settled only; at ss_low_rc the 4 GHz read and hold tails keep 3.9 and 4.2 mV at the clock crossing, and the figure over the crossing with the tails repaired is not built yet |
+| `trunk_real_loads` | not a row or check of the run | the clock-chain, CMOS stage and coupled-latch benches load the 4 GHz trunk with 3.0 fF a side for each stage where the clock bench measures 3.2 to 4.3 fF, so clock_swing and clock_edge are not yet judged on the real loads |
+| `sampling_phase_margin` | not a row or check of the run | the model chooses the phase of the largest 1e-12 eye, 1 to 2 ps from a flank; the choice of the phase whose worst eye over +/-5 ps is largest, with the eye at both ends printed and the lane sampling there, is not built yet |
+| `trim_any_seed` | not a row or check of the run | the trim bench stops on a fair share of seeds beyond 1 to 10, where its balance sweep of +/-60 mV finds no crossing or its ramp's time step collapses at ff; the repair and make trim-wide over seeds 101 to 130 are not built yet |
+| `capture_register_flavour` | not a row or check of the run | the routed logic is built on the kit's LVT cells alone, because RVT missed setup on the one-cycle paths into the 1 GHz part, so its 24 capture registers are the LVT DFFHQNx1 while the lane and the CMOS stage bench measure the hand-off on the RVT DFFHQNx1 and INVx1; the lane's registers are not moved to the LVT netlist yet, as the flow note records |
