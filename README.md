@@ -113,7 +113,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table CORNER=ss` | Regenerates `tests/cases/slice_table_ss.json` (tt by default), a model's table that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 60b0fc2 in a fresh clone with an empty HOME, with a copy of the locked limits beside it, took 1,180 s (20 minutes) on 8 cores and ended SIGNOFF OPEN. Its spec rows took 752 s, with the four lanes side by side at 481 to 535 CPU s each and the flow at 411 s of wall time, and its four faults 345 s. A run of commit 93b724e on the same machine an hour earlier took 1,856 s, with 1,285 s of spec rows, lanes of 855 to 906 CPU s, the flow at 635 s and faults at 456 s. The two differ in the machine's speed alone, since the lanes of both ran the same decks, so give the slower run as the time to plan for. In both, installing packages, building the virtual environment and the 470 unit tests took about two minutes, the lanes were the critical path of the spec rows, and the layout fault's second run of the flow was the longest fault.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 60b0fc2 in a fresh clone with an empty HOME, with a copy of the locked limits beside it, took 1,180 s (20 minutes) on 8 cores and ended SIGNOFF OPEN. Its spec rows took 752 s, with the four lanes side by side at 481 to 535 CPU s each and the flow at 411 s of wall time, and its four faults 345 s. A run of commit 93b724e on the same machine an hour earlier took 1,856 s, with 1,285 s of spec rows, lanes of 855 to 906 CPU s, the flow at 635 s and faults at 456 s. The lanes of both ran the same decks and took about half the CPU time in the later run, so the machine ran at different speeds, for a cause that was not traced. Plan on the slower run. In both, installing packages, building the virtual environment and the 470 unit tests took about two minutes, the lanes were the critical path of the spec rows, and the layout fault's second run of the flow was the longest fault.
 
 ## The lane bench
 
