@@ -28,7 +28,7 @@ model: venv
 clock: venv
 	$(PYTHON) -m wespa.clock_bench --corner $(CORNER) --folder $(BUILD)/runs/clock-$(CORNER)
 
-# Run the trim bench over mismatch seeds 1 to 10 at one corner
+# Run the trim bench over mismatch seeds 1 to 10 and 63 at one corner
 trim: venv
 	$(PYTHON) -m wespa.trim --corner $(CORNER) --folder $(BUILD)/runs/trim-$(CORNER)
 

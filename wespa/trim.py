@@ -27,7 +27,8 @@ CODE_WIDTH = 8
 TOP_CODE = THRESHOLD_CODES - 1
 
 # Mismatch seeds and cells
-SEEDS = tuple(range(1, 11))
+# Seed 63 is kept because its middle DAC falls 12 mV at the binary mid-scale carry at tt
+SEEDS = tuple(range(1, 11)) + (63,)
 ONE_FIN_SIGMA = 12e-3
 SLICER_CELLS = ("preamp", "offset_dac", "cl_pair")
 SAMPLER_PARAMETERS = {"size": 1, "holdfins": 8}
@@ -920,7 +921,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run the trim bench over mismatch seeds at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder when $SIGNOFF_DIR is not set")
-    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="mismatch seeds, 1 to 10 by default")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="mismatch seeds, 1 to 10 and 63 by default")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder
                           or ROOT / "build" / "runs" / f"trim-{args.corner}").resolve()

@@ -45,7 +45,7 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Smallest peak-distortion eye (mVppd) | model | | 54.9 | 60.7 | 51.8 |
 | 4 GHz clock from the centre of the 1:2 data, signed, late positive (ps) | schematic | 15 | +0.15 | +0.97 | +1.06 |
 | Error-free window of the 1:2 data on the clock bench (ps) | schematic | | 123.6 | 123.6 | 123.9 |
-| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 (mV) | schematic, model's eye | 8 | 5.47 | 5.80 | 4.95 |
+| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 and 63 (mV) | schematic, model's eye | 8 | 8.94, missed | 9.79, missed | 8.25, missed |
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
@@ -53,7 +53,7 @@ The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
-The threshold error after trim meets its 8 mV at every corner on the binary DAC, because the search keeps the widest error-free window. At ff one seed's lower DAC falls 4.2 LSB at its 63 to 64 carry next to the eye's edge, and the search now sets that slicer 0.48 mV from its eye centre, as the trim bench's note explains. The DAC's DNL over the seeds still misses 0.5 LSB and stands in `signoff/pending`. The trim bench took 338 to 343 CPU seconds a corner for its ten seeds in runs `trim-tt`, `trim-ss` and `trim-ff`.
+The threshold error after trim is met over seeds 1 to 10 (5.47, 5.80 and 4.95 mV in runs `trim-tt`, `trim-ss` and `trim-ff`), but other draws miss it. The middle slicer's window always holds the binary DAC's 127 to 128 carry, and in seed 63 that carry falls 12.0 mV, so the searched threshold lands 8.94, 9.79 and 8.25 mV from the middle eye's centre at tt, ss and ff (runs `trim-tt-63`, `trim-ss-63` and `trim-ff-63`). The bench keeps seed 63 in its list, and the row stands in `signoff/pending` until the DAC is monotonic over the seeds. The trim bench took 338 to 343 CPU seconds a corner for seeds 1 to 10 and about 40 s for seed 63.
 
 `signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
 
@@ -104,7 +104,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make model CORNER=ss` | Runs the block simulations and the model, and prints the eyes at 1e-12 and by peak distortion |
 | `make budget CORNER=ss` | Prints the peak-distortion voltage budget and the timing budget line by line, each figure marked model, schematic or specification |
 | `make clock CORNER=ss` | Runs the clock bench, which measures the 4 GHz clock against the centre of the 1:2 data on the whole clock path |
-| `make trim CORNER=ss` | Runs the trim bench over mismatch seeds 1 to 10 and prints the threshold error after the logic's search, the DAC's span, step and DNL, and the offsets |
+| `make trim CORNER=ss` | Runs the trim bench over mismatch seeds 1 to 10 and 63 and prints the threshold error after the logic's search, the DAC's span, step and DNL, and the offsets |
 | `make crossings` | Runs each block's shortest bench and the clock bench at the four crossings and writes `doc/crossings.md` |
 | `make wires2x` | Runs the lane, the coupled-latch bench and the clock bench at ss with the estimated and with doubled wire loads and writes the moves to `doc/wires2x.md` |
 | `make logic` | Runs the logic bench: cocotb cases around the model and the Icarus reset test |

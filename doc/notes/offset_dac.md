@@ -104,7 +104,7 @@ The trim bench met a second failure of the binary DAC over mismatch seeds. At ff
 
 ## Attempts at the threshold error over mismatch
 
-The row `threshold_error` asks for 8 mV, worst of three slicers over seeds 1 to 10, at tt, ss and ff.
+The row `threshold_error` asks for 8 mV, worst of three slicers over seeds 1 to 10 and 63, at tt, ss and ff.
 
 | Attempt | Design | Result |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 ## Design
 
-The trim bench measures how far from its eye centre each slicer's threshold lands once the logic's threshold search has trimmed it, with device mismatch in every block that sets the threshold. `wespa/trim.py` runs it at one corner over mismatch seeds 1 to 10 and prints the worst of the three slicers over the ten seeds as `threshold_error_mv`, the figure of the specification's threshold error row (8 mV at most).
+The trim bench measures how far from its eye centre each slicer's threshold lands once the logic's threshold search has trimmed it, with device mismatch in every block that sets the threshold. `wespa/trim.py` runs it at one corner over mismatch seeds 1 to 10 and 63 and prints the worst of the three slicers over the eleven seeds as `threshold_error_mv`, the figure of the specification's threshold error row (8 mV at most).
 
 Each seed gives every FinFET of `bias_gen` and of each slicer's `preamp`, `offset_dac` and sampler's first coupled stage a `delvtrand`. The bench then finds each slicer's DC threshold against DAC code from operating points, measures the sampler's offset with one input ramp, and runs the logic's search on the decisions that these thresholds give about the model's eye at the corner. No transient runs at a search code, which the design review found too costly over ten seeds, so a seed costs about 30 CPU seconds at tt.
 
@@ -92,7 +92,7 @@ The bring-up ends in fail when any slicer has a flag. An outer slicer scans its 
 
 | Command | What it does |
 |---|---|
-| `make trim CORNER=ss` | runs seeds 1 to 10 at one corner in `build/runs/trim-ss` |
+| `make trim CORNER=ss` | runs seeds 1 to 10 and 63 at one corner in `build/runs/trim-ss` |
 | `build/venv/bin/python -m wespa.trim --corner tt --seeds 4` | runs the seeds given |
 | `signoff sim signoff/wespa.toml trim --corner tt` | runs the bench as sign-off does, in `build/signoff/wespa.sim.trim/spec/trim/tt` |
 | `build/venv/bin/python -m pytest -q tests/test_trim.py` | the search, ramp, writer and error figure against known answers, and the RTL's bring-up on three tables, about 17 s |
@@ -126,13 +126,15 @@ These figures come from one run at each corner of the command that `make trim` r
 | DAC operating points | | 504 | 534 | 499 |
 | `cpu_seconds` | | 341 | 338 | 343 |
 
-`trim.csv` in each run folder gives every seed's three windows. The row is met at all three corners, and no search raised a flag.
+`trim.csv` in each run folder gives every seed's three windows. Over seeds 1 to 10 the row is met at all three corners, and no search raised a flag.
 
 At tt and ss the worst slicer is the lower one of seed 4, whose preamp offset of +27.8 and +26.5 mV puts its window on codes 60 to 94 and 58 to 92, across the DAC's 63 to 64 carry. There bit 6 replaces bits 0 to 5 and the DAC falls, but the threshold at code 64 stays inside the eye. The window holds the carry, whose DNL of 4.67 and 4.11 LSB costs 5.47 and 5.80 mV.
 
 At ff the same DAC falls 11.2 mV, 4.2 LSB, from code 63 to 64, and the preamp offset is +29.5 mV. The thresholds at codes 64 and 65 then lie below the eye's lower level while codes 61 to 63 stay clean. The search keeps the window 66 to 94 over the run 61 to 63, sets code 80 and lands 0.48 mV below the eye centre, where the previous search took the first run, set code 62 and missed by 34.90 mV. The worst at ff is then seed 1's lower slicer, whose window 80 to 110 holds the 95 to 96 carry with 2.22 LSB of DNL and which lands 4.95 mV above the centre. `dac_dnl_lsb` at ff, 2.91 LSB, is the mid-scale carry in seed 1's middle window. The middle slicer's window holds that carry in every run, and its worst error is 5.32 mV at ss. The segmented DAC, in which no step switches more than about 8 units, removes both carries.
 
 At ff the middle preamp of seed 7 is 45.5 mV off, so code 128 lies outside the middle eye. The bench's middle search therefore scanned the whole range, with its block bounds run in `trim-ff/seed7/dac1`, and found 130 to 159. The logic locks on the middle stream, and when lock does not come at code 128 its sweep moves the middle code to 136, inside the same window, from which the search finds the same window and code 144.
+
+Seed 63 misses the row at every corner. Its middle DAC falls 12.0 mV from code 127 to 128 at tt, a DNL of -5.9 LSB, and the middle window, 111 to 152 at tt, holds that carry. The search sets code 131, whose threshold lies below the carry's fall, so the latches land 8.94 mV below the middle eye's centre at tt, 9.79 mV at ss and 8.25 mV at ff, with the DNL in the window at 5.89, 5.16 and 6.64 LSB (runs `build/runs/trim-tt-63`, `trim-ss-63` and `trim-ff-63`, seed 63 alone, which took 40, 38 and 46 CPU s). The seed was found by running the binary DAC alone at its carries over seeds 11 to 250 at tt and taking the middle DAC with the largest fall at 127 to 128. Over those 720 DACs the mid-scale carry's DNL had a sigma of 2.06 LSB.
 
 The smallest DAC span over the seeds, 634 to 636 mV, comes from seed 6, whose three DACs all span about 635 mV at tt. A single `bias_gen` sets all three, so its own mismatch moves every DAC's span together, from 635 mV (seed 6) to 732 mV (seed 7) at tt. The DAC's span row (640 mV) holds on the nominal DAC in its own bench.
 
