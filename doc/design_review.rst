@@ -126,8 +126,8 @@ The first lane (no symbol error at tt and ff, 34 of 127 symbols wrong at ss) was
    * - 17
      - The preamp's input offset has a sigma of 19 mV, and the DAC's binary mid-scale carry under the middle slicer has up to 3.3 LSB of DNL over mismatch seeds, which moves the searched midpoint by 5.2 mV of the 8 mV row.
      - serious
-     - The DAC is segmented, and the outer slicers' threshold pairs stay in saturation to about 190 mV.
-     - The trim bench (``wespa/trim.py``) over mismatch seeds 1 to 10 with the real CTLE common mode and the logic's search on the sampler's decisions, row ``threshold_error``. With the search that keeps the widest window it is met at every corner on the binary DAC, 5.47, 5.80 and 4.95 mV at tt, ss and ff (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``), while the DAC's DNL stands in ``signoff/pending`` as ``dac_mismatch_dnl`` until the DAC is segmented.
+     - The DAC's carries are made to match, and the outer slicers' threshold pairs stay in saturation to about 190 mV.
+     - The trim bench (``wespa/trim.py``) over mismatch seeds 1 to 10 and 63 with the real CTLE common mode and the logic's search on the sampler's decisions, row ``threshold_error``: 3.66, 4.38 and 2.68 mV at tt, ss and ff on the DAC of eight-high cells (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``). The DAC's DNL stands in ``signoff/pending`` as ``dac_mismatch_dnl``.
    * - 18
      - The block benches biased from an ideal reference that does not follow the resistors, so they showed ss better than it is, and some loaded their block with estimates of blocks that exist.
      - serious
@@ -175,7 +175,7 @@ Review of the revised plan
      - Three unary DAC bits still switch 63 units at the mid-scale carry, which leaves about 1.6 LSB of DNL under the middle slicer.
      - serious
      - Segment until no step switches more than about 8 units, or enlarge the unit devices.
-     - The segmentation is not built yet and ``dac_mismatch_dnl`` stands in ``signoff/pending``. The trim bench prints ``dac_dnl_lsb`` over the steps within each searched window, 4.67, 4.11 and 2.91 LSB on the binary DAC at tt, ss and ff (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``).
+     - The DAC is not segmented. Its unit devices are enlarged, eight in series at 5.6 uA a LSB, and the trim bench prints ``dac_dnl_lsb`` over the steps within each searched window, 0.71, 0.63 and 0.79 LSB at tt, ss and ff (runs ``trim-tt``, ``trim-ss`` and ``trim-ff``), so ``dac_mismatch_dnl`` stands in ``signoff/pending``.
    * - 25
      - A CML clock swing of 0.45 VDD is below 0.3 V at the low supply, and a chain that follows the resistors spends more of the 15 ps than the budget holds.
      - serious
@@ -210,7 +210,7 @@ The slice as it stood after the training loop, the corners work, the logic's flo
      - The binary DAC is not monotonic over mismatch, and the segmented DAC that met 0.42 LSB took the lane from 783 to 2,115 CPU seconds, so it was never run in the trim bench.
      - serious
      - A DAC that is monotonic with DNL within 0.5 LSB over the seeds, segmented within about 100 instances a slicer, matching bought with fins.
-     - Not covered yet. The DAC stands in ``signoff/pending`` as ``dac_mismatch_dnl``. With the widest-window search the threshold error is met on the binary DAC at every corner (row 17).
+     - The DAC of eight-high cells has 96 FinFETs and no falling carry over the trim bench's draws (the offset_dac note), and the trim bench meets ``threshold_error`` at every corner (row 17). Its DNL misses 0.5 LSB and stands in ``signoff/pending`` as ``dac_mismatch_dnl``.
    * - 29
      - The logic held 1,282 registers where about 500 serve, because its 1 GHz part was timed at the full 500 ps and every step and compare was pipelined, and with the tie cells of its reset registers the routed flow took 2,430 s, the critical path of a 58-minute CI run, so its layout fault stayed out of the sign-off run.
      - serious
@@ -278,7 +278,7 @@ Review of the plan revised for rows 26 to 35
      - The lane's budget of 900 CPU seconds was below the lane without the new DAC under load, and the plan's own segmented DAC would take each lane to about 2,500 s and the whole run to about 61 minutes.
      - serious
      - The DAC is chosen within about 100 instances a slicer, the lane's budget is 1,100 CPU seconds alone on the machine, and the run's time is written down with the flow fault in it.
-     - The README gives the CI time with the flow fault in the sign-off run. The DAC is not built yet (``dac_mismatch_dnl`` in ``signoff/pending``).
+     - The README gives the CI time with the flow fault in the sign-off run and the lanes' CPU time with the DAC of 96 FinFETs a slicer.
    * - 40
      - An outer search that ended at the middle slicer's code ended at a different threshold in its own DAC, so with opposite three-sigma offsets the upper window was cut and its midpoint landed 13 to 18 mV high, in ready with no flag.
      - serious
@@ -288,7 +288,7 @@ Review of the plan revised for rows 26 to 35
 Held-out checks of the trained lane
 -----------------------------------
 
-An independent link model of the same front end, the lane through a second, dielectric-dominated channel at 6 and 9 dB at tt, and the trim bench over mismatch seeds beyond its own ten were run on the same tree. The link model agreed with the project's model within 5%, the lane made no error through the second channel, and two faults followed.
+An independent link model of the same front end, the lane through a second, dielectric-dominated channel at 6 and 9 dB at tt, and the trim bench over mismatch seeds beyond its own ten were run on the same tree. The link model agreed with the project's model within 5%, the lane made no error through the second channel, and the faults below followed.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,8 @@ An independent link model of the same front end, the lane through a second, diel
      - serious
      - The trim bench widens its sweep until it finds the crossing and runs on any seed, and a make target runs thirty more seeds at tt and ff.
      - Not covered yet. ``trim_any_seed`` stands in ``signoff/pending``. One of the two misses came from the mechanism of row 26, which the widest-window search now covers.
+   * - 43
+     - Seed 63's middle DAC fell 12.0 mV at its mid-scale carry, so the searched threshold landed 8.94 mV from the eye centre at tt.
+     - serious
+     - Eight-high DAC cells at 5.6 uA a LSB.
+     - ``threshold_error`` with seed 63.

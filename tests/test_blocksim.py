@@ -516,3 +516,13 @@ def test_timing_deck_steps_the_middle_code_before_its_first_data_edge():
     first_edge = crossings[0] + offsets[0] - blocksim.DATA_EDGE / 2
     report(f"code steps at {blocksim.CODE_STEP * 1e9:.3f} ns, first data edge at {first_edge * 1e9:.3f} ns")
     assert blocksim.CODE_STEP + blocksim.EDGE < first_edge - 100e-12
+
+
+def test_latency_deck_skips_plain_newton_only_when_asked():
+    first = blocksim.latency_deck("header.spice", [], 0.7, 0.5, 0.08)
+    second = blocksim.latency_deck("header.spice", [], 0.7, 0.5, 0.08, straight_to_gmin=False)
+    report("latency deck: noopiter in the first run, plain Newton in the second")
+    assert ".option noopiter" in first.splitlines()
+    assert not any(line.startswith(".option noopiter") for line in second.splitlines())
+    assert ".option rshunt=1e9" in first.splitlines() and ".option rshunt=1e9" in second.splitlines()
+    assert "Vthr7 thr7_source 0 0.7" in first and "ic=0" in first

@@ -275,3 +275,12 @@ def test_every_value_of_the_run_needs_its_bench_folder(run):
     shutil.rmtree(run.path("lane", "ss"))
     assert datasheet.missing(run, datasheet.value_needs(run, rows)) == [
         "spec/lane/ss: the folder is missing, so the lane bench did not run at ss"]
+
+
+def test_seeds_are_named_by_their_runs():
+    say("seed lists named by runs of consecutive numbers")
+    assert datasheet.seed_words(tuple(range(1, 11)) + (63,)) == "1 to 10 and 63"
+    assert datasheet.seed_words((63, 2, 1, 3)) == "1 to 3 and 63"
+    assert datasheet.seed_words((1, 3, 5)) == "1, 3 and 5"
+    assert datasheet.seed_words((7,)) == "7"
+    assert "seeds 1 to 10 and 63" in datasheet.TRIM.figures[0].label

@@ -154,3 +154,28 @@ def test_lane_deck_takes_its_step_bound(tmp_path):
     assert "tran 2e-12 1.3438e-08 0 2e-12" in text
     text, _ = lanedeck.lane_deck(*arguments, step=lanedeck.FALLBACK_STEP)
     assert "tran 1e-12 1.3438e-08 0 1e-12" in text
+    text, _ = lanedeck.lane_deck(*arguments)
+    assert ".option noopiter" not in text.splitlines()
+    text, _ = lanedeck.lane_deck(*arguments, straight_to_gmin=True)
+    assert ".option noopiter" in text.splitlines()
+
+
+def test_lane_tries_gmin_stepping_before_the_logic_codes(tmp_path, monkeypatch):
+    from wespa import lane
+    tried = []
+
+    def fake_run(name, folder):
+        text = (folder / name).read_text()
+        tried.append((".option noopiter" in text.splitlines(), "Vthr1_0 thr1_0_src 0 PWL" in text))
+        if len(tried) < 3:
+            (folder / "lane.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise deck.SimulationError("op failed")
+        (folder / "lane.log").write_text("done\n")
+
+    monkeypatch.setattr(lane, "kit_cells", lambda folder: "kit.sp")
+    monkeypatch.setattr(deck, "run_ngspice", fake_run)
+    names, step = lane.run_transient(tmp_path, "header.spice", (), 2, [164, 120, 90], 0.0, 13.4375e-9,
+                                     np.zeros(10, dtype=int))
+    report(f"lane attempts (noopiter, stepped codes): {tried}")
+    assert tried == [(False, True), (True, True), (False, False)]
+    assert step == lanedeck.MAXIMUM_STEP and names[0] == "pad"

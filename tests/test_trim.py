@@ -378,7 +378,7 @@ def test_ramp_deck_drives_each_slicer_through_its_own_cells():
             "size=1 holdfins=8") in text
     assert "xdac2 thr2_0 thr2_1 thr2_2 thr2_3 thr2_4 thr2_5 thr2_6 thr2_7 th2p th2n ncml vdd 0 dac_l" in text
     assert "Vthr0_7 thr0_7_source 0 0.7" in text and "Vthr2_0 thr2_0_source 0 0.7" in text
-    assert "tran 1p 4.3500e-09 0 1e-11" in text
+    assert "tran 1p 4.3500e-09 0 5e-12" in text
 
 
 def test_balance_deck_moves_each_input_to_its_own_dac():
@@ -460,7 +460,7 @@ def test_seed_cells_of_the_slice():
         counts[draw.copy] = counts.get(draw.copy, 0) + 1
     report(f"seed 7: {len(draws)} draws, {counts['preamp_seed7_upper']} a preamp, "
            f"{counts['offset_dac_seed7_upper']} a DAC, {counts['cl_pair_seed7_upper']} a sampler stage")
-    sizes = (("preamp", 24), ("offset_dac", 80), ("cl_pair", 20))
+    sizes = (("preamp", 24), ("offset_dac", 96), ("cl_pair", 20))
     expected = {f"{cell}_seed7_{name}": count for name in trim.SLICER_NAMES for cell, count in sizes}
     assert counts == {"bias_gen_seed7": 10, **expected}
     assert cells.dac == ("offset_dac_seed7_upper", "offset_dac_seed7_middle", "offset_dac_seed7_lower")
@@ -472,7 +472,7 @@ def test_seed_cells_of_the_slice():
     lower = [draw for draw in draws if draw.copy == "preamp_seed7_lower"]
     assert {draw.stream for draw in lower} == {7}
     assert [draw.normal for draw in lower] == pytest.approx(np.random.default_rng([7, 7]).standard_normal(24), abs=0)
-    assert text.count("delvtrand=") == len(draws) == 382
+    assert text.count("delvtrand=") == len(draws) == 430
 
 
 def test_delvtrand_moves_a_pair_by_its_draw(tmp_path):

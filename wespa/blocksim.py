@@ -522,21 +522,26 @@ def latency_codes():
     return MIDDLE_CODE, MIDDLE_CODE ^ (1 << LATENCY_STEP_BIT)
 
 
-def latency_deck(header, includes, supply, common_mode, level):
+def latency_deck(header, includes, supply, common_mode, level, straight_to_gmin=True):
     """Return the deck of the clock path and one whole slicer whose code changes on a clk_2g edge.
 
     The input holds at level. An ideal D flip-flop clocked by clk_2g stands for the
     logic's code register and steps one threshold bit, so the code changes just after a
-    rising clk_2g edge as it does in training.
+    rising clk_2g edge as it does in training. straight_to_gmin skips plain Newton in the
+    operating point.
     """
     before, after = latency_codes()
     lines = deck_header("wespa code latency", header, includes) + supplies()
     lines += ["* Give every node 1 Gohm to ground. Without it the operating point of the CMOS",
               "* stages failed once the code register's bridges were in the deck.",
-              ".option rshunt=1e9",
-              "* Go straight to gmin stepping. At ss_cold plain Newton left the CMOS 1:2 stages at NaN",
-              "* and no stepping method recovered.",
-              ".option noopiter"]
+              ".option rshunt=1e9"]
+    if straight_to_gmin:
+        lines += ["* Go straight to gmin stepping. At ss_cold plain Newton has left the CMOS 1:2 stages",
+                  "* at NaN, and no stepping method recovered.",
+                  ".option noopiter"]
+    else:
+        lines += ["* Start from plain Newton. Gmin stepping alone failed at ss_cold on the DAC of",
+                  "* eight-high cells, where Newton's fallback to gmin stepping converges."]
     lines += clock_source(0.0)
     lines += ["* Clock path and trunk wires",
               "xclock ckp ckn ck8p ck8n ck4p ck4n clk2 clk2b ncml nbias vdd 0 clockpath",
@@ -668,8 +673,15 @@ def run(folder, header, supply, corner):
     before, after = latency_codes()
     level = (mapped[before] + mapped[after]) / 2
     say(f"code latency, middle code {before} to {after} with the input at {level * 1e3:.1f} mV")
-    text = latency_deck(header, includes(("demux12_cml", "slicer", "clockpath")), supply, common_mode, level)
-    _, cpu["latency"] = simulate(folder, "latency", text)
+    latency_includes = includes(("demux12_cml", "slicer", "clockpath"))
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        simulate(folder, "latency", latency_deck(header, latency_includes, supply, common_mode, level))
+    except deck.SimulationError as error:
+        say(f"  latency run failed ({error}), running it again from plain Newton")
+        simulate(folder, "latency", latency_deck(header, latency_includes, supply, common_mode, level,
+                                                 straight_to_gmin=False))
+    cpu["latency"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     latency = read_latency(folder, supply, level > mapped[before], level > mapped[after])
     say(f"  latency {latency * 1e9:.3f} ns")
 

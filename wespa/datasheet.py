@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from wespa import block_results, channel, corners, deck, measure, model, training
+from wespa import block_results, channel, corners, deck, measure, model, training, trim
 
 ROOT = corners.ROOT
 CONFIG = ROOT / "signoff" / "wespa.toml"
@@ -127,6 +127,9 @@ MODEL_SECTION = Section("model", (BATHTUB_CORNER,), (
     figure("ctle_code", "CTLE code chosen", digits=None, source=MODEL),
     figure("phase_ps", "Sampling phase chosen, after each symbol's launch", "ps", 1, MODEL),
     figure("latency_ns", "Latency from a code change to the first registers", "ns", 3),
+    figure("preamp_delay_ps", "Sampler's decision delay, the lead of a data edge at the preamp input over the "
+           "8 GHz trunk crossing", "ps", 2),
+    figure("clock_delay_ps", "Clock delay from the `ckp`, `ckn` crossings to the 8 GHz trunk's", "ps", 2),
     figure("outer_eye_ratio", "Outer eyes over the middle eye in the CTLE's large-signal step", "", 3),
 ), {BATHTUB_CORNER: ("block_results.json",)})
 
@@ -144,9 +147,22 @@ FLOW_SECTION = Section("flow", ("tt",), (
     figure("clock_period_ps", "Period of clk_2g as constrained", "ps", 0, FLOW),
 ), {"tt": (ROUTED,)})
 
+def seed_words(seeds):
+    """Name a list of seeds by its runs of consecutive numbers, as '1 to 10 and 63'."""
+    runs = []
+    for seed in sorted(seeds):
+        if runs and seed == runs[-1][1] + 1:
+            runs[-1][1] = seed
+        else:
+            runs.append([seed, seed])
+    words = [f"{first}" if first == last else f"{first} to {last}" for first, last in runs]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 TRIM = Section("trim", CORNERS, (
-    figure("threshold_error_mv", "Threshold error after trim, worst of three slicers over the seeds", "mV"),
-    figure("dac_dnl_lsb", "Threshold DAC DNL, worst over the seeds", "LSB"),
+    figure("threshold_error_mv", "Threshold error after trim, worst of three slicers over mismatch seeds "
+           f"{seed_words(trim.SEEDS)}", "mV"),
+    figure("dac_dnl_lsb", "Threshold DAC DNL inside the searched windows, worst over those seeds", "LSB"),
 ))
 
 # Block benches, as their folders stand in the sign-off run
@@ -195,7 +211,11 @@ SECTIONS = (LANE, MODEL_SECTION, LOGIC, FLOW_SECTION, TRIM) + tuple(section for 
 PORTS = (
     ("`padp`, `padn`", "in", "AC-coupled, 0.6 VDD common mode", "line pair, 100 ohm differential termination, "
      "150 fF a pad"),
-    ("`ckp`, `ckn`", "in", "CML, 100 ohm terminated", "8 GHz half-rate clock"),
+    ("`ckp`, `ckn`", "in", "CML, 100 ohm terminated", "8 GHz half-rate clock. Place it so that the 8 GHz trunk "
+     "crosses at the model's sampling phase at the CTLE output plus the sampler's decision delay (`preamp_delay_ps` "
+     "in the model table below, the lead that a data edge at the preamp input needs over the trunk crossing), which puts "
+     "the pins' crossings `clock_delay_ps` earlier. A clock placed later, by the delay that correlates the "
+     "preamp's output with its input, fails bring-up at ss_cold"),
     ("`iref`", "in", "20 uA into the block", "reference current"),
     ("`ctle0` to `ctle2`", "in", "CMOS, static", "CTLE peaking code"),
     ("`thr0_0` to `thr2_7`", "in", "CMOS, static", "8-bit threshold codes of the upper, middle and lower slicers"),

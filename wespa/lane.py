@@ -159,20 +159,23 @@ def run_transient(folder, header, behavioural, code, thresholds, phase, stop, se
     method converges, and at tt and ss each failed attempt cost about ten minutes. The
     lane therefore first holds every threshold code at START_CODE through the operating
     point and steps to the logic's codes at CODE_STEP, 0.8 ns before the first symbol,
-    as the logic writes its codes into a running slice. Only when ngspice finds no
-    operating point there does it run from the logic's codes themselves. A run whose
-    time step collapses on MAXIMUM_STEP runs again on FALLBACK_STEP.
+    as the logic writes its codes into a running slice. When ngspice finds no operating
+    point there, it tries the same codes going straight to gmin stepping, and then the
+    logic's codes themselves. A run whose time step collapses on MAXIMUM_STEP runs again
+    on FALLBACK_STEP.
     """
     kit = kit_cells(folder)
-    attempts = [([START_CODE] * 3, MAXIMUM_STEP), (None, MAXIMUM_STEP)]
+    attempts = [([START_CODE] * 3, MAXIMUM_STEP, False), ([START_CODE] * 3, MAXIMUM_STEP, True),
+                (None, MAXIMUM_STEP, False)]
     while attempts:
-        start, step = attempts.pop(0)
+        start, step, straight_to_gmin = attempts.pop(0)
         text, names = lane_deck(header, netlist_includes(behavioural), kit, code, thresholds, phase, stop, sent,
-                                start_thresholds=start, step=step)
+                                start_thresholds=start, step=step, straight_to_gmin=straight_to_gmin)
         (folder / "lane.sp").write_text(text)
         first = "the logic's codes" if start is None else f"codes {START_CODE} stepping to the logic's"
-        say(f"running {stop * 1e9:.2f} ns of the lane in ngspice from {first}, 8 GHz source delay {phase * 1e12:.1f} ps, "
-            f"on a {step * 1e12:g} ps step bound")
+        method = ", straight to gmin stepping" if straight_to_gmin else ""
+        say(f"running {stop * 1e9:.2f} ns of the lane in ngspice from {first}{method}, 8 GHz source delay "
+            f"{phase * 1e12:.1f} ps, on a {step * 1e12:g} ps step bound")
         wall = time.time()
         try:
             deck.run_ngspice("lane.sp", folder)
@@ -180,11 +183,11 @@ def run_transient(folder, header, behavioural, code, thresholds, phase, stop, se
             log = folder / "lane.log"
             if step == MAXIMUM_STEP and step_collapsed(log):
                 say(f"ngspice's time step collapsed on the {MAXIMUM_STEP * 1e12:g} ps bound")
-                attempts = [(start, FALLBACK_STEP)]
+                attempts = [(start, FALLBACK_STEP, straight_to_gmin)]
                 continue
             if start is None or not operating_point_failed(log):
                 raise
-            say(f"ngspice found no operating point from codes {START_CODE}")
+            say(f"ngspice found no operating point from codes {START_CODE}{method}")
             continue
         say(f"ngspice took {time.time() - wall:.0f} s")
         return names, step

@@ -167,8 +167,11 @@ def slice_instance():
 
 
 def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels, start_thresholds=None,
-              step=MAXIMUM_STEP):
-    """Return the whole lane deck and the names of the vectors that it writes."""
+              step=MAXIMUM_STEP, straight_to_gmin=False):
+    """Return the whole lane deck and the names of the vectors that it writes.
+
+    straight_to_gmin skips plain Newton in the operating point.
+    """
     probes = ["v(padp)-v(padn)", "v(xrx.ctlep)-v(xrx.ctlen)", "v(xrx.ck8p)-v(xrx.ck8n)",
               "v(clk2g)", "i(vdd)", "v(xrx.xslicer1.c0)"] + [f"v(cap{bit})" for bit in range(24)]
     names = ["pad", "ctle", "ck8", "clk2g", "idd", "cmosd"] + [f"cap{bit}" for bit in range(24)]
@@ -184,6 +187,9 @@ def lane_deck(header, includes, kit, ctle_code, thresholds, phase, stop, levels,
     lines += ["* Give every node 1 Gohm to ground, so that the capture registers, unpowered at the",
               "* operating point, leave no node floating. It draws under 1 nA a node.",
               ".option rshunt=1e9"]
+    if straight_to_gmin:
+        lines += ["* Go straight to gmin stepping. At ss_cold plain Newton's own fallback failed",
+                  "* from codes 127 with the DAC of eight-high cells.", ".option noopiter"]
     lines += [".control", f"tran {step:.0e} {stop:.4e} 0 {step:.0e}",
               f"wrdata lane.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", names

@@ -52,7 +52,7 @@ BALANCE_STEP = 2e-3
 RAMP_SPAN = 5e-3
 RAMP_START = 0.25e-9
 RAMP_TIME = 2.0e-9
-RAMP_STEP = 10e-12
+RAMP_STEP = 5e-12
 
 
 class TrimError(RuntimeError):

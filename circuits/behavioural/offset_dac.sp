@@ -7,7 +7,9 @@ Bcode code vss V = (v(code0,vss) > v(vdd,vss)/2) + 2*(v(code1,vss) > v(vdd,vss)/
 + + 16*(v(code4,vss) > v(vdd,vss)/2) + 32*(v(code5,vss) > v(vdd,vss)/2)
 + + 64*(v(code6,vss) > v(vdd,vss)/2) + 128*(v(code7,vss) > v(vdd,vss)/2)
 
-* Drive the threshold about the CTLE output common mode
-Boutp outp vss V = 0.72*v(vdd,vss) + (v(code,vss) - 127.5)*3.1m/2
-Boutn outn vss V = 0.72*v(vdd,vss) - (v(code,vss) - 127.5)*3.1m/2
+* Drive each output down from vdd by its share of the cells' current
+* The cells drop 0.489 VDD across one load in all, as the transistor view does at tt,
+* which gives a span of 0.977 VDD and a common mode of 0.756 VDD.
+Boutp outp vss V = v(vdd,vss)*(1 - 0.4886*(1 - v(code,vss)/255))
+Boutn outn vss V = v(vdd,vss)*(1 - 0.4886*v(code,vss)/255)
 .ends offset_dac

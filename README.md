@@ -45,7 +45,7 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Smallest peak-distortion eye (mVppd) | model | | 54.9 | 60.7 | 51.8 |
 | 4 GHz clock from the centre of the 1:2 data, signed, late positive (ps) | schematic | 15 | +0.15 | +0.97 | +1.06 |
 | Error-free window of the 1:2 data on the clock bench (ps) | schematic | | 123.6 | 123.6 | 123.9 |
-| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 and 63 (mV) | schematic, model's eye | 8 | 8.94, missed | 9.79, missed | 8.25, missed |
+| Threshold error after trim, worst of three slicers over mismatch seeds 1 to 10 and 63 (mV) | schematic, model's eye | 8 | 3.66 | 4.38 | 2.68 |
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
@@ -53,7 +53,7 @@ The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply
 
 The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
 
-The threshold error after trim is met over seeds 1 to 10 (5.47, 5.80 and 4.95 mV in runs `trim-tt`, `trim-ss` and `trim-ff`), but other draws miss it. The middle slicer's window always holds the binary DAC's 127 to 128 carry, and in seed 63 that carry falls 12.0 mV, so the searched threshold lands 8.94, 9.79 and 8.25 mV from the middle eye's centre at tt, ss and ff (runs `trim-tt-63`, `trim-ss-63` and `trim-ff-63`). The bench keeps seed 63 in its list, and the row stands in `signoff/pending` until the DAC is monotonic over the seeds. The trim bench took 338 to 343 CPU seconds a corner for seeds 1 to 10 and about 40 s for seed 63.
+The threshold error after trim meets its 8 mV at tt, ss and ff over mismatch seeds 1 to 10 and 63 (runs `trim-tt`, `trim-ss` and `trim-ff`), and no search raised a flag. Each threshold DAC is binary, with every cell a stack of eight devices in series at 5.6 uA a LSB, so that its mid-scale carry, which the middle slicer's window always holds, stays monotonic under the specified mismatch. The largest step error inside a searched window is 0.71, 0.63 and 0.79 LSB, so the plan's 0.5 LSB stands in `signoff/pending`. The three DACs draw 4.3 mA at tt, as `doc/notes/offset_dac.md` explains. The trim bench took 266 to 322 CPU seconds a corner for its eleven seeds.
 
 `signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
 
@@ -77,22 +77,22 @@ The specification's ranges allow four crossings beyond the three corners: `ss_co
 |---|---|---|---|---|---|---|
 | Error of the ncml unit (%) | `bias_gen` | 3 | 0.93 | 0.48 | 7.04, missed | 0.73 |
 | CTLE saturation margin over the PAM4 levels (mV) | `ctle` | 20 | 27.6 | 27.2 | 47.8 | 63.6 |
-| Preamp and DAC saturation margin over the thresholds (mV) | `preamp` | 20 | 72.1 | not run, see below | 43.8 | not run, see below |
-| DAC common mode from the CTLE's (mV) | `offset_dac` | 30 | 28.2 | 4.7 | 35.6, missed | 7.5 |
+| Preamp and DAC saturation margin over the thresholds (mV) | `preamp` | 20 | 72.9 | 24.8 | 44.0 | not run, see below |
+| DAC common mode from the CTLE's (mV) | `offset_dac` | 30 | 27.2 | 3.5 | 36.4, missed | 9.9 |
 | Coupled-latch bench errors, large and small input | `demux12_cml` | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Sampler, 4 GHz stage and replica saturation margin (mV) | `demux12_cml` | 20 | 68.1 | 56.9 | 30.4 | 114.6 |
 | Smallest clock swing into a coupled latch or the divider (VDD) | `clockchain` | 0.47 | 0.555 | 0.490 | 0.491 | 0.512 |
 | Slowest 20% to 80% edge of those clocks (ps) | `clockchain` | 15 | 12.2 | 14.6 | 13.7 | 13.4 |
 | 4 GHz clock from the centre of the 1:2 data, signed (ps) | `clock` | 15 | -0.44 | -2.19 | +2.06 | -1.93 |
-| Preamp gain at 8 GHz with a ±250 mV threshold (dB) | `preamp` | 6 at tt, ss, ff | 15.6 | not run, see below | 4.19, under 6 | not run, see below |
+| Preamp gain at 8 GHz with a ±250 mV threshold (dB) | `preamp` | 6 at tt, ss, ff | 15.6 | 7.00 | 4.21, under 6 | not run, see below |
 | Lane symbol errors, of 127 | lane | 0 | 0 | 0 | 0 | 0 |
 | Lane smallest eye at the preamp inputs (mVppd) | lane | | 90.9 | 74.7 | 74.4 | 94.9 |
-| Model against transistors on that eye (%) | lane, model | 20 | 3.37 | 0.50 | 1.59 | 2.59 |
+| Model against transistors on that eye (%) | lane, model | 20 | 3.35 | 0.48 | 1.59 | 2.64 |
 | CMOS 1:2 setup and hold on the real converter and divider (ps) | `cmos_stage` | | 115, 134 | 102, 143 | 123, 125 | 87, 156 |
 
-The lanes at the crossings ran outside CI, with `make lane CORNER=...` in `build/runs/lane-CROSSING`, and the lane's note gives their codes. The lane at ff_high_rc ran its transient twice, because ngspice's time step collapsed at 11.9 ns on the 2 ps bound, and its figures come from the second run on 1 ps.
+The lanes at the crossings ran outside CI, with `make lane CORNER=...` in `build/runs/lane-CROSSING`, and the lane's note gives their codes. The lane at ff_high_rc ran its transient twice, because ngspice's time step collapsed on the 2 ps bound, and its figures come from the second run on 1 ps.
 
-Two rows stay unmet at ss_low_rc and stand in `signoff/pending` with their attempts: `bias_gen` misses its unit, and the DAC's common mode sits 35.6 mV from the CTLE's. The preamp's gain there is below the 6 dB that its rows ask at tt, ss and ff, which `signoff/pending` also lists, while the lane at ss_low_rc makes no error. The preamp bench finds no operating point at ff_hot_low and ff_high_rc, so the preamp's figures there are missing, and that gap stands in `signoff/pending` too. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both crossings.
+Two rows stay unmet at ss_low_rc and stand in `signoff/pending` with their attempts: `bias_gen` misses its unit, and the DAC's common mode sits 36.4 mV from the CTLE's. The preamp's gain there is below the 6 dB that its rows ask at tt, ss and ff, which `signoff/pending` also lists, while the lane at ss_low_rc makes no error. The preamp bench finds no operating point at ff_high_rc, so the preamp's figures there are missing, and that gap stands in `signoff/pending` too. The CTLE and DAC benches, which load their blocks with the same preamp, ran there.
 
 ## Using it
 
@@ -122,13 +122,13 @@ The commands build a Python virtual environment in `build/venv` with numpy, scip
 1. Block simulations (`wespa/blocksim.py`): the `.ac` transfer from the transmitter's source through channel, pads, termination and CTLE with the three preamps as its load at every CTLE code, the CTLE's compression of the outer levels, each slicer's threshold against DAC code, the clock buffer's and preamp's delays and the latency from a code change to the first registers.
 2. The model (`wespa/model.py`): the pulse response by inverse FFT, the eyes at every CTLE code and sampling phase, and the code and phase with the widest smallest eye at 1e-12. It hands training a slice table at that phase.
 3. Training (`wespa/training.py`): the RTL runs its whole bring-up in Icarus under cocotb with the model in place of the slice, with seeded noise of 1 mV rms and jitter of 1 ps rms, and with each new code taking effect after the slice's latency. The bench writes a common-mode wait of 2 us through the register port.
-4. The transistor lane at the logic's codes, with its 8 GHz phase set from the model's sampling phase and the measured delays.
+4. The transistor lane at the logic's codes. Its 8 GHz clock is placed so that the trunk crosses at the model's sampling phase at the CTLE output plus the sampler's decision delay, `preamp_delay_ps`, which is the lead that a data edge at the preamp input needs over the trunk crossing and comes from the vernier of the timing deck. A clock placed later, by the delay that correlates the preamp's output with its input, fails bring-up at ss_cold, because the preamp's overshoot after the largest steps leaves the outer slicers' windows at the sampler too narrow for the threshold search.
 
 The PAM4 transmitter in the bench launches 800 mVppd into a matched load, 50 ohm a side with 15 ps edges and a 150 fF pad, through the project's own channel model (`benches/channel.sp`, generated by `wespa/channel.py`, 6.0 dB at 8 GHz) and 100 nF coupling capacitors. It holds zero differential through the operating point, then sends 32 symbols of preamble and the 127 compared symbols, two PRBS7 periods taken two bits a symbol and Gray coded. The 8 GHz clock comes through 50 ohm a side with 15 ps edges.
 
 The logic's first registers are the kit's DFFHQNx1, each followed by an INVx1, on a supply of their own. The captured bits go through the d2g map (`wespa/d2g_table.py`, traced from the netlist by `wespa/d2gmap.py`), are aligned once by correlation, and all 127 symbols are compared with those sent.
 
-The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the preamp delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `wires2x/lane-ss-wires1x` folded about the sampling instants. Each lane also writes `eye_traces.csv` into its folder, the CTLE output at 2.5 ps steps over one UI either side of each of its sampling instants, from which the datasheet draws its eyes.
+The eye is measured on the CTLE output at the lane's own sampling instants, the 8 GHz crossings less the sampler's decision delay. Each of the three eyes is the lowest sample of the upper level less the highest sample of the lower level, and the width is the span of phase in which that opening stays positive. The model's eye on the same 127 symbols at the same codes and phase gives `model_error_pct`, and a DC sweep at the logic's codes gives `threshold_mismatch_mv`. `doc/eye_tt.png` and `doc/eye_ss.png` show the CTLE output of `lane-tt` and `wires2x/lane-ss-wires1x` folded about the sampling instants. Each lane also writes `eye_traces.csv` into its folder, the CTLE output at 2.5 ps steps over one UI either side of each of its sampling instants, from which the datasheet draws its eyes.
 
 ## The model and the logic
 

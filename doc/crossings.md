@@ -29,8 +29,8 @@ shortest bench and the clock bench once at every crossing on the schematic, in
 
 | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| saturation_margin_mv | 27.56 | 27.17 | 47.75 | 63.62 |
-| boost_db | 9.77 | 7.555 | 6.826 | 10.96 |
+| saturation_margin_mv | 27.56 | 27.17 | 47.75 | 63.61 |
+| boost_db | 9.771 | 7.555 | 6.826 | 10.96 |
 | outer_eye_ratio | 0.9503 | 0.9615 | 0.9589 | 0.971 |
 | out_cm_v | 0.5284 | 0.5043 | 0.532 | 0.5598 |
 
@@ -38,12 +38,10 @@ shortest bench and the clock bench once at every crossing on the schematic, in
 
 | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| saturation_margin_mv | 72.12 | not printed | 43.82 | not printed |
-| gain_db_p250 | 15.58 | not printed | 4.194 | not printed |
-| gain_db_n250 | 15.58 | not printed | 4.194 | not printed |
-| dac_cm_offset_mv | 28.24 | not printed | 35.59 | not printed |
-
-At ff_hot_low the bench failed to run: running preamp.sp at ff_hot_low in /work/main/build/runs/crossings/preamp-ff_hot_low error: ngspice reported: Error: Transient op failed, timestep too small (see /work/main/build/runs/crossings/preamp-ff_hot_low/preamp.log)
+| saturation_margin_mv | 72.91 | 24.76 | 43.95 | not printed |
+| gain_db_p250 | 15.63 | 7.003 | 4.209 | not printed |
+| gain_db_n250 | 15.63 | 7.003 | 4.209 | not printed |
+| dac_cm_offset_mv | 27.25 | 3.556 | 36.45 | not printed |
 
 At ff_high_rc the bench failed to run: running preamp.sp at ff_high_rc in /work/main/build/runs/crossings/preamp-ff_high_rc error: ngspice reported: Error: Transient op failed, timestep too small (see /work/main/build/runs/crossings/preamp-ff_high_rc/preamp.log)
 
@@ -51,9 +49,9 @@ At ff_high_rc the bench failed to run: running preamp.sp at ff_high_rc in /work/
 
 | Figure | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| saturation_margin_mv | 163.1 | 100.1 | 58.48 | 254.5 |
-| dac_span_mv | 653.4 | 651.5 | 662.2 | 670.5 |
-| dac_lsb_mv | 2.562 | 2.555 | 2.597 | 2.629 |
+| saturation_margin_mv | 152.6 | 102.9 | 48.26 | 256.1 |
+| dac_span_mv | 652.1 | 650.7 | 668.9 | 661.1 |
+| dac_lsb_mv | 2.557 | 2.552 | 2.623 | 2.592 |
 
 ## coupled latches (`demux12_cml`)
 

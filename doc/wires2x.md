@@ -9,7 +9,7 @@ Do not edit it.
 |---|---|---|---|
 | lane symbol errors | 0 | 0 | +0 |
 | lane symbols compared | 127 | 127 | +0 |
-| lane smallest eye, mV | 88.73 | 89.92 | +1.19 |
+| lane smallest eye, mV | 88.69 | 89.92 | +1.23 |
 | lane smallest eye width, UI | 0.703 | 0.703 | +0 |
 | lane CMOS handoff setup, ps | 113.9 | 129.4 | +15.5 |
 | lane CMOS handoff hold, ps | 135.1 | 119.9 | -15.2 |

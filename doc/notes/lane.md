@@ -34,16 +34,26 @@ After the headroom repairs at the crossings and the chain's trim onto the clock 
 
 The eyes at the preamp inputs are about 20 mV smaller than before. The CTLE, whose output they are, moved to 210 ohm loads in the headroom repairs, and these runs do not separate that change from the others made at the same time. Every eye stays more than twice the specification's 40 mV.
 
-## Lanes at the crossings
-
-The lane ran at each of the four crossings, outside CI, with `make lane CORNER=...` on the schematic. The runs at ss_low_rc and ff_hot_low used the block simulations of commit 2a2e39b. The runs at ss_cold and ff_high_rc used them with the two changes to the timing and latency decks described below.
+The threshold DAC then moved to cells of eight devices in series at 5.6 uA a LSB, which adds 48 FinFETs and about 3.8 mA to the lane. These runs replaced the rows above, whose folders were reused.
 
 | Run | Codes from the logic | Result |
 |---|---|---|
-| `lane-ss_cold` | CTLE 2, thresholds 175, 128, 79 | 0 symbol errors of 127, smallest eye 90.9 mV and 0.688 UI against 87.8 mV from the model (3.37%), 16.54 mA |
-| `lane-ff_hot_low` | CTLE 3, thresholds 163, 127, 91 | 0 symbol errors of 127, smallest eye 74.7 mV and 0.734 UI against 74.3 mV from the model (0.50%), 22.12 mA |
-| `lane-ss_low_rc` | CTLE 4, thresholds 162, 127, 93 | 0 symbol errors of 127, smallest eye 74.4 mV and 0.703 UI against 73.2 mV from the model (1.59%), 20.28 mA |
-| `lane-ff_high_rc` | CTLE 2, thresholds 177, 128, 76 | 0 symbol errors of 127, smallest eye 94.9 mV and 0.656 UI against 92.4 mV from the model (2.59%), 18.75 mA, on a 1 ps step bound as below |
+| `lane-tt` | CTLE 2, thresholds 166, 128, 88 | 0 symbol errors of 127, smallest eye 83.0 mV against 83.1 mV from the model (0.04%), 23.60 mA, 0.516 pJ/bit, 511 CPU s |
+| `lane-ss` | CTLE 2, thresholds 168, 128, 86 | 0 symbol errors of 127, smallest eye 88.7 mV against 86.5 mV from the model (2.47%), 20.15 mA, 520 CPU s |
+| `lane-ff` | CTLE 3, thresholds 165, 128, 89 | 0 symbol errors of 127, smallest eye 80.9 mV against 81.0 mV from the model (0.09%), 28.19 mA, 542 CPU s |
+
+The codes and eyes are those of the runs above within a code and 0.1 mV, because the DAC's span and step are unchanged.
+
+## Lanes at the crossings
+
+The lane ran at each of the four crossings, outside CI, with `make lane CORNER=...` on the schematic, with the DAC of eight-high cells and the fallbacks of the timing, latency and lane decks described below.
+
+| Run | Codes from the logic | Result |
+|---|---|---|
+| `lane-ss_cold` | CTLE 2, thresholds 175, 128, 79 | 0 symbol errors of 127, smallest eye 90.9 mV and 0.688 UI against 87.8 mV from the model (3.35%), 19.66 mA, from codes 127 straight to gmin stepping as below |
+| `lane-ff_hot_low` | CTLE 3, thresholds 163, 127, 91 | 0 symbol errors of 127, smallest eye 74.7 mV and 0.734 UI against 74.3 mV from the model (0.48%), 26.34 mA |
+| `lane-ss_low_rc` | CTLE 4, thresholds 161, 128, 93 | 0 symbol errors of 127, smallest eye 74.4 mV and 0.703 UI against 73.2 mV from the model (1.59%), 24.64 mA |
+| `lane-ff_high_rc` | CTLE 2, thresholds 179, 128, 76 | 0 symbol errors of 127, smallest eye 94.9 mV and 0.656 UI against 92.4 mV from the model (2.64%), 21.90 mA, on a 1 ps step bound as below |
 
 At ss_low_rc the preamp's gain at ±250 mV is below its planned 6 dB, as the preamp's note records, and the lane still makes no error there.
 
@@ -53,7 +63,11 @@ The first lane at ff_high_rc stopped in its block simulations, because the deck 
 
 ## The latency deck found no operating point at ss_cold
 
-The first lane at ss_cold stopped at its last block simulation, the code latency, where plain Newton left the CMOS 1:2 stages at NaN and neither gmin nor source stepping recovered. Code 127, a gmin of 1e-10, a 100 Mohm shunt, KLU, 200 gmin and source steps and 3,000 iterations all failed as well. Going straight to gmin stepping with `.option noopiter`, as the threshold deck does, converged, and the latency deck now does so at every corner.
+The first lane at ss_cold stopped at its last block simulation, the code latency, where plain Newton left the CMOS 1:2 stages at NaN and neither gmin nor source stepping recovered. Code 127, a gmin of 1e-10, a 100 Mohm shunt, KLU, 200 gmin and source steps and 3,000 iterations all failed as well. Going straight to gmin stepping with `.option noopiter`, as the threshold deck does, converged, and the latency deck now does so first at every corner.
+
+With the DAC of eight-high cells the lane at ss_cold stopped there again, since gmin stepping alone failed at code 128 and at code 127, and a gmin of 1e-11 or 50 gmin and source steps with 1,000 iterations failed too (scratch runs in `build/scratch/lat`). The same deck without `.option noopiter` converged, through plain Newton's own fallback to dynamic gmin stepping, and gave a latency of 0.969 ns. When the first latency run fails, the block simulations now run the deck once more from plain Newton and say so.
+
+The whole lane at ss_cold then found no operating point from codes 127, nor from the logic's codes. An operating point of the lane alone converged from codes 127 and from codes 128 when it went straight to gmin stepping, and failed from the logic's codes that way (scratch runs in `build/scratch/laneop`). The lane now tries codes 127 with plain Newton, then codes 127 straight to gmin stepping, and only then the logic's codes. At tt, ss and ff the first attempt converges.
 
 ## The time step collapsed at ff_high_rc
 

@@ -66,49 +66,13 @@ The model bench takes the header from `$SIGNOFF_HEADER` and the supply from `$SI
 
 ## Results
 
-The block results come from the schematic and the eyes from the model built on them, in the runs `blocksim-model-tt` and `blocksim-model-ss` under `build/runs`. The ss run read its header and cells through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, as sign-off would.
+The datasheet's model table gives the bench's figures at ss from the sign-off run that the datasheet is generated from, `preamp_delay_ps`, `clock_delay_ps` and `latency_ns` among them. Take the sampler's decision delay for placing the 8 GHz clock from there. Each lane runs the same block simulations and model at its own corner and places its clock by its own figures.
 
-| Figure | Source | tt | ss |
-|---|---|---|---|
-| `eye_1e12_mv` (the specification's 16 mV at ss) | model | 68.33 | 72.73 |
-| `eye_pda_mv` | model | 68.29 | 75.20 |
-| `eye_same_pattern_mv` | model | 102.89 | 107.43 |
-| `ctle_code` | model | 2 | 2 |
-| `phase_ps` | model | 449.4 | 443.4 |
-| `peak_phase_ps` | model | 447.4 | 451.4 |
-| `source_delay_ps` | model | 8.93 | 0.60 |
-| `clock_delay_ps` | schematic | 4.37 | 4.94 |
-| `preamp_delay_ps` (even 8.39 and odd 9.39 at tt, 6.69 and 7.69 at ss) | schematic | 8.89 | 7.19 |
-| `latency_ns` | schematic | 0.972 | 0.972 |
-| `outer_eye_ratio` | schematic | 0.9555 | 0.9124 |
-| `outer_level_mv` | schematic | 222.2 | 218.7 |
-| `ctle_common_mode_v` | schematic | 0.5062 | 0.4795 |
-| DAC output at codes 0 and 255 (mV) | schematic | ±432.6 | ±421.5 |
-| worst balance point less DAC output (mV) | schematic | 6.81 | 3.34 |
-
-The latency is half the plan's estimate of about 2 ns. A code that changes just after a rising clk_2g edge has settled in the DAC and preamp before the samples of the word captured two edges later, so that word is the first that is whole at the new code, and training waits two clk_2g cycles.
-
-`tests/cases/slice_table_tt.json` is the slice table of `blocksim-model-tt`, written by the command in its `source` field.
-
-## CPU time
-
-CPU seconds of each run on one thread. The tt and ss benches ran side by side.
-
-| Run | tt | ss |
-|---|---|---|
-| `levels` | 0.2 | 0.1 |
-| `thresholds` | 63.4 | 61.4 |
-| `transfer` | 39.5 | 40.8 |
-| `timing` | 47.8 | 42.0 |
-| `latency` | 118 | 88 |
-| block simulations | 269 | 233 |
-| whole bench, model included | 299 | 261 |
-
-The DAC's 256 operating points take most of `thresholds`, and the operating point of the whole slicer took 22 s of `latency` at tt.
+`tests/cases/slice_table_tt.json` is a slice table that the command in its `source` field wrote from an earlier circuit of the slice. The logic bench keeps it as a fixed case and does not track the present circuit.
 
 ## Planted fault
 
-`tests/faults/ctle_degeneration_unit.patch` writes the CTLE's degeneration as 3.6k where 360 ohm is meant. On a copy of the tree with the patch applied, the model bench at ss (run `blocksim-fault-ss`) printed `eye_1e12_mv = 1.86` (model) at code 0, against 72.73 mV without it, so the `model_eye_1e12` row fails. The transfer at 10 MHz fell from 0.284 to 0.079 at every code (schematic), while the one at 8 GHz moved by under 2% at codes 3 to 7, so those codes overequalize, and the settled levels fell to ±72.0 mV.
+`tests/faults/ctle_degeneration_unit.patch` writes the CTLE's degeneration as 3.6k where 360 ohm is meant. Sign-off applies it to a copy of the tree, runs the model bench at ss there and expects the `model_eye_1e12` row to fail. In run `blocksim-fault-ss`, made on an earlier circuit of the slice, the bench printed `eye_1e12_mv = 1.86` (model) at code 0, far below the 16 mV limit. The transfer at 10 MHz fell from 0.284 to 0.079 at every code (schematic), while the one at 8 GHz moved by under 2% at codes 3 to 7, so those codes overequalize, and the settled levels fell to ±72.0 mV.
 
 ## Limits
 
@@ -118,7 +82,7 @@ The timing deck leaves out the 4 GHz stages, which nothing measured there passes
 
 The decision instant is measured on alternating ±100 mV data at the middle slicer's threshold. The outer slicers and other swings were not run.
 
-Only tt and ss were run, each once.
+This note gives no figure of its own. Sign-off runs the bench at ss, and each lane runs its block simulations and model at its own corner.
 
 ## Failures met
 

@@ -4,26 +4,28 @@
 
 `offset_dac` is the 8-bit threshold DAC that feeds the threshold pair of each slicer's preamp. It is a current-steering DAC into its own pair of load resistors to `vdd`, so none of its current flows in the preamp's loads. The output is (code - 127.5) LSB, and code 255 gives the most positive threshold.
 
-Each bit has a current cell of `nmos_slvt` fins at `ncml` and a differential NMOS switch pair. A high code bit steers the cell's current into `Rloadn` and so raises `outp - outn`. The switch into `outp` takes its gate from a minimum inverter inside the block. The switches see rail-to-rail gates, so they are fully on or fully off, and the on switch runs in triode.
+Each bit has a current cell of `nmos_slvt` devices at `ncml` and a differential NMOS switch pair. A high code bit steers the cell's current into `Rloadn` and so raises `outp - outn`. The switch into `outp` takes its gate from an inverter inside the block. The switches see rail-to-rail gates, so they are fully on or fully off, and the on switch runs in triode.
 
-A binary chain needs cells far smaller than the 10 uA of one fin at `ncml`. The unit cell is therefore four single fins in series, which sink about 2.5 uA, or 4 LSB. Bits 2 to 7 reuse that stack of four with 1 to 32 fins per device, so their weights are exact multiples of the unit. Bits 0 and 1 are stacks of sixteen and eight single fins. In each stack the top fin is saturated and the fins below it run in triode as parts of one long device.
+Every cell is a stack of eight devices in series, and bit b has 4 x 2^b fins on each device, so every fin carries the same current and the weights are exact multiples of bit 0. In each stack the top device is saturated and the seven below run in triode as parts of one long device. Bit 0 sinks one LSB of 5.6 uA at tt.
 
-Each switch carries one fin per unit, so every tail sees the same drain voltage whichever way it steers. The switches of bits 0 and 1 are one fin each, and their smaller drop shifts those bits by far less than 0.1 LSB.
+The stack's height and fins are set by matching. A cell's current error under mismatch is gm/I times the stack's threshold error, whose sigma falls as the square root of its fins, so for a given weight it falls with the stack's height and with the current of one LSB. At the mid-scale carry bit 7 replaces bits 0 to 6, and the step's error is the sum of the errors of all eight cells. With eight devices in series at 5.6 uA a LSB that carry's DNL has a sigma of about 0.34 LSB under the specified mismatch, so the DAC stays monotonic over the draws, as the section on mismatch below gives.
 
-| Bit | Cell | Switch fins | Weight (LSB) |
-|---|---|---|---|
-| 0 | 16 fins in series | 1 | 1 |
-| 1 | 8 fins in series | 1 | 2 |
-| 2 | 4 in series, 1 fin each | 1 | 4 |
-| 3 | 4 in series, 2 fins each | 2 | 8 |
-| 4 | 4 in series, 4 fins each | 4 | 16 |
-| 5 | 4 in series, 8 fins each | 8 | 32 |
-| 6 | 4 in series, 16 fins each | 16 | 64 |
-| 7 | 4 in series, 32 fins each | 32 | 128 |
+Each switch carries two fins per LSB, so every tail sees the same drain voltage whichever way it steers. Each inverter has one fin per eight fins of the switch gate that it drives, and at least one.
 
-With all cells drawing a total current I into loads of R, the output spans 2 I R from code 0 to code 255. At the end codes one output sits at `vdd`, so the common mode there is VDD - I R / 2 and the span is four times the common mode's distance from `vdd`. A span of 640 mV at 0.665 V therefore holds the common mode at or below 0.505 V. The loads are 1.92 kohm, which put I R near 0.34 V and the common mode near 0.53 V at tt, and the span stays above 640 mV at every corner. `ncml` holds I R against the resistor spread, so the span and the common mode track the loads.
+| Bit | Fins on each of the eight cell devices | Switch fins | Inverter fins | Weight (LSB) |
+|---|---|---|---|---|
+| 0 | 4 | 2 | 1 | 1 |
+| 1 | 8 | 4 | 1 | 2 |
+| 2 | 16 | 8 | 1 | 4 |
+| 3 | 32 | 16 | 2 | 8 |
+| 4 | 64 | 32 | 4 | 16 |
+| 5 | 128 | 64 | 8 | 32 |
+| 6 | 256 | 128 | 16 | 64 |
+| 7 | 512 | 256 | 32 | 128 |
 
-The block holds 80 FinFETs, two resistors and the wire loads of every net it drives.
+With all cells drawing a total current I into loads of R, the output spans 2 I R from code 0 to code 255. At the end codes one output sits at `vdd`, so the common mode there is VDD - I R / 2 and the span is four times the common mode's distance from `vdd`. A span of 640 mV at 0.665 V therefore holds the common mode at or below 0.505 V. The loads are 240 ohm, which put I R near 0.34 V and the common mode near 0.53 V at tt, and the span stays above 640 mV at every corner. `ncml` holds I R against the resistor spread, so the span and the common mode track the loads.
+
+The block holds 96 FinFETs, two resistors and the wire loads of every net it drives. It draws 1.44 mA at tt, eight times the 0.18 mA of the previous cells, whose LSB was 0.7 uA on stacks of four. The three DACs therefore add 3.8 mA to the slice, which took the lane's energy at tt from 0.434 pJ/bit (sign-off run of commit 93b724e) to 0.516 pJ/bit (run `lane-tt`). The cells put 8,160 fins of gate, about 0.44 pF, on `ncml` for each slicer.
 
 ## Ports
 
@@ -59,24 +61,22 @@ These figures come from the schematic, one run of the bench above at each corner
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|---|
-| run folder | | `offset_dac-tt` | `offset_dac-ss` | `offset_dac-ff` | `crossings/offset_dac-ss_cold` | `crossings/offset_dac-ff_hot_low` | `crossings/offset_dac-ss_low_rc` | `crossings/offset_dac-ff_high_rc` |
-| `dac_span_mv` | 640 | 685.7 | 677.6 | 691.9 | 653.4 | 651.5 | 662.2 | 670.5 |
-| `dac_lsb_mv` | 4 | 2.69 | 2.66 | 2.71 | 2.56 | 2.55 | 2.60 | 2.63 |
-| `dac_dnl_lsb` |  | 0.033 | 0.026 | 0.055 | 0.027 | 0.031 | 0.057 | 0.076 |
-| `dac_inl_lsb` |  | 0.37 | 0.48 | 0.39 | 0.37 | 0.40 | 0.63 | 0.41 |
-| `dac_cm_offset_mv` | 30 | 15.2 | 21.4 | 7.7 | 28.2 | 4.7 | 35.6 | 7.5 |
-| `saturation_margin_mv` | 20 | 159.4 | 83.8 | 226.1 | 163.1 | 100.1 | 58.5 | 254.5 |
-| `saturation_margin_end_codes_mv` |  | 115.1 | 43.7 | 181.0 | 126.1 | 65.6 | 23.0 | 213.0 |
-| `supply_ma` |  | 0.181 | 0.156 | 0.214 | 0.149 | 0.203 | 0.207 | 0.154 |
-| `dac_settle_ns` |  | 0.117 | 0.131 | 0.104 | 0.116 | 0.108 | 0.096 | 0.139 |
+| run folder | | `offset_dac-tt` | `offset_dac-ss` | `offset_dac-ff` | `offset_dac-ss_cold` | `offset_dac-ff_hot_low` | `offset_dac-ss_low_rc` | `offset_dac-ff_high_rc` |
+| `dac_span_mv` | 640 | 684.2 | 680.5 | 686.2 | 652.1 | 650.7 | 668.9 | 661.1 |
+| `dac_lsb_mv` | 4 | 2.68 | 2.67 | 2.69 | 2.56 | 2.55 | 2.62 | 2.59 |
+| `dac_dnl_lsb` |  | 0.008 | 0.016 | 0.007 | 0.008 | 0.011 | 0.026 | 0.006 |
+| `dac_inl_lsb` |  | 0.21 | 0.34 | 0.21 | 0.21 | 0.25 | 0.51 | 0.21 |
+| `dac_cm_offset_mv` | 30 | 14.0 | 21.2 | 5.4 | 27.2 | 3.5 | 36.4 | 9.9 |
+| `saturation_margin_mv` | 20 | 155.7 | 82.4 | 222.8 | 152.6 | 102.9 | 48.3 | 256.1 |
+| `saturation_margin_end_codes_mv` |  | 116.2 | 44.5 | 182.7 | 122.2 | 70.9 | 15.9 | 220.1 |
+| `supply_ma` |  | 1.44 | 1.25 | 1.69 | 1.19 | 1.61 | 1.66 | 1.21 |
+| `dac_settle_ns` |  | 0.107 | 0.122 | 0.104 | 0.130 | 0.133 | 0.105 | 0.114 |
 
-The span and the step meet their rows at every corner and crossing. The common mode lies within 30 mV of the CTLE's everywhere but ss_low_rc. Every top fin keeps more than 20 mV of saturation margin over the codes within ±250 mV. At ss_low_rc the top fins of the end codes beyond about ±280 mV leave saturation, which is where the INL there comes from.
-
-The previous loads of 2.46 kohm spanned 843 mV at ss with the common mode 26 to 35 mV below the CTLE's, in the runs `circuits-offset_dac-*`.
+The span and the step meet their rows at every corner and crossing. The common mode lies within 30 mV of the CTLE's everywhere but ss_low_rc. Every top device keeps more than 20 mV of saturation margin over the codes within ±250 mV. At ss_low_rc the top devices of the end codes beyond about ±280 mV come within 16 mV of triode, which is where the INL there comes from.
 
 ## Common mode against the CTLE
 
-The CTLE's output common mode sits near 0.77 VDD at tt, ss and ff, but at 0.79 VDD at ss_low_rc and 0.80 VDD at ss_cold, while the DAC's span, and with it the distance of its common mode from `vdd`, follows the stacks' current. At 0.665 V a span of 640 mV keeps the DAC's common mode at or below 0.505 V, so within 30 mV of the CTLE only while the CTLE stays below about 0.535 V. At ss_cold that leaves a span window of 640 to about 658 mV, which the 1.92 kohm loads meet. At ss_low_rc the stacks carry relatively more current than the unit fin, because a single fin at the unit's high density is velocity-limited and a stack of four is not, so the span there is 716 mV and the common mode falls 44 mV below the CTLE's.
+The CTLE's output common mode sits near 0.77 VDD at tt, ss and ff, but at 0.79 VDD at ss_low_rc and 0.80 VDD at ss_cold, while the DAC's span, and with it the distance of its common mode from `vdd`, follows the stacks' current. At 0.665 V a span of 640 mV keeps the DAC's common mode at or below 0.505 V, so within 30 mV of the CTLE only while the CTLE stays below about 0.535 V. At ss_cold that leaves a span window of 640 to about 658 mV, which the 240 ohm loads meet. At ss_low_rc the stacks carry relatively more current than the unit fin of `bias_gen`, because a single fin at the unit's high density is velocity-limited and a long stack is not, so the span there is 669 mV and the common mode falls 36.4 mV below the CTLE's. The stacks of four that came before left it 35.6 mV below.
 
 | Attempt | Result |
 |---|---|
@@ -86,9 +86,40 @@ The CTLE's output common mode sits near 0.77 VDD at tt, ss and ff, but at 0.79 V
 
 The shortfall at ss_low_rc stays open. Two ways would close it: a CTLE whose common mode at ss_low_rc returns to near 0.77 VDD, or a loop in the DAC that holds a replica of its common mode at a fixed fraction of VDD, as `bias_gen` holds I x R.
 
+## Mismatch
+
+The DAC's own step errors over mismatch come from scratch runs of the trim bench's DAC deck, `bias_gen` and three DACs, on the trim bench's draws of 12 mV / sqrt(nfin) per device, at codes 0, 255 and both sides of every carry of bits 4 to 7. They were made with a short script that is not a command of the project, in the folders under `build/runs` that the table names. The trim bench then gives the DNL inside every searched window and the threshold error, as `doc/notes/trim.md` describes.
+
+| DAC | Corner | DACs (seeds) | Sigma of the 127 to 128 DNL (LSB) | Worst 127 to 128 DNL (LSB) | Worst DNL at a carry of bits 4 to 7 (LSB) | Run |
+|---|---|---|---|---|---|---|
+| this DAC | tt | 123 (1 to 40, 63) | 0.34 | -0.75 | -0.83 | `dac_carries-tt` |
+| this DAC | ss | 78 (1 to 25, 63) | 0.31 | -0.57 | -0.72 | `dac_carries-ss` |
+| this DAC | ff | 78 (1 to 25, 63) | 0.40 | -0.76 | -0.94 | `dac_carries-ff` |
+| previous binary DAC, stacks of four at 0.7 uA a LSB | tt | 720 (11 to 250) | 2.06 | -5.89 (seed 63) | -5.89 | `dac_carries-binary-tt` |
+
+No carry of this DAC fell in any of those draws. The trim bench's largest step error inside a searched window is 0.71, 0.63 and 0.79 LSB at tt, ss and ff, so the plan's 0.5 LSB is not met over the seeds and stands in `signoff/pending` as `dac_mismatch_dnl`.
+
+## Attempts at the threshold error over mismatch
+
+The row `threshold_error` asks for 8 mV, worst of three slicers over the trim bench's seeds, at tt, ss and ff. The binary DAC that came before this one met it over seeds 1 to 10, but seed 63 missed it at every corner, and the DAC's mid-scale carry was not monotonic over the draws.
+
+| Attempt | Design | Result |
+|---|---|---|
+| 1 | Binary DAC of four-high cells at 0.7 uA a LSB, 80 FinFETs, with the search that took the first clean run | 5.47 mV at tt and 5.80 mV at ss, met; 34.90 mV at ff, missed at a 63 to 64 carry next to the eye's edge (earlier runs of `make trim` on that design) |
+| 2 | Six unary MSBs as 63 cells of 4 LSB with single-fin unit stacks and 2 binary LSBs, decoded in the logic, DAC alone at tt over seeds 1 to 10 | worst DNL 0.88 LSB at 91 to 92, monotonic in every seed (`dac_mismatch-unit1`) |
+| 3 | As attempt 2 with each unit stack made of four 4-fin devices and loads of 480 ohm | worst DNL 0.42 LSB, monotonic in every seed (`dac_mismatch-tt`), but about 450 FinFETs a DAC took the lane from 783 to 2,115 CPU s at tt, so it was not kept |
+| 4 | Attempt 1 with the widest-window search | met over seeds 1 to 10 (5.47, 5.80 and 4.95 mV), missed on seed 63 (8.94, 9.79 and 8.25 mV, runs `trim-tt-63`, `trim-ss-63`, `trim-ff-63`) |
+| 5 | Binary, four-high cells at 2.8 uA a LSB, 64 FinFETs | carry sigma 0.97 LSB at tt over seeds 11 to 40, worst -2.03 LSB (`dac_carries-m4s4-tt`) |
+| 6 | Binary, four-high cells at 11.2 uA a LSB, 64 FinFETs | sigma 0.48 LSB, worst -1.02 LSB, one carry falling (`dac_carries-m16s4-tt`) |
+| 7 | Binary, eight-high cells at 2.8 uA a LSB, 96 FinFETs | sigma 0.47 LSB, worst -1.05 LSB, one carry falling (`dac_carries-m4s8-tt`) |
+| 8 | Binary, eight-high cells at 5.6 uA a LSB, one-fin inverters, 96 FinFETs | sigma 0.33 LSB, worst -0.75 LSB (`dac_carries-m8s8-tt`); threshold error 3.66 mV at tt over seeds 1 to 10 and 63, but the preamp bench found no operating point at code 90 at ff |
+| 9 | Attempt 8 with each inverter at a fanout of eight, this DAC | threshold error 3.66, 4.38 and 2.68 mV at tt, ss and ff over seeds 1 to 10 and 63, met (`trim-tt`, `trim-ss`, `trim-ff`); lanes without error at tt, ss and ff (`lane-tt`, `lane-ss`, `lane-ff`) |
+
+Attempt 9 keeps the binary structure, so each DAC has 96 instances, within the budget of about 100 a slicer, and buys its matching with fins and current. Attempts 6 and 7 cost less current or fewer instances but leave a falling carry in about one draw in a hundred.
+
 ## Failures met
 
-**INL too large with a two-high unit.** The first unit cell was two single fins in series, which gave 0.84 LSB of INL at tt and 3.1 LSB at ss. The switch into the lower output runs in triode, so the tail's drain follows that output, and a two-high stack changes its current by 2.2% per 0.1 V. The unit is now four fins high, which changes by 1.3% per 0.1 V.
+**INL too large with a two-high unit.** The first unit cell was two single fins in series, which gave 0.84 LSB of INL at tt and 3.1 LSB at ss. The switch into the lower output runs in triode, so the tail's drain follows that output, and a two-high stack changes its current by 2.2% per 0.1 V. The unit is now four fins high, which changes by 1.3% per 0.1 V, and the cells are now eight high.
 
 **Comparisons read as redirects.** In the bench's `.control` block ngspice took `<` and `>` as output redirects and printed an ambiguous-redirect error. The bench uses `lt` and `gt` instead.
 
@@ -96,20 +127,6 @@ The shortfall at ss_low_rc stays open. Two ways would close it: a CTLE whose com
 
 **Device names built from loop variables.** `@n.xdac.ntail{$bit}_1[vdssat]` is not expanded inside a device reference, and ngspice reported no such device. The eight top-fin margins are written out one line each.
 
-## Open points
+**Operating points lost with large switches.** With one-fin inverters driving switch gates of up to 256 fins, the preamp bench found no operating point at code 90 at ff, in every stepping method, with "trouble with node iref". A scan of all 256 codes in the preamp bench's circuit at ff, each from a fresh parse, failed at codes 63, 90, 98 and 100, and at 47, 56, 130 and 132 on the previous DAC. The kit's gate-current model takes part: with it switched off in a copy of the model card, every code converged on both DACs. Each inverter now has one fin per eight fins of the switch gate it drives, and the same scan converged at every code at tt, ss, ff, ss_low_rc and ff_hot_low, and at all but 3 codes at ss_cold and 2 at ff_high_rc (scratch runs `cf-*` and `c8-*` in `build/scratch`). The codes that the benches use all converged. The settling time fell from about 0.22 to 0.11 ns at tt as well.
 
-Device mismatch breaks the linearity. A schematic run of the earlier bench at tt with `delvtrand` on every FinFET, drawn with a sigma of 12 mV / sqrt(nfin) from seeds 1 to 10, gave a worst DNL between 1.5 and 3.3 LSB and an INL between 1.3 and 2.3 LSB, and five of the ten seeds were not monotonic. The worst step is the mid-scale carry, where bit 7 replaces bits 0 to 6. The segmentation that the plan asks for, six unary MSBs of 63 cells of 4 units with 2 binary LSBs, is not in the slice yet, as the next section says.
-
-The trim bench met a second failure of the binary DAC over mismatch seeds. At ff the lower slicer's DAC of seed 4 falls by 11.2 mV, 4.2 LSB, from code 63 to code 64, where bit 6 replaces bits 0 to 5. Its preamp offset of +30 mV puts that carry inside the eye, so the search from code 0 finds codes 61 to 63 error-free, steps up into an error at code 64 and sets code 62, 34.9 mV from the eye centre (`trim-ff`, schematic). The segmentation removes that carry as well.
-
-## Attempts at the threshold error over mismatch
-
-The row `threshold_error` asks for 8 mV, worst of three slicers over seeds 1 to 10 and 63, at tt, ss and ff.
-
-| Attempt | Design | Result |
-|---|---|---|
-| 1 | This binary DAC, in the trim bench | 5.47 mV at tt and 5.80 mV at ss, met; 34.90 mV at ff, missed at the 63 to 64 carry above (`trim-tt`, `trim-ss`, `trim-ff`, schematic) |
-| 2 | Six unary MSBs as 63 cells of 4 LSB with single-fin unit stacks and 2 binary LSBs, decoded in the logic, DAC alone at tt over the same seeds | worst DNL 0.88 LSB at 91 to 92, monotonic in every seed (`dac_mismatch-unit1`, schematic) |
-| 3 | As attempt 2 with each unit stack made of four 4-fin devices and loads of 480 ohm, so that span and common mode stay as they are | worst DNL 0.42 LSB at 43 to 44, monotonic in every seed (`dac_mismatch-tt`, schematic). The DAC bench met span, step and common mode at tt, ss and ff, and the lane made no error at tt and ss (eye 83.0 and 88.7 mV) |
-
-Attempt 3 meets the plan's 0.5 LSB, but each DAC then holds about 450 FinFETs instead of 80, the lane grows from 1,615 to 2,959 FinFETs, and its CPU time from 783 s to 2,115 s at tt, 874 s of it in the block simulations that sweep the three DACs. Four such lanes side by side would, by those CPU times, take a sign-off run past 45 minutes on 8 cores, so the slice keeps the binary DAC until the unary cells cost less to simulate. The trim bench has not been run on attempt 3.
+**Operating points lost at ss_cold in the lane.** With these cells at ss_cold the latency deck found no operating point at code 128 or 127 when it went straight to gmin stepping, and the whole lane found none from codes 127 or from the logic's codes with plain Newton, though both decks had converged there on the previous DAC. Each converged by another stepping method, plain Newton for the latency deck and gmin stepping alone for the lane, which the lane's note records. Both decks now fall back to that method when their first fails.

@@ -81,23 +81,23 @@ Each operating point and sweep starts from a fresh parse of the deck, with the c
 
 ## Results
 
-All figures come from the schematic. The five corners and crossings that the sign-off run holds come from `signoff sim signoff/wespa.toml preamp`, whose runs are in `build/signoff/wespa.sim.preamp/spec/preamp/<corner>`. At ff_hot_low and ff_high_rc the bench stopped in `build/runs/crossings/preamp-<crossing>`.
+All figures come from the schematic, one run of the bench at each corner and crossing with the threshold DAC of eight-high cells, in `build/runs/preamp-<corner>` for the five places that the sign-off run holds and in `build/runs/crossings/preamp-<crossing>` for the other two.
 
 | Figure | Limit | tt | ss | ff | ss_cold | ss_low_rc | ff_hot_low | ff_high_rc |
 |---|---|---|---|---|---|---|---|---|
-| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 60.3 | 38.2 | 76.3 | 72.1 | 43.8 | no operating point | no operating point |
-| `gain_db_p250` | 6 at tt, ss, ff | 12.80 | 7.05 | 18.58 | 15.58 | 4.19 | no operating point | no operating point |
-| `gain_db_n250` | 6 at tt, ss, ff | 12.80 | 7.05 | 18.58 | 15.58 | 4.19 | no operating point | no operating point |
-| `dac_cm_offset_mv` | 30 | 15.3 | 21.5 | 7.7 | 28.2 | 35.6 | no operating point | no operating point |
-| `ctle_cm_v` |  | 0.542 | 0.514 | 0.568 | 0.528 | 0.532 | no operating point | no operating point |
-| `supply_ma` |  | 0.503 | 0.421 | 0.626 | 0.391 | 0.527 | no operating point | no operating point |
-| `measure_failures` | 0 | 0 | 0 | 0 | 0 | 0 | no operating point | no operating point |
+| `saturation_margin_mv` | 20 at ss_low_rc and ss_cold | 59.5 | 37.9 | 76.2 | 72.9 | 43.9 | 24.8 | no operating point |
+| `gain_db_p250` | 6 at tt, ss, ff | 12.80 | 7.07 | 18.60 | 15.63 | 4.21 | 7.00 | no operating point |
+| `gain_db_n250` | 6 at tt, ss, ff | 12.80 | 7.07 | 18.60 | 15.63 | 4.21 | 7.00 | no operating point |
+| `dac_cm_offset_mv` | 30 | 14.0 | 21.2 | 5.4 | 27.3 | 36.4 | 3.6 | no operating point |
+| `ctle_cm_v` |  | 0.542 | 0.514 | 0.568 | 0.528 | 0.532 | 0.504 | no operating point |
+| `supply_ma` |  | 0.503 | 0.421 | 0.626 | 0.391 | 0.527 | 0.591 | no operating point |
+| `measure_failures` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | no operating point |
 
-The headroom rule holds at ss_low_rc and ss_cold out to ±250 mV, and so does every margin at tt, ss and ff. The gain rows of 6 dB at ±250 mV hold at tt, ss and ff. The DAC's common mode misses 30 mV at ss_low_rc only, for the reason given in the DAC's note.
+The headroom rule holds at ss_low_rc and ss_cold out to ±250 mV, and so does every margin at tt, ss, ff and ff_hot_low. The gain rows of 6 dB at ±250 mV hold at tt, ss and ff. The DAC's common mode misses 30 mV at ss_low_rc only, for the reason given in the DAC's note.
 
-At ff_hot_low and ff_high_rc the bench stops after its DAC code search, at or after the step that takes the CTLE's transfer, where an operating point fails in gmin stepping, source stepping and the transient operating point. The cause is not found, so the preamp has no figures at those two crossings, and `signoff/pending` lists the gap. The CTLE and DAC benches, which load their blocks with the same preamp, ran at both.
+At ff_high_rc the bench stops after its DAC code search, where an operating point fails in gmin stepping, source stepping and the transient operating point, so the preamp has no figures there. It stopped at ff_hot_low too until each of the DAC's inverters was sized to the switch gate it drives, as the DAC's note records.
 
-At tt one preamp draws 0.503 mA and one DAC 0.181 mA (`offset_dac-tt`), so the three preamps and DACs draw 2.051 mA.
+At tt one preamp draws 0.503 mA and one DAC 1.436 mA (`offset_dac-tt`), so the three preamps and DACs draw 5.82 mA.
 
 ## Gain at the outer thresholds
 

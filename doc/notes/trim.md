@@ -25,7 +25,7 @@ The bench copies each mismatched cell from the netlist into `seedN/mismatch.sp` 
 |---|---|---|
 | 0 | `bias_gen` | 10 |
 | 1 + 3 s | `preamp` of slicer s (0 upper, 1 middle, 2 lower) | 24 |
-| 2 + 3 s | `offset_dac` of slicer s | 80 |
+| 2 + 3 s | `offset_dac` of slicer s | 96 |
 | 3 + 3 s | `cl_pair` at size 1 and 8 hold fins, the sampler's first stage of slicer s | 20 |
 
 A positive `delvtrand` lowers a FinFET's threshold in the kit's BSIM-CMG. A one-fin `nmos_slvt` at a fixed bias carried 8.60 uA with +10 mV against 7.71 uA with none at tt, and a `pmos_slvt` 6.56 against 5.86 uA (`trim-dev/delvtrand`). `tests/test_trim.py` checks that a pair balances at the difference of its two draws with that sign.
@@ -72,7 +72,7 @@ The bring-up ends in fail when any slicer has a flag. An outer slicer scans its 
 
 | Figure | Meaning |
 |---|---|
-| `threshold_error_mv` | largest distance of a latch's threshold at the searched code from its eye centre, over both latches, three slicers and ten seeds |
+| `threshold_error_mv` | largest distance of a latch's threshold at the searched code from its eye centre, over both latches, three slicers and every seed |
 | `threshold_error_upper_mv` and the like | the same for one slicer |
 | `worst_slicer`, `worst_seed` | where it occurs, slicer 0 upper, 1 middle, 2 lower |
 | `dac_span_mv`, `dac_lsb_mv` | smallest DAC output span (code 255 less code 0) and largest step (span / 255) over slicers and seeds |
@@ -101,59 +101,55 @@ The bench exits non-zero when a run fails or a reader finds a missing, short or 
 
 ## Results
 
-These figures come from one run at each corner of the command that `make trim` runs, with the run folder at the head of each column. The thresholds are schematic operating points and ramps with mismatch, and the eyes are the model's. Every seed ran on the present binary DAC.
+These figures come from one run at each corner of the command that `make trim` runs, with the run folder at the head of each column. The thresholds are schematic operating points and ramps with mismatch, and the eyes are the model's. Every seed ran on the DAC of eight-high cells that `doc/notes/offset_dac.md` describes.
 
 | Figure | Limit | tt, `build/runs/trim-tt` | ss, `build/runs/trim-ss` | ff, `build/runs/trim-ff` |
 |---|---|---|---|---|
-| `threshold_error_mv` | 8 | 5.47 | 5.80 | 4.95 |
-| `threshold_error_upper_mv` | | 2.75 | 3.75 | 2.80 |
-| `threshold_error_middle_mv` | | 3.69 | 5.32 | 4.22 |
-| `threshold_error_lower_mv` | | 5.47 | 5.80 | 4.95 |
-| worst slicer and seed | | lower, 4 | lower, 4 | lower, 1 |
-| narrowest window, upper, middle, lower (codes) | | 27, 31, 28 | 30, 31, 28 | 26, 29, 27 |
-| `dac_span_mv` | | 635.1 | 634.2 | 636.0 |
-| `dac_lsb_mv` | | 2.87 | 2.81 | 2.91 |
-| `dac_dnl_lsb` | | 4.67 | 4.11 | 2.91 |
+| `threshold_error_mv` | 8 | 3.66 | 4.38 | 2.68 |
+| `threshold_error_upper_mv` | | 3.66 | 3.77 | 2.62 |
+| `threshold_error_middle_mv` | | 2.82 | 4.38 | 2.65 |
+| `threshold_error_lower_mv` | | 2.55 | 4.16 | 2.68 |
+| worst slicer and seed | | upper, 6 | middle, 6 | lower, 5 |
+| narrowest window, upper, middle, lower (codes) | | 26, 31, 28 | 29, 32, 28 | 26, 30, 28 |
+| `dac_span_mv` | | 618.7 | 614.0 | 621.3 |
+| `dac_lsb_mv` | | 2.86 | 2.81 | 2.89 |
+| `dac_dnl_lsb` | | 0.71 | 0.63 | 0.79 |
 | `preamp_cm_v` | | 0.559 | 0.533 | 0.585 |
-| `read_vds_v` | | 0.119 | 0.147 | 0.067 |
-| `preamp_offset_sigma_mv` | | 14.4 | 13.6 | 16.2 |
-| `preamp_offset_mean_mv` | | -3.45 | -3.10 | -3.98 |
-| `sampler_offset_sigma_mv` | | 0.66 | 1.69 | 0.32 |
-| `sampler_hysteresis_mv` | | 2.00 | 1.37 | 1.37 |
+| `read_vds_v` | | 0.119 | 0.143 | 0.067 |
+| `preamp_offset_sigma_mv` | | 13.9 | 13.2 | 15.6 |
+| `preamp_offset_mean_mv` | | -3.19 | -2.97 | -3.59 |
+| `sampler_offset_sigma_mv` | | 0.67 | 1.67 | 0.34 |
+| `sampler_hysteresis_mv` | | 1.99 | 3.24 | 1.37 |
 | flagged searches, failed bring-ups | | 0, 0 | 0, 0 | 0, 0 |
 | model's CTLE code and phase (ps) | | 2, 450.5 | 2, 437.4 | 3, 449.6 |
 | model's eyes, upper, middle, lower (mV) | | 83.1, 91.4, 84.1 | 92.0, 96.1, 86.5 | 81.3, 88.5, 81.0 |
-| DAC operating points | | 504 | 534 | 499 |
-| `cpu_seconds` | | 341 | 338 | 343 |
+| DAC operating points | | 560 | 590 | 550 |
+| `cpu_seconds` | | 266 | 291 | 322 |
 
-`trim.csv` in each run folder gives every seed's three windows. Over seeds 1 to 10 the row is met at all three corners, and no search raised a flag.
+`trim.csv` in each run folder gives every seed's three windows. The row is met at all three corners over the eleven seeds, and no search raised a flag. Every step that a search took rose, and the largest step error in a searched window, 0.79 LSB at ff, is the mid-scale carry in seed 3's middle window.
 
-At tt and ss the worst slicer is the lower one of seed 4, whose preamp offset of +27.8 and +26.5 mV puts its window on codes 60 to 94 and 58 to 92, across the DAC's 63 to 64 carry. There bit 6 replaces bits 0 to 5 and the DAC falls, but the threshold at code 64 stays inside the eye. The window holds the carry, whose DNL of 4.67 and 4.11 LSB costs 5.47 and 5.80 mV.
+Seed 63 is in the list because its middle DAC fell 12.0 mV from code 127 to 128 on the previous binary DAC, whose cells were stacks of four at 0.7 uA a LSB. With those cells the middle search set code 131, 8.94 mV below the middle eye's centre at tt, 9.79 mV at ss and 8.25 mV at ff (runs `trim-tt-63`, `trim-ss-63` and `trim-ff-63`, seed 63 alone). On the present DAC the same seed's middle window holds the carry with 0.12 LSB of DNL at tt and lands 1.90 mV from the centre, and its worst slicer lands 2.55, 3.25 and 1.46 mV from the centre at tt, ss and ff.
 
-At ff the same DAC falls 11.2 mV, 4.2 LSB, from code 63 to 64, and the preamp offset is +29.5 mV. The thresholds at codes 64 and 65 then lie below the eye's lower level while codes 61 to 63 stay clean. The search keeps the window 66 to 94 over the run 61 to 63, sets code 80 and lands 0.48 mV below the eye centre, where the previous search took the first run, set code 62 and missed by 34.90 mV. The worst at ff is then seed 1's lower slicer, whose window 80 to 110 holds the 95 to 96 carry with 2.22 LSB of DNL and which lands 4.95 mV above the centre. `dac_dnl_lsb` at ff, 2.91 LSB, is the mid-scale carry in seed 1's middle window. The middle slicer's window holds that carry in every run, and its worst error is 5.32 mV at ss. The segmented DAC, in which no step switches more than about 8 units, removes both carries.
+At ff the middle preamp of seed 7 is 45.6 mV off, so code 128 lies outside the middle eye. The bench's middle search therefore scanned the whole range, with its block bounds run in `trim-ff/seed7/dac1`, and found 129 to 159. The logic locks on the middle stream, and when lock does not come at code 128 its sweep moves the middle code to 136, inside the same window, from which the search finds the same window.
 
-At ff the middle preamp of seed 7 is 45.5 mV off, so code 128 lies outside the middle eye. The bench's middle search therefore scanned the whole range, with its block bounds run in `trim-ff/seed7/dac1`, and found 130 to 159. The logic locks on the middle stream, and when lock does not come at code 128 its sweep moves the middle code to 136, inside the same window, from which the search finds the same window and code 144.
+The smallest DAC span over the seeds, 614 to 621 mV, comes from seed 63, whose three DACs all span about 619 mV at tt. A single `bias_gen` sets all three, so its own mismatch moves every DAC's span together. The DAC's span row (640 mV) holds on the nominal DAC in its own bench.
 
-Seed 63 misses the row at every corner. Its middle DAC falls 12.0 mV from code 127 to 128 at tt, a DNL of -5.9 LSB, and the middle window, 111 to 152 at tt, holds that carry. The search sets code 131, whose threshold lies below the carry's fall, so the latches land 8.94 mV below the middle eye's centre at tt, 9.79 mV at ss and 8.25 mV at ff, with the DNL in the window at 5.89, 5.16 and 6.64 LSB (runs `build/runs/trim-tt-63`, `trim-ss-63` and `trim-ff-63`, seed 63 alone, which took 40, 38 and 46 CPU s). The seed was found by running the binary DAC alone at its carries over seeds 11 to 250 at tt and taking the middle DAC with the largest fall at 127 to 128. Over those 720 DACs the mid-scale carry's DNL had a sigma of 2.06 LSB.
-
-The smallest DAC span over the seeds, 634 to 636 mV, comes from seed 6, whose three DACs all span about 635 mV at tt. A single `bias_gen` sets all three, so its own mismatch moves every DAC's span together, from 635 mV (seed 6) to 732 mV (seed 7) at tt. The DAC's span row (640 mV) holds on the nominal DAC in its own bench.
-
-The read devices keep 67 mV of Vds at ff, against 119 mV at tt and 147 mV at ss, with the preamp's output common mode at 0.585 V. The sampler's offsets are 0.3 to 1.7 mV sigma at the preamp input, against 14 to 16 mV for the preamp.
+The read devices keep 67 mV of Vds at ff, against 119 mV at tt and 143 mV at ss, with the preamp's output common mode at 0.585 V. The sampler's offsets are 0.3 to 1.7 mV sigma at the preamp input, against 13 to 16 mV for the preamp.
 
 ### Cost
 
-The CPU seconds of each run at tt, `trim-tt`, summed over the ten seeds, on one thread with the ss run beside it:
+The CPU seconds of each run at tt, `trim-tt`, summed over the eleven seeds, on one thread with other benches beside it:
 
 | Run | CPU s |
 |---|---|
-| `levels`, `nominal` | 1 |
-| `transfer` | 29 |
-| `balance` | 52 |
-| `dac` (504 operating points) | 127 |
-| `ramp` (4.35 ns each) | 115 |
-| whole bench, model and Python included | 341 |
+| `levels`, `nominal` | 0 |
+| `transfer` | 18 |
+| `balance` | 32 |
+| `dac` (560 operating points) | 110 |
+| `ramp` (4.35 ns each on a 5 ps step bound) | 93 |
+| whole bench, model and Python included | 266 |
 
-The ss and ff runs took 338 and 343 CPU s, so every corner stays within 600 CPU s. The same bench at tt under `signoff sim`, in `build/signoff/wespa.sim.trim/spec/trim/tt` with no other trim run beside it, took 325 CPU s and gave the same figures. The machine carried other jobs during these runs, and the balance and ramp decks, which the search leaves unchanged, took 52 and 115 CPU s against 34 and 80 s in the run of the previous search. The search's own cost is therefore better read from the operating points. Block bounds on both sides of each outer window take them from 465 to 504 at tt, from 495 to 534 at ss and from 454 to 499 at ff.
+The ss and ff runs took 291 and 322 CPU s, so every corner stays within 600 CPU s.
 
 ## Failures met
 
@@ -163,15 +159,17 @@ The ss and ff runs took 338 and 343 CPU s, so every corner stays within 600 CPU 
 | The ramp deck with the sampler's second stage as the first stage's load took 3,900 to 4,300 iterations for its operating point, after gmin stepping and true gmin stepping failed. | Not found. | The deck carries the first stage alone, which holds every read and hold pair that decides. |
 | A `.dc` sweep of the code ran gmin stepping at every point and stopped at code 145 with "trouble with node iref". | Plain Newton does not converge from one code's solution to the next on the DAC's stacks of single fins, as the model bench found. | One operating point a code. |
 | The first DNL figure at ff read 0.19 LSB for the slicer whose search stopped at the 63 to 64 carry. | It took the steps between the edges only, and the step that ended the search lay beyond them. | Take the steps from the code below the lower edge to the code above the upper edge. |
-| The lower slicer of seed 4 missed the row at ff by 26.9 mV with the previous search. | The binary DAC falls 4.2 LSB at its 63 to 64 carry, so the search from the rail stopped in the three-code run before the carry. | The logic's search keeps the widest clean window over the whole range, and so does the copy. The slicer now sets code 80, 0.48 mV from the centre (`trim-ff`). The carry's DNL still costs up to 5.80 mV inside a window until the DAC is segmented. |
+| The lower slicer of seed 4 missed the row at ff by 26.9 mV with the previous search. | The previous DAC fell 4.2 LSB at its 63 to 64 carry, so the search from the rail stopped in the three-code run before the carry. | The logic's search keeps the widest clean window over the whole range, and so does the copy. On the binary DAC the slicer then set code 80, 0.48 mV from the centre. |
+| Seed 63 missed the row at tt, ss and ff by 0.94, 1.79 and 0.25 mV on the previous DAC (runs `trim-tt-63`, `trim-ss-63`, `trim-ff-63`). | Its middle DAC fell 12.0 mV, a DNL of -5.9 LSB, at the 127 to 128 carry, which the middle window always holds, and the searched midpoint landed about half that fall from the eye centre. The cells were stacks of four at 0.7 uA a LSB, whose carry DNL had a sigma of 2.06 LSB. | Cells of eight in series at 5.6 uA a LSB bring that sigma to about 0.34 LSB, and the seed's middle slicer lands 1.90 mV from the centre at tt (`trim-tt`). |
+| At ff the ramp of seed 7 stopped at 1.405 ns, its time step collapsed at `iref` on the 10 ps bound, once the DAC had eight-high cells. | Not found in full. The kit's gate-current model takes part: with it switched off in a copy of the model card, the same deck ran to its end. | A step bound of 5 ps, on which that deck and every seed at tt, ss and ff ran (`trim-ff`). |
 | The Icarus test of the bring-up passed with the previous copy of the search against the new RTL. | On that test's table every slicer has a single run of clean codes and the middle's start code lies inside it, so both searches find the same windows, and the test compared codes alone. | The test also runs a table with a falling carry at an eye edge and equal runs, and one with every flag, and compares edges, flags, fail and the order of the codes driven. |
 
-A step bound of 10 ps on the ramp gave the same decisions as 5 ps on seed 1 at tt with 24% fewer transient iterations (`trim-dev/tt2/seed1`). Balance steps of 2 mV moved seed 1's balance points at tt by at most 0.02 mV against steps of 1 mV (`trim-dev/tt1`, `trim-dev/tt2`), and the interpolated threshold at each searched code lay within 0.06 mV of a direct balance sweep there (`trim-dev/tt1/check1`).
+A step bound of 10 ps on the ramp gave the same decisions as 5 ps on seed 1 at tt with 24% fewer transient iterations (`trim-dev/tt2/seed1`), but the bench keeps 5 ps for the reason above. Balance steps of 2 mV moved seed 1's balance points at tt by at most 0.02 mV against steps of 1 mV (`trim-dev/tt1`, `trim-dev/tt2`), and the interpolated threshold at each searched code lay within 0.06 mV of a direct balance sweep there (`trim-dev/tt1/check1`).
 
 ## Limits
 
 The bench takes lock at the reset middle code, as the logic does when the middle threshold there lies inside the eye. The decisions are noiseless, so the search noise of the eye budget (2 mV) is not in the figure, and the model's 1 mV rms noise and 1 ps rms jitter do not close the eye here. The eye is the model's same-pattern eye, not the transistor lane's.
 
-The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the preamp's delay of about 9 ps, under 0.05 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
+The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the sampler's decision delay of about 23 ps at ss (`preamp_delay_ps` of run `model-ss`), about 0.12 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
 
 The runs are at tt, ss and ff. The crossings and doubled wires were not run.
