@@ -23,7 +23,7 @@ d2g + clk_2g -> wespa_logic (last 1:2, Gray decode, PRBS7 checker, searches, bri
 
 ## Results
 
-Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane figures come from the sign-off run of the clean-clone CI of commit 93b724e, in its folders `spec/lane/tt`, `spec/lane/ss` and `spec/lane/ff` (`make lane CORNER=...` runs the same bench). The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The threshold error after trim comes from the trim bench runs `trim-tt`, `trim-ss` and `trim-ff` (`make trim CORNER=...`), whose thresholds are schematic operating points and ramps with mismatch and whose eyes are the model's. The same benches run in `signoff run` at every corner.
+Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 models, or from the model built on that corner's block simulations. None comes from an extracted layout, since nothing analog is drawn on this kit. Each lane ran its four steps at its corner: block simulations, the model built on them, the logic's bring-up on the model in Icarus, and the transistor lane at the codes that the logic found. The lane figures come from the sign-off run of the clean-clone CI of commit b8c94b7, in its folders `spec/lane/tt`, `spec/lane/ss` and `spec/lane/ff` (`make lane CORNER=...` runs the same bench). The eyes at 1e-12 and by peak distortion come from the model bench runs `model-tt`, `model-ss` and `model-ff` (`make model CORNER=...`), and the clock's centre from the clock bench runs `clock-tt`, `clock-ss` and `clock-ff` (`make clock CORNER=...`). The threshold error after trim comes from the trim bench runs `trim-tt`, `trim-ss` and `trim-ff` (`make trim CORNER=...`), whose thresholds are schematic operating points and ramps with mismatch and whose eyes are the model's. The same benches run in `signoff run` at every corner.
 
 | Figure | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -32,13 +32,13 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 | Smallest vertical eye at the preamp inputs (mVppd) | schematic | 40 at ss | 83.0 | 88.7 | 80.9 |
 | Smallest eye width there (UI) | schematic | 0.3 at ss | 0.750 | 0.703 | 0.734 |
 | Same eye from the model, same 127 symbols, codes and phase (mVppd) | model | | 83.1 | 86.5 | 81.0 |
-| Model against transistors on that eye (%) | model, schematic | 20 | 0.03 | 2.51 | 0.08 |
-| Supply current over the compared window (mA) | schematic | | 19.84 | 16.89 | 23.75 |
-| Energy from pads to the CMOS 1:2 outputs (pJ/bit) | schematic | 1.5 at tt | 0.434 | 0.351 | 0.546 |
+| Model against transistors on that eye (%) | model, schematic | 20 | 0.04 | 2.47 | 0.09 |
+| Supply current over the compared window (mA) | schematic | | 23.60 | 20.15 | 28.19 |
+| Energy from pads to the CMOS 1:2 outputs (pJ/bit) | schematic | 1.5 at tt | 0.516 | 0.419 | 0.647 |
 | CMOS 1:2 input setup and hold to clk_2g (ps) | schematic | 60 planned | 100, 147 | 114, 135 | 91, 154 |
 | CTLE code found by the logic on the model | model | | 2 | 2 | 3 |
-| Threshold codes found by the logic, upper, middle, lower | model | | 166, 128, 88 | 168, 128, 86 | 165, 128, 90 |
-| Thresholds on transistors at those codes (mV) | schematic | | 104.5, 1.4, -107.2 | 109.2, 1.3, -111.9 | 102.6, 1.4, -102.6 |
+| Threshold codes found by the logic, upper, middle, lower | model | | 166, 128, 88 | 168, 128, 86 | 165, 128, 89 |
+| Thresholds on transistors at those codes (mV) | schematic | | 104.0, 1.3, -106.7 | 109.4, 1.3, -112.1 | 101.4, 1.3, -104.1 |
 | Model's threshold less the transistors' at those codes, worst (mV) | model, schematic | | 0.00 | 0.00 | 0.00 |
 | Sampling phase chosen by the model, after each symbol's launch (ps) | model | | 450.5 | 437.4 | 449.6 |
 | Smallest eye at a 1e-12 symbol error estimate (mVppd) | model | 16 at ss | 53.4 | 56.1 | 50.4 |
@@ -49,11 +49,11 @@ Every figure comes from the schematic, that is pre-layout ngspice on the ASAP7 m
 
 The model's eyes at 1e-12 are estimates. They assume 1 mV rms of input-referred noise, 1 ps rms of random jitter on the sampling instant, independent and equally likely PAM4 symbols, and a slice that is linear apart from the CTLE's measured compression of the outer levels. The lane is 127 symbols of noiseless transient simulation, and ngspice's devices make no noise in a transient, so zero errors in 254 bits bounds the bit error rate only below about 1.2e-2 at 95% confidence. It shows no low error rate.
 
-The slice holds 1,615 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit 93b724e, each lane took 855 to 906 CPU seconds on one thread with the machine fully loaded, of which its preparation (steps 1 to 3) took 221 to 235 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model took 51,968 to 55,808 clk_2g cycles in those lanes, with noise and jitter, and 48,192 cycles and about 7 CPU seconds in Icarus on the tt table alone (run `logic-training-tt`).
+The slice holds 1,663 FinFETs, plus the 24 capture registers on their own supply. In the sign-off run of the clean-clone CI of commit b8c94b7, each lane took 569 to 601 CPU seconds on one thread with the machine fully loaded, of which its preparation (steps 1 to 3) took 127 to 140 s and the 13.44 ns transient the rest. The transient's time step is bounded at 2 ps, and at 1 ps in a second run when ngspice's time step collapses on 2 ps, which only the lane at ff_high_rc has needed. The lane starts from threshold codes of 127 that step to the logic's before the first symbol, because ngspice finds no operating point at some of the logic's codes, as `doc/notes/lane.md` explains. The logic's bring-up on the model took 48,768 to 55,488 clk_2g cycles in those lanes, with noise and jitter, and 48,192 cycles and about 7 CPU seconds in Icarus on the tt table alone (run `logic-training-tt`).
 
-The headroom repairs at the crossings raised the current at tt from the previous version's 18.31 mA (0.401 pJ/bit) to 19.84 mA (0.434 pJ/bit). The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density took most of it.
+At tt the lane draws 23.60 mA, of which the three threshold DACs take 4.3 mA. Their cells buy matching with current, as the next paragraph explains. The clock path's loads that hold their swing on `nbias`, the coupled latches and replica sized for `ss_low_rc`, and the CTLE's tails at a fifth of the `ncml` density hold the headroom at the crossings.
 
-The threshold error after trim meets its 8 mV at tt, ss and ff over mismatch seeds 1 to 10 and 63 (runs `trim-tt`, `trim-ss` and `trim-ff`), and no search raised a flag. Each threshold DAC is binary, with every cell a stack of eight devices in series at 5.6 uA a LSB, so that its mid-scale carry, which the middle slicer's window always holds, stays monotonic under the specified mismatch. The largest step error inside a searched window is 0.71, 0.63 and 0.79 LSB, so the plan's 0.5 LSB stands in `signoff/pending`. The three DACs draw 4.3 mA at tt, as `doc/notes/offset_dac.md` explains. The trim bench took 266 to 322 CPU seconds a corner for its eleven seeds.
+The threshold error after trim meets its 8 mV at tt, ss and ff over mismatch seeds 1 to 10 and 63, in the trim bench runs and in the sign-off run alike, and no search raised a flag. Each threshold DAC is binary, with every cell a stack of eight devices in series at 5.6 uA a LSB, so that its mid-scale carry, which the middle slicer's window always holds, stays monotonic under the specified mismatch. The largest step error inside a searched window is 0.71, 0.63 and 0.79 LSB, so the plan's 0.5 LSB stands in `signoff/pending`. `doc/notes/offset_dac.md` gives the cells and their attempts. In the sign-off run the trim bench took 308 to 388 CPU seconds a corner for its eleven seeds.
 
 `signoff/pending` lists every figure that is not met yet and every part of the specification that is not built yet, each with its reason.
 
@@ -113,7 +113,7 @@ You need the `signoff` command, which is the project's sign-off tool and is inst
 | `make slice-table CORNER=ss` | Regenerates `tests/cases/slice_table_ss.json` (tt by default), a model's table that the logic bench trains on |
 | `make test` | Runs the unit tests and then `signoff run signoff/wespa.toml`, which is what CI runs |
 
-The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit 60b0fc2 in a fresh clone with an empty HOME, with a copy of the locked limits beside it, took 1,180 s (20 minutes) on 8 cores and ended SIGNOFF OPEN. Its spec rows took 752 s, with the four lanes side by side at 481 to 535 CPU s each and the flow at 411 s of wall time, and its four faults 345 s. A run of commit 93b724e on the same machine an hour earlier took 1,856 s, with 1,285 s of spec rows, lanes of 855 to 906 CPU s, the flow at 635 s and faults at 456 s. The lanes of both ran the same decks and took about half the CPU time in the later run, so the machine ran at different speeds, for a cause that was not traced. Plan on the slower run. In both, installing packages, building the virtual environment and the 470 unit tests took about two minutes, the lanes were the critical path of the spec rows, and the layout fault's second run of the flow was the longest fault.
+The commands build a Python virtual environment in `build/venv` with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb on first use. A whole `.ci/run` of commit b8c94b7 in a fresh clone with an empty HOME, with a copy of the locked limits beside it, took 1,426 s (24 minutes) on 8 cores and ended SIGNOFF OPEN. Installing packages, building the virtual environment and the 473 unit tests took 89 s, the spec rows 926 s, with the four lanes side by side at 569 to 601 CPU s each and the flow at 490 s of wall time, and the four faults 411 s. Runs of the earlier commits 60b0fc2 and 93b724e on the same machine took 1,180 and 1,856 s, with their lanes on the same decks at 481 to 535 CPU s in one and 855 to 906 CPU s in the other, so the machine's speed varies between runs for a cause that was not traced. Plan on about 35 minutes, since these lanes took about 12% more CPU than those of 60b0fc2.
 
 ## The lane bench
 

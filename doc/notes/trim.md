@@ -170,6 +170,6 @@ A step bound of 10 ps on the ramp gave the same decisions as 5 ps on seed 1 at t
 
 The bench takes lock at the reset middle code, as the logic does when the middle threshold there lies inside the eye. The decisions are noiseless, so the search noise of the eye budget (2 mV) is not in the figure, and the model's 1 mV rms noise and 1 ps rms jitter do not close the eye here. The eye is the model's same-pattern eye, not the transistor lane's.
 
-The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the sampler's decision delay of about 23 ps at ss (`preamp_delay_ps` of run `model-ss`), about 0.12 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
+The sampler's offset is measured once a seed, at one code, and taken as constant over the window. Its flips are quantized to 0.63 mV, a decision's step of the ramp, so each lies within 0.31 mV of the ramp's true crossing. The input is read at the clock crossing, which leaves out the sampler's decision delay of about 23 ps at ss (`preamp_delay_ps` in the datasheet's model table), about 0.12 mV on this ramp. The first coupled stage drives no second stage, and the clock trunk carries only the three first stages, so its edges are faster than in the slice. Each preamp has an input source of its own behind the CTLE's 210 ohm, where the slice's three preamps share one CTLE output.
 
 The runs are at tt, ss and ff. The crossings and doubled wires were not run.
