@@ -526,3 +526,27 @@ def test_latency_deck_skips_plain_newton_only_when_asked():
     assert not any(line.startswith(".option noopiter") for line in second.splitlines())
     assert ".option rshunt=1e9" in first.splitlines() and ".option rshunt=1e9" in second.splitlines()
     assert "Vthr7 thr7_source 0 0.7" in first and "ic=0" in first
+
+
+def test_latency_runs_again_only_when_its_operating_point_fails(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_simulate(log_text):
+        def simulate(folder, name, text):
+            runs.append(".option noopiter" in text.splitlines())
+            if len(runs) == 1:
+                (folder / f"{name}.log").write_text(log_text)
+                raise deck.SimulationError("first run failed")
+            return "", 0.0
+        return simulate
+
+    monkeypatch.setattr(blocksim, "simulate", fake_simulate("Error: Transient op failed, timestep too small\n"))
+    blocksim.run_latency(tmp_path, "header.spice", [], 0.7, 0.5, 0.08)
+    report(f"latency runs after a failed operating point, noopiter in each: {runs}")
+    assert runs == [True, False]
+    runs.clear()
+    collapsed = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1e-24\n"
+    monkeypatch.setattr(blocksim, "simulate", fake_simulate(collapsed))
+    with pytest.raises(deck.SimulationError):
+        blocksim.run_latency(tmp_path, "header.spice", [], 0.7, 0.5, 0.08)
+    assert runs == [True]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wespa import d2gmap, decode, lane, measure, netlist, pam4
+from wespa import d2gmap, deck, decode, lane, measure, netlist, pam4
 
 UI = lane.UNIT_INTERVAL
 
@@ -198,8 +198,8 @@ def test_lane_logs_tell_a_collapsed_step_from_a_failed_operating_point(tmp_path)
                        'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "iref"\n')
     clean = tmp_path / "clean.log"
     clean.write_text("No. of Data Rows : 6720\n")
-    print(f"[lane test] collapsed {lane.step_collapsed(collapsed)}, initial {lane.step_collapsed(initial)}")
-    assert lane.step_collapsed(collapsed) and not lane.operating_point_failed(collapsed)
-    assert lane.operating_point_failed(initial) and not lane.step_collapsed(initial)
-    assert not lane.step_collapsed(clean) and not lane.operating_point_failed(clean)
-    assert not lane.step_collapsed(tmp_path / "missing.log")
+    print(f"[lane test] collapsed {deck.step_collapsed(collapsed)}, initial {deck.step_collapsed(initial)}")
+    assert deck.step_collapsed(collapsed) and not deck.operating_point_failed(collapsed)
+    assert deck.operating_point_failed(initial) and not deck.step_collapsed(initial)
+    assert not deck.step_collapsed(clean) and not deck.operating_point_failed(clean)
+    assert not deck.step_collapsed(tmp_path / "missing.log")

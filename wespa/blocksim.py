@@ -634,6 +634,21 @@ def simulate(folder, name, text):
     return output, used
 
 
+def run_latency(folder, header, includes, supply, common_mode, level):
+    """Run the latency deck, once more from plain Newton when its operating point fails, and
+    return the CPU seconds of both runs."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        simulate(folder, "latency", latency_deck(header, includes, supply, common_mode, level))
+    except deck.SimulationError as error:
+        if not deck.operating_point_failed(folder / "latency.log"):
+            raise
+        say(f"  latency run found no operating point ({error}), running it again from plain Newton")
+        simulate(folder, "latency", latency_deck(header, includes, supply, common_mode, level,
+                                                 straight_to_gmin=False))
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
 def run(folder, header, supply, corner):
     """Run every block simulation at one corner and return and write its BlockResults."""
     folder = pathlib.Path(folder)
@@ -673,15 +688,8 @@ def run(folder, header, supply, corner):
     before, after = latency_codes()
     level = (mapped[before] + mapped[after]) / 2
     say(f"code latency, middle code {before} to {after} with the input at {level * 1e3:.1f} mV")
-    latency_includes = includes(("demux12_cml", "slicer", "clockpath"))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        simulate(folder, "latency", latency_deck(header, latency_includes, supply, common_mode, level))
-    except deck.SimulationError as error:
-        say(f"  latency run failed ({error}), running it again from plain Newton")
-        simulate(folder, "latency", latency_deck(header, latency_includes, supply, common_mode, level,
-                                                 straight_to_gmin=False))
-    cpu["latency"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu["latency"] = run_latency(folder, header, includes(("demux12_cml", "slicer", "clockpath")), supply,
+                                 common_mode, level)
     latency = read_latency(folder, supply, level > mapped[before], level > mapped[after])
     say(f"  latency {latency * 1e9:.3f} ns")
 

@@ -127,8 +127,8 @@ MODEL_SECTION = Section("model", (BATHTUB_CORNER,), (
     figure("ctle_code", "CTLE code chosen", digits=None, source=MODEL),
     figure("phase_ps", "Sampling phase chosen, after each symbol's launch", "ps", 1, MODEL),
     figure("latency_ns", "Latency from a code change to the first registers", "ns", 3),
-    figure("preamp_delay_ps", "Sampler's decision delay, the lead of a data edge at the preamp input over the "
-           "8 GHz trunk crossing", "ps", 2),
+    figure("preamp_delay_ps", "Sampler's decision delay, how far a data edge at the preamp input must come before "
+           "the 8 GHz trunk crossing", "ps", 2),
     figure("clock_delay_ps", "Clock delay from the `ckp`, `ckn` crossings to the 8 GHz trunk's", "ps", 2),
     figure("outer_eye_ratio", "Outer eyes over the middle eye in the CTLE's large-signal step", "", 3),
 ), {BATHTUB_CORNER: ("block_results.json",)})
@@ -213,9 +213,9 @@ PORTS = (
      "150 fF a pad"),
     ("`ckp`, `ckn`", "in", "CML, 100 ohm terminated", "8 GHz half-rate clock. Place it so that the 8 GHz trunk "
      "crosses at the model's sampling phase at the CTLE output plus the sampler's decision delay (`preamp_delay_ps` "
-     "in the model table below, the lead that a data edge at the preamp input needs over the trunk crossing), which puts "
-     "the pins' crossings `clock_delay_ps` earlier. A clock placed later, by the delay that correlates the "
-     "preamp's output with its input, fails bring-up at ss_cold"),
+     "in the model table below, how far a data edge at the preamp input must come before the trunk crossing), "
+     "which puts the pins' crossings `clock_delay_ps` earlier. A clock placed later, by the delay that correlates "
+     "the preamp's output with its input, fails bring-up at ss_cold"),
     ("`iref`", "in", "20 uA into the block", "reference current"),
     ("`ctle0` to `ctle2`", "in", "CMOS, static", "CTLE peaking code"),
     ("`thr0_0` to `thr2_7`", "in", "CMOS, static", "8-bit threshold codes of the upper, middle and lower slicers"),

@@ -37,6 +37,18 @@ def run_ngspice(deck, folder, timeout=None):
     return result.stdout
 
 
+def operating_point_failed(log):
+    """Return whether ngspice gave up on a deck's operating point, as its log says."""
+    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
+    return "operating point could not be simulated" in text or "Transient op failed" in text
+
+
+def step_collapsed(log):
+    """Return whether ngspice's time step collapsed after the transient had started, as its log says."""
+    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
+    return re.search(r"TRAN:\s+Timestep too small; time =", text) is not None
+
+
 def figures(text):
     """Return the 'name = number' lines of a run as a dictionary."""
     found = {}

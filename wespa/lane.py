@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -138,18 +137,6 @@ def train_on_model(folder, header, supply, corner):
     return results, link, choice, trained
 
 
-def operating_point_failed(log):
-    """Return whether ngspice gave up on the lane's operating point, as its log says."""
-    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
-    return "operating point could not be simulated" in text or "Transient op failed" in text
-
-
-def step_collapsed(log):
-    """Return whether ngspice's time step collapsed after the transient had started, as its log says."""
-    text = pathlib.Path(log).read_text() if pathlib.Path(log).exists() else ""
-    return re.search(r"TRAN:\s+Timestep too small; time =", text) is not None
-
-
 def run_transient(folder, header, behavioural, code, thresholds, phase, stop, sent):
     """Run the lane's transient at the logic's codes and return the names of its vectors and
     the time step bound that it ran on.
@@ -181,11 +168,11 @@ def run_transient(folder, header, behavioural, code, thresholds, phase, stop, se
             deck.run_ngspice("lane.sp", folder)
         except deck.SimulationError:
             log = folder / "lane.log"
-            if step == MAXIMUM_STEP and step_collapsed(log):
+            if step == MAXIMUM_STEP and deck.step_collapsed(log):
                 say(f"ngspice's time step collapsed on the {MAXIMUM_STEP * 1e12:g} ps bound")
                 attempts = [(start, FALLBACK_STEP, straight_to_gmin)]
                 continue
-            if start is None or not operating_point_failed(log):
+            if start is None or not deck.operating_point_failed(log):
                 raise
             say(f"ngspice found no operating point from codes {START_CODE}{method}")
             continue

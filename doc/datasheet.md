@@ -25,7 +25,7 @@ No analog figure comes from an extracted layout, because nothing analog is drawn
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | `padp`, `padn` | in | AC-coupled, 0.6 VDD common mode | line pair, 100 ohm differential termination, 150 fF a pad |
-| `ckp`, `ckn` | in | CML, 100 ohm terminated | 8 GHz half-rate clock. Place it so that the 8 GHz trunk crosses at the model's sampling phase at the CTLE output plus the sampler's decision delay (`preamp_delay_ps` in the model table below, the lead that a data edge at the preamp input needs over the trunk crossing), which puts the pins' crossings `clock_delay_ps` earlier. A clock placed later, by the delay that correlates the preamp's output with its input, fails bring-up at ss_cold |
+| `ckp`, `ckn` | in | CML, 100 ohm terminated | 8 GHz half-rate clock. Place it so that the 8 GHz trunk crosses at the model's sampling phase at the CTLE output plus the sampler's decision delay (`preamp_delay_ps` in the model table below, how far a data edge at the preamp input must come before the trunk crossing), which puts the pins' crossings `clock_delay_ps` earlier. A clock placed later, by the delay that correlates the preamp's output with its input, fails bring-up at ss_cold |
 | `iref` | in | 20 uA into the block | reference current |
 | `ctle0` to `ctle2` | in | CMOS, static | CTLE peaking code |
 | `thr0_0` to `thr2_7` | in | CMOS, static | 8-bit threshold codes of the upper, middle and lower slicers |
@@ -152,7 +152,7 @@ The model bench runs the block simulations and the model at ss in the sign-off r
 | CTLE code chosen |  | model | 2 |
 | Sampling phase chosen, after each symbol's launch | ps | model | 437.4 |
 | Latency from a code change to the first registers | ns | schematic | 1.469 |
-| Sampler's decision delay, the lead of a data edge at the preamp input over the 8 GHz trunk crossing | ps | schematic | 23.41 |
+| Sampler's decision delay, how far a data edge at the preamp input must come before the 8 GHz trunk crossing | ps | schematic | 23.41 |
 | Clock delay from the `ckp`, `ckn` crossings to the 8 GHz trunk's | ps | schematic | 5.86 |
 | Outer eyes over the middle eye in the CTLE's large-signal step |  | schematic | 0.946 |
 
@@ -269,5 +269,5 @@ The pending list of the project, with each item's state in this run, and the run
 | `latch_headroom_clock_crossing` | not a row or check of the run | the coupled-latch bench takes the tails' saturation margin with the clocks settled only; at ss_low_rc the 4 GHz read and hold tails keep 3.9 and 4.2 mV at the clock crossing, and the figure over the crossing with the tails repaired is not built yet |
 | `trunk_real_loads` | not a row or check of the run | the clock-chain, CMOS stage and coupled-latch benches load the 4 GHz trunk with 3.0 fF a side for each stage where the clock bench measures 3.2 to 4.3 fF, so clock_swing and clock_edge are not yet judged on the real loads |
 | `sampling_phase_margin` | not a row or check of the run | the model chooses the phase of the largest 1e-12 eye, 1 to 2 ps from a flank; the choice of the phase whose worst eye over +/-5 ps is largest, with the eye at both ends printed and the lane sampling there, is not built yet |
-| `trim_any_seed` | not a row or check of the run | the trim bench stops on a fair share of seeds beyond 1 to 10, where its balance sweep of +/-60 mV finds no crossing or its ramp's time step collapses at ff; the repair and make trim-wide over seeds 101 to 130 are not built yet |
+| `trim_any_seed` | not a row or check of the run | the trim bench has stopped on a fair share of seeds beyond its own, where its balance sweep of +/-60 mV found no crossing or its ramp's time step collapsed at ff on the 10 ps step that the ramp has since halved; no seed beyond 1 to 10 and 63 has run since, and the repair and make trim-wide over seeds 101 to 130 are not built yet |
 | `capture_register_flavour` | not a row or check of the run | the routed logic is built on the kit's LVT cells alone, because RVT missed setup on the one-cycle paths into the 1 GHz part, so its 24 capture registers are the LVT DFFHQNx1 while the lane and the CMOS stage bench measure the hand-off on the RVT DFFHQNx1 and INVx1; the lane's registers are not moved to the LVT netlist yet, as the flow note records |

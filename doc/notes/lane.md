@@ -65,7 +65,7 @@ The first lane at ff_high_rc stopped in its block simulations, because the deck 
 
 The first lane at ss_cold stopped at its last block simulation, the code latency, where plain Newton left the CMOS 1:2 stages at NaN and neither gmin nor source stepping recovered. Code 127, a gmin of 1e-10, a 100 Mohm shunt, KLU, 200 gmin and source steps and 3,000 iterations all failed as well. Going straight to gmin stepping with `.option noopiter`, as the threshold deck does, converged, and the latency deck now does so first at every corner.
 
-With the DAC of eight-high cells the lane at ss_cold stopped there again, since gmin stepping alone failed at code 128 and at code 127, and a gmin of 1e-11 or 50 gmin and source steps with 1,000 iterations failed too (scratch runs in `build/scratch/lat`). The same deck without `.option noopiter` converged, through plain Newton's own fallback to dynamic gmin stepping, and gave a latency of 0.969 ns. When the first latency run fails, the block simulations now run the deck once more from plain Newton and say so.
+With the DAC of eight-high cells the lane at ss_cold stopped there again, since gmin stepping alone failed at code 128 and at code 127, and a gmin of 1e-11 or 50 gmin and source steps with 1,000 iterations failed too (scratch runs in `build/scratch/lat`). The same deck without `.option noopiter` converged, through plain Newton's own fallback to dynamic gmin stepping, and gave a latency of 0.969 ns. When the first latency run finds no operating point, the block simulations now run the deck once more from plain Newton and say so.
 
 The whole lane at ss_cold then found no operating point from codes 127, nor from the logic's codes. An operating point of the lane alone converged from codes 127 and from codes 128 when it went straight to gmin stepping, and failed from the logic's codes that way (scratch runs in `build/scratch/laneop`). The lane now tries codes 127 with plain Newton, then codes 127 straight to gmin stepping, and only then the logic's codes. At tt, ss and ff the first attempt converges.
 
